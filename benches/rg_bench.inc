@@ -11,7 +11,7 @@ Rpd K A 1G
 
 * Reference: 10 uA sourced from VDD into the pin IREF, with 100 MOhm and 1 pF to ground.
 .subckt rg_iref VDD IREF VSS iref=10u
-Iref VDD IREF dc {iref}
+Iref VDD IREF dc {iref} pwl(0 {iref} 1 {iref})
 Rref IREF VSS 100Meg
 Cref IREF VSS 1p
 .ends rg_iref

@@ -19,8 +19,10 @@ OSDI_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 OUTPUTS = ["g5", "g4", "g3", "g2", "g1", "g0"]
-FINE = LSB / 32           # step of the static sweeps (R1)
+FINE = LSB / 32           # the refined step of the static sweeps (R1, R21)
+COARSE = LSB / 4          # the coarse step; each code change is refined to FINE
 PD_EDGE = 10e-9           # photocurrent edges in transients
+NMAP = 1200               # grid points the index source can hold in one analysis
 
 
 LEAF_BLOCKS = ("rg_conveyor", "rg_bitcell", "rg_term", "rg_selbias", "rg_refmirror", "rg_trimdac")
@@ -32,11 +34,18 @@ def defined_subckts(path):
         return {ln.split()[1].lower() for ln in f if ln.lower().startswith(".subckt")}
 
 
-def deck_text(header, netlist):
+def deck_text(header, netlist, index_source=False):
     """The bench's deck around the macro. The netlist signoff gives ($SIGNOFF_NETLIST) holds the
     bench's own block (rg_bitcell, schematic or extracted); each leaf block that it does not define
     comes from its schematic in ip/. Ipd is the photocurrent (a sink out of IIN); its PWL is set
-    per transient by alter."""
+    per transient by alter. The supply, the trim pins and the reference carry a PWL too, constant
+    unless a power-up transient sets it.
+
+    index_source adds the static sweeps' photocurrent: a second sink out of IIN whose current is a
+    table of the grid point's index (an XSPICE pwl of the voltage of Vsidx), so that one DC analysis
+    can follow any monotonic grid, coarse where no code changes and fine where one does (R21). The
+    table is set by altermod before each sweep, and reads 0 A while Vsidx is at 0. Only benches
+    without transients take it: an XSPICE device makes ngspice tighten the transient's trtol."""
     have = defined_subckts(netlist)
     rest = [os.path.join(ROOT, "ip", b + ".spice") for b in LEAF_BLOCKS if b not in have]
     lines = [
@@ -49,13 +58,19 @@ def deck_text(header, netlist):
         f".include {STDCELL}",
         # gminsteps=0: a cold operating point goes straight to source stepping (4 s, not 17 s)
         ".options method=gear reltol=1e-4 gminsteps=0",
-        "Vvdd VDD 0 dc {vdd}",
+        "Vvdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "Ipd IIN 0 dc 0 pwl(0 0 1 0)",
         "Xpd IIN 0 rg_pd cpd=3p",
         "Xiref VDD IREF 0 rg_iref iref=10u",
     ]
+    if index_source:
+        xs = " ".join(str(i) for i in range(NMAP))
+        lines += ["Vsidx SIDX 0 dc 0",
+                  "Apdmap %v(SIDX) %i(IIN) rg_pdmap",
+                  f".model rg_pdmap pwl(x_array=[{xs}] y_array=[{' '.join('0' for _ in range(NMAP))}]"
+                  " input_domain=1e-6 fraction=true)"]
     for i in range(5):
-        lines.append(f"Vt{4 - i} TRIM{4 - i} 0 dc 0")
+        lines.append(f"Vt{4 - i} TRIM{4 - i} 0 dc 0 pwl(0 0 1 0)")
     lines.append("Xdut VDD 0 IIN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 G5 G4 G3 G2 G1 G0 rastergray")
     for g in OUTPUTS:
         lines.append(f"Xl{g} {g.upper()} VDD 0 rg_gload")
@@ -63,8 +78,16 @@ def deck_text(header, netlist):
     return "\n".join(lines) + "\n"
 
 
+def pwl_text(points):
+    return "[ " + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + " ]"
+
+
 class Converter:
-    def __init__(self, workdir, header, netlist, log=print):
+    """The whole converter in one ngspice process. index_source: the deck carries the static
+    sweeps' index-mapped photocurrent (see deck_text); without it the static sweeps are plain
+    uniform DC sweeps of Ipd."""
+
+    def __init__(self, workdir, header, netlist, log=print, index_source=True):
         self.workdir = workdir
         self.log = log
         os.makedirs(workdir, exist_ok=True)
@@ -73,11 +96,11 @@ class Converter:
                 f"osdi {os.path.join(OSDI_DIR, f)}" for f in OSDI]:
             self.ng.cmd(cmd)
         # A point that gmin and source stepping can't reach would otherwise fall back on a 10 us
-        # transient for its operating point, for every such point of a sweep (minutes at a
-        # corner where the circuit fails); here that fallback is 100 ns long, and such a point
+        # transient for its operating point; here that fallback is 100 ns long, and such a point
         # still counts as stepped (R1).
         self.ng.cmd("optran 1 0 1 10n 100n 0")
-        text = deck_text(header, netlist)
+        self.index_source = index_source
+        text = deck_text(header, netlist, index_source)
         with open(os.path.join(workdir, "bench.sp"), "w") as f:
             f.write(text)
         self.ng.load(text)
@@ -85,6 +108,9 @@ class Converter:
         self.temp = None
         self.word = None
         self.t63_readings = {}
+        self.stepped = []       # (what, input in A) of each point past an analysis' first that
+                                # needed stepping, in the sweeps that read hysteresis (R1)
+        self.points = 0         # DC points solved by the static sweeps
 
     # --- conditions -----------------------------------------------------------------------------
     def fresh(self):
@@ -120,130 +146,137 @@ class Converter:
         return line
 
     # --- static sweeps --------------------------------------------------------------------------
-    def _dc(self, start, n, step, locate):
-        """One ngspice DC sweep of n + 1 points from start. Returns (index of the first point after
-        the first that needed gmin or source stepping, or None; inputs). The stop value lies half a
-        step past the last point, so that rounding neither drops the last point nor adds one."""
+    def codes(self):
+        """The Gray outputs of the last analysis, decoded at every point."""
+        return codes_from_voltages([self.ng.vector(f"v({g})") for g in OUTPUTS], self.vdd)
+
+    def _path(self, inputs, what, locate):
+        """One DC analysis through the given inputs, in order, each point continuing from the one
+        before; the first is found cold. Returns the code at each point. Points past the first
+        that needed stepping are recorded in self.stepped, unless locate (a search that reads a
+        position, not hysteresis, may use cold points)."""
         self.fresh()
-        halted = self.ng.analysis(f"dc ipd {start:.6e} {start + (n + 0.5) * step:.6e} {step:.6e}",
-                                  what="coarse locating sweep" if locate else "DC sweep",
-                                  halt_on_stepping=not locate)
-        inputs = self.ng.vector("i-sweep")
-        late = [k for k in self.ng.stepped_at if k > 0]
-        bad = min(late) if late else None
-        end = start + n * step
-        if halted:
-            # halted at a point that needed stepping: the points before it are all there
-            if bad is None or len(inputs) < bad or abs(inputs[0] - start) > abs(step) / 2:
-                raise MeasurementError(f"DC sweep halted with {len(inputs)} points, stepping at {bad}")
-            return bad, inputs
-        if len(inputs) != n + 1 or abs(inputs[0] - start) > abs(step) / 2 \
-                or abs(inputs[-1] - end) > abs(step) / 2:
-            raise MeasurementError(f"DC sweep returned {len(inputs)} points from {inputs[0]:.4e} "
-                                   f"to {inputs[-1]:.4e} A; {n + 1} from {start:.4e} to {end:.4e} A "
-                                   "were asked for")
-        return bad, inputs
+        n = len(inputs)
+        if self.index_source:
+            if n > NMAP:
+                raise MeasurementError(f"{what}: {n} points, the index source holds {NMAP}")
+            # Ipd carries the first point's current and the table the rest, so that the cold
+            # first point sees the whole photocurrent from an ordinary source, which source
+            # stepping scales with the supplies (the XSPICE device is not scaled)
+            base = inputs[0]
+            table = [x - base for x in inputs] + [inputs[-1] - base] * (NMAP - n)
+            self.ng.cmd(f"alter ipd dc={base:.9e}")
+            self.ng.cmd("altermod @rg_pdmap[y_array]=[ " + " ".join(f"{x:.9e}" for x in table) + " ]")
+            stepped = self.ng.cmd(f"dc vsidx 0 {n - 0.5} 1", what)
+            got = self.ng.vector("v-sweep")
+            if len(got) != n or any(abs(g - i) > 1e-6 for i, g in enumerate(got)):
+                raise MeasurementError(f"{what}: DC analysis returned {len(got)} points, {n} asked for")
+        else:
+            step = inputs[1] - inputs[0]
+            if any(abs((b - a) - step) > 1e-3 * abs(step) for a, b in zip(inputs, inputs[1:])):
+                raise MeasurementError(f"{what}: a plain DC sweep needs a uniform grid")
+            stepped = self.ng.cmd(f"dc ipd {inputs[0]:.9e} {inputs[-1] + step / 2:.9e} {step:.9e}",
+                                  what)
+            got = self.ng.vector("i-sweep")
+            if len(got) != n or abs(got[0] - inputs[0]) > abs(step) / 4:
+                raise MeasurementError(f"{what}: DC sweep returned {len(got)} points, {n} asked for")
+        self.points += n
+        if not locate:
+            self.stepped += [(what, inputs[k]) for k in stepped]
+        return self.codes()
 
-    def _state(self, index):
-        """Every node voltage of the last analysis at one point (branch currents and the sweep's
-        scale left out)."""
-        names = [v for v in self.ng.vectors() if "#" not in v and v != "i-sweep"]
-        if len(names) < 100:
-            raise SpiceError(f"only {len(names)} node voltages in the DC sweep's plot")
-        return {v: self.ng.value(v, index) for v in names}
-
-    def _matches(self, state, index=0, tol=1e-3):
-        """Whether the last analysis' solution at one point equals a saved state, node by node."""
-        new = self._state(index)
-        diff = {k: abs(new[k] - v) for k, v in state.items() if k in new}
-        node = max(diff, key=diff.get)
-        return diff[node] <= tol, node, diff[node]
-
-    def sweep(self, start, stop, step=FINE, locate=False):
-        """One DC sweep of the photocurrent, each point continuing from the last (R1).
-
-        Where Newton's method cannot reach a grid point from the one before (ngspice then falls
-        back on gmin or source stepping), that part is swept again in steps of 1/8: from one of
-        the last points reached by continuation (1, 3 or 7 steps back) to 1, 3 or 7 steps past the
-        failure, and the sweep is taken up again at the grid after it. ngspice starts every
-        analysis cold, so each start is checked: its solution must equal, node by node within
-        1 mV, the continued solution at that point (a start mid-way through a comparator's swing
-        can land elsewhere; the next candidate is then tried). A refined part that needs stepping
-        itself, or no matching start, voids the run. A coarse locating sweep (locate=True) only
-        places the fine sweep that makes the reading; its points may need stepping."""
-        n = int(round(abs(stop - start) / step))
-        s = step if stop > start else -step
+    def sweep(self, start, stop, locate=False, only=None, coarse=COARSE, fine=FINE):
+        """A static sweep of the photocurrent from start to stop (R1, R21): a coarse pass in steps
+        of 1/4 LSB locates each code change; a second pass, one analysis from start, walks each
+        interval where the code changed in steps of 1/32 LSB, continuing from the state before it,
+        and jumps from the end of one such interval to the start of the next (no code changed
+        between them on the coarse pass). only: the transitions k to refine (default all). A code
+        change that the second pass shows across a jump is refined in a further pass (at most
+        two); a change that still escapes fails. Returns the second pass as a Sweep."""
+        n = int(round(abs(stop - start) / coarse))
+        if n < 1:
+            raise MeasurementError("a sweep needs a range of at least one coarse step")
+        s = coarse if stop > start else -coarse
         grid = [start + i * s for i in range(n + 1)]
-        if locate:
-            _, inputs = self._dc(start, n, s, True)
-            cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
-            return Sweep(inputs, codes_from_voltages(cols, self.vdd))
-        codes, pos, state = [], 0, None
-        while True:
-            bad, _ = self._dc(grid[pos], n - pos, s, False)
-            if state is not None:
-                ok, node, d = self._matches(state)
-                if not ok:
-                    raise SpiceError(f"DC sweep: the restart at {grid[pos]:.4e} A lands {d * 1e3:.1f} mV "
-                                     f"from the continued state at node {node}, the run is void")
-            good = n - pos if bad is None else bad - 1      # last point reached by continuation
-            cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
-            first = 0 if state is None else 1
-            codes += codes_from_voltages([c[first:good + 1] for c in cols], self.vdd)
-            if bad is None:
-                return Sweep(grid, codes)
-            backs = [b for b in (1, 3, 7) if b <= good]
-            if not backs:
-                raise SpiceError(f"DC sweep: point {pos + bad} needed stepping right after a start, "
-                                 "the run is void")
-            saved = {b: self._state(good - b) for b in backs}
-            fail = pos + good + 1                              # the grid point that failed
-            self.log(f"DC sweep: refined around {grid[fail]:.5e} A (a step needed stepping)")
-            pos, state = self._refine(grid, fail, s, saved, codes)
-            if pos == n:
-                return Sweep(grid, codes)
+        sub = int(round(coarse / fine))
+        what = "coarse locating sweep" if locate else "coarse sweep"
+        codes = self._path(grid, what, locate)
 
-    def _refine(self, grid, fail, s, saved, codes):
-        """Sweep from fail - b to at most fail + 7 in steps of s/8, then find a grid point after
-        the failure, 1, 3 or 7 steps on, where a cold start equals the refined solution. Returns
-        (grid index to resume at, the continued state there); the codes of the grid points passed
-        are appended to codes."""
+        def crosses(c0, c1):
+            return any((min(c0, c1) < k <= max(c0, c1)) for k in (only or range(1, 64)))
+
+        windows = {i for i in range(n) if codes[i] != codes[i + 1] and crosses(codes[i], codes[i + 1])}
+        if not self.index_source:
+            return self._windows(grid, codes, windows, s / sub, locate)
+        for attempt in range(3):
+            # the path: both ends, and each refined interval from its start to its end in fine
+            # steps; between refined intervals it jumps (no code changes there on the coarse pass)
+            keep = {0, n} | windows | {i + 1 for i in windows}
+            path, at = [], []
+            for i in sorted(keep):
+                path.append(grid[i])
+                at.append(i)
+                if i in windows:
+                    path += [grid[i] + j * s / sub for j in range(1, sub)]
+                    at += [None] * (sub - 1)
+            codes2 = self._path(path, "refined sweep", locate)
+            coarse_pts = [k for k, i in enumerate(at) if i is not None]
+            missed = set()
+            for a, b in zip(coarse_pts, coarse_pts[1:]):
+                if at[a] not in windows and codes2[a] != codes2[b] and crosses(codes2[a], codes2[b]):
+                    missed |= set(range(at[a], at[b]))     # every coarse interval of the jump
+            if not missed:
+                return Sweep(path, codes2)
+            self.log(f"refined sweep: a code change outside the refined intervals "
+                     f"({len(missed)} coarse intervals), refined again")
+            windows |= missed
+        raise MeasurementError("refined sweep: code changes still outside the refined intervals")
+
+    def _windows(self, grid, codes, windows, f, locate):
+        """The second pass of a deck without the index source: each run of refined intervals is a
+        uniform fine sweep of its own, from one coarse step before it (found cold) to its end; the
+        coarse points between come from the first pass. Serves the trim's readings and the step
+        bench's search, which read positions; the ramp, which reads hysteresis, uses the index
+        source. A fine sweep whose ends disagree with the coarse pass fails (the state one coarse
+        step from a transition must be unique)."""
+        runs = []
+        for i in sorted(windows):
+            if runs and i <= runs[-1][1] + 1:
+                runs[-1][1] = i
+            else:
+                runs.append([i, i])
+        inputs, out, i = [], [], 0
         n = len(grid) - 1
-        top = min(7, n - fail)
-        for b, st in saved.items():
-            m = 8 * (top + b)
-            bad, _ = self._dc(grid[fail - b], m, s / 8, False)
-            match = self._matches(st)
-            if bad is not None or not match[0]:
-                self.log(f"DC sweep: refinement from {b} steps back: stepping at sub-point {bad}, "
-                         f"start {match[2] * 1e3:.2f} mV off at {match[1]}")
-                continue
-            cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
-            ends = {e: self._state(8 * (b + e)) for e in sorted({min(e, top) for e in (1, 3, 7)})}
-            part = codes_from_voltages([c[8::8] for c in cols], self.vdd)   # fail-b+1 .. fail+top
-            for e, est in ends.items():
-                if fail + e < n:
-                    self._dc(grid[fail + e], 0, s, False)
-                    match = self._matches(est)
-                    if not match[0]:
-                        self.log(f"DC sweep: no restart {e} steps on: {match[2] * 1e3:.2f} mV off "
-                                 f"at {match[1]}")
-                        continue
-                if b > 1:
-                    del codes[len(codes) - (b - 1):]
-                codes += part[:b + e]
-                return fail + e, est
-        raise SpiceError(f"DC sweep: no refined continuation past {grid[fail]:.4e} A, the run is void")
+        for a, b in runs:
+            lo = max(a - 1, 0)
+            while i < lo:
+                inputs.append(grid[i])
+                out.append(codes[i])
+                i += 1
+            m = int(round((grid[b + 1] - grid[lo]) / f))
+            piece = [grid[lo] + j * f for j in range(m + 1)]
+            got = self._path(piece, "refined locating sweep" if locate else "refined sweep", locate)
+            if not locate and (got[0] != codes[lo] or got[-1] != codes[b + 1]):
+                raise MeasurementError(f"refined sweep from {grid[lo]:.4e} A: codes {got[0]}..{got[-1]}"
+                                       f" where the coarse pass read {codes[lo]}..{codes[b + 1]}")
+            inputs += piece
+            out += got
+            i = b + 2
+        while i <= n:
+            inputs.append(grid[i])
+            out.append(codes[i])
+            i += 1
+        return Sweep(inputs, out)
 
-    def transition(self, k, lo, hi, step=FINE, locate=False):
+    def transition(self, k, lo, hi, locate=False):
         """Transition k on an up sweep from lo to hi; a search that finds nothing fails."""
-        t = transitions(self.sweep(lo, hi, step, locate))
+        t = transitions(self.sweep(lo, hi, locate, only={k}))
         if k not in t:
             raise MeasurementError(f"transition {k} not found between {lo:.4e} and {hi:.4e} A")
         return t[k]
 
     def read_t63(self, word):
-        """The trim's reading at one word, from a fine sweep (R1). The first reading searches
+        """The trim's reading at one word, from a refined sweep (R1). The first reading searches
         8.5..11.5 uA; later ones search 2 LSB either side of the value that the readings so far
         predict (T63 scales with IREF_eff, 0.9 % a word), and widen to 8.5..11.5 uA if it is not
         there. A search that finds nothing fails."""
@@ -252,21 +285,45 @@ class Converter:
             w0, t0 = min(self.t63_readings.items(), key=lambda kv: abs(kv[0] - word))
             guess = t0 * (1 + (word - w0) * UNIT)
             try:
-                t = self.transition(63, guess - 2 * LSB, guess + 2 * LSB, FINE)
+                t = self.transition(63, guess - 2 * LSB, guess + 2 * LSB)
             except MeasurementError:
-                t = self.transition(63, 8.5e-6, 11.5e-6, FINE)
+                t = self.transition(63, 8.5e-6, 11.5e-6)
         else:
-            t = self.transition(63, 8.5e-6, 11.5e-6, FINE)
+            t = self.transition(63, 8.5e-6, 11.5e-6)
         self.t63_readings[word] = t
         return t
 
     # --- transients -----------------------------------------------------------------------------
+    def hold_supplies(self):
+        """Supply, trim pins and reference constant in a transient (their PWLs at the DC values)."""
+        self.ng.cmd(f"alter @vvdd[pwl] = {pwl_text([(0, self.vdd), (1, self.vdd)])}")
+        for i, b in enumerate(word_bits(self.word)):
+            v = b * self.vdd
+            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl_text([(0, v), (1, v)])}")
+        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl_text([(0, 10e-6), (1, 10e-6)])}")
+
     def step_response(self, i0, i1, t_step, t_stop, tstep=2e-9):
-        """Photocurrent from i0 to i1 at t_step with a 10 ns edge; returns (time, codes)."""
-        pwl = f"[ 0 {i0:.6e} {t_step:.6e} {i0:.6e} {t_step + PD_EDGE:.6e} {i1:.6e} ]"
+        """Photocurrent from i0 to i1 at t_step with a 10 ns edge; returns (time, output columns)."""
+        self.fresh()
+        self.hold_supplies()
+        pwl = pwl_text([(0, i0), (t_step, i0), (t_step + PD_EDGE, i1)])
         self.ng.cmd(f"alter @ipd[pwl] = {pwl}")
         self.ng.cmd(f"alter ipd dc={i0:.6e}")
-        self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", what="transient", stepping_voids=False)
+        self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", "transient")
+        time = self.ng.vector("time")
+        cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
+        return time, cols
+
+    def power_up(self, iph, t_ramp, t_stop, tstep=5e-9):
+        """VDD, the trim pins and IREF rise together from 0 in t_ramp, the photocurrent iph
+        present throughout; returns (time, output columns)."""
+        self.fresh()
+        self.ng.cmd(f"alter @vvdd[pwl] = {pwl_text([(0, 0), (t_ramp, self.vdd)])}")
+        for i, b in enumerate(word_bits(self.word)):
+            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl_text([(0, 0), (t_ramp, b * self.vdd)])}")
+        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl_text([(0, 0), (t_ramp, 10e-6)])}")
+        self.ng.cmd(f"alter @ipd[pwl] = {pwl_text([(0, iph), (1, iph)])}")
+        self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e} uic", "power-up transient")
         time = self.ng.vector("time")
         cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
         return time, cols

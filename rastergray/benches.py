@@ -3,7 +3,8 @@
 Each runs in one ngspice process (rastergray.adc), trims at the corner's process, 1.2 V and 27 C,
 then measures at the corner's (or the point's) supply and temperature, prints its figures as
 'name = number', prints a phase line for each phase, and exits non-zero when a simulation fails, a
-search finds nothing, or a phase ran at the wrong conditions (R5, R6).
+search finds nothing, or a phase ran at the wrong conditions (R5, R6). The bench powerup runs at
+the nominal word without a trim.
 
 Inside signoff the environment gives SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and
 SIGNOFF_VDD; make targets give the same names from rastergray.deck.
@@ -12,19 +13,23 @@ import json
 import os
 import sys
 
-from .adc import FINE, Converter
-from .linearity import LSB, MeasurementError, analyse, binary_to_gray
+from .adc import COARSE, Converter
+from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
 from .phases import TRIM_TEMP, TRIM_VDD, PhaseError, check_phases
 from .trim import TARGET, trim
 
-SWEEP_TOP = 2256 * FINE    # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the grid of the fine step
+SWEEP_TOP = 282 * COARSE   # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the coarse grid
 CODE32 = binary_to_gray(32)
 STEP_AT = 200e-9
 WINDOW = 3.2e-6            # at least 3 us after the step
+CODE21_CENTRE = 21.5 * LSB  # the power-up test's input, 3.36 uA
+RAMP_UP = 10e-6            # the power-up test's supply ramp
+READ_AFTER = 5e-6          # the power-up test reads the word this long after the supply settles
+                           # and after the step from zero
 
 
 class Bench:
-    def __init__(self, env=os.environ):
+    def __init__(self, env=os.environ, index_source=False):
         try:
             self.header = env["SIGNOFF_HEADER"]
             self.netlist = env["SIGNOFF_NETLIST"]
@@ -34,7 +39,8 @@ class Bench:
         except KeyError as e:
             raise MeasurementError(f"missing environment {e}") from None
         self.lines = []
-        self.conv = Converter(self.dir, self.header, self.netlist, log=self.say)
+        self.conv = Converter(self.dir, self.header, self.netlist, log=self.say,
+                              index_source=index_source)
 
     def say(self, line):
         self.lines.append(line)
@@ -60,24 +66,31 @@ class Bench:
     def measure_conditions(self):
         self.conv.set_conditions(self.temp, self.vdd)
 
-    def finish(self):
-        check_phases(self.lines, self.temp, self.vdd)
+    def finish(self, trimmed=True):
+        check_phases(self.lines, self.temp, self.vdd, trimmed)
 
 
 def ramp(b):
     tr = b.do_trim()
     b.measure_conditions()
-    up = b.conv.sweep(0.0, SWEEP_TOP, FINE)
+    up = b.conv.sweep(0.0, SWEEP_TOP)
     b.conv.report_phase("measure")
-    down = b.conv.sweep(SWEEP_TOP, 0.0, FINE)
+    down = b.conv.sweep(SWEEP_TOP, 0.0)
     b.conv.report_phase("measure")
     res = analyse(up, down)
+    stepped = len(b.conv.stepped)
     with open(os.path.join(b.dir, "transfer.json"), "w") as f:
         json.dump({"up": [up.inputs, up.codes], "down": [down.inputs, down.codes],
-                   "trim_word": tr.word}, f)
+                   "trim_word": tr.word, "stepped": b.conv.stepped}, f)
     if not tr.ok:
         b.say("failed trim: codes_in_order and no_missing are printed as 0 (R5)")
-    for name, value in ramp_figures(res, tr.ok).items():
+    for what, x in b.conv.stepped:
+        b.say(f"stepped point: {what} at {x * 1e6:.5f} uA")
+    if stepped:
+        b.say(f"{stepped} points needed gmin or source stepping: the run is void, codes_in_order "
+              "and no_missing are printed as 0 (R1)")
+    b.say(f"DC points solved: {b.conv.points}")
+    for name, value in ramp_figures(res, tr.ok, stepped).items():
         b.figure(name, value, "{:d}" if isinstance(value, int) else "{:.4f}")
     if res.dnl_max_lsb is None:
         b.say(f"no DNL or INL: {res.note}")
@@ -86,17 +99,25 @@ def ramp(b):
     return res
 
 
-def ramp_figures(res, trim_ok):
-    """The ramp bench's figures from a Transfer; a failed trim prints codes_in_order and no_missing
-    as 0 (R5). Figures that can't be computed are left out, never given a default."""
-    fig = {"codes_in_order": res.codes_in_order if trim_ok else 0,
-           "no_missing": res.no_missing if trim_ok else 0}
+def ramp_figures(res, trim_ok, stepped=0):
+    """The ramp bench's figures from a Transfer; a failed trim (R5) or a point that needed stepping
+    (R1) prints codes_in_order and no_missing as 0. Figures that can't be computed are left out,
+    never given a default."""
+    valid = trim_ok and stepped == 0
+    fig = {"codes_in_order": res.codes_in_order if valid else 0,
+           "no_missing": res.no_missing if valid else 0,
+           "stepped_points": stepped}
     if res.dnl_max_lsb is not None:
         fig["dnl_max_lsb"] = res.dnl_max_lsb
         fig["inl_max_lsb"] = res.inl_max_lsb
     if res.hysteresis_max_lsb is not None:
         fig["hysteresis_max_lsb"] = res.hysteresis_max_lsb
     return fig
+
+
+def word_at_end(cols, vdd):
+    """The code that the outputs hold at the transient's last sample."""
+    return codes_from_voltages([[c[-1]] for c in cols], vdd)[0]
 
 
 def settle_time(time, cols, vdd, t_step, word=CODE32):
@@ -124,9 +145,9 @@ def settle_time(time, cols, vdd, t_step, word=CODE32):
 def step(b):
     tr = b.do_trim()
     b.measure_conditions()
-    up = b.conv.sweep(0.0, 6e-6, LSB / 8)
+    # the search for code 32 reads a position, not hysteresis: it may use cold points
+    up = b.conv.sweep(0.0, 6e-6, locate=True, only={32, 33})
     b.conv.report_phase("measure")
-    from .linearity import transitions
     t = transitions(up)
     if 32 not in t or 33 not in t:
         raise MeasurementError("code 32 not found on the up sweep")
@@ -177,7 +198,28 @@ def power(b):
         raise MeasurementError("failed trim: " + tr.reason)
 
 
-BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power}
+def powerup(b):
+    """Start-up: VDD, the trim pins and IREF rise from 0 in 10 us with the input at the centre of
+    code 21; the word 5 us after VDD settles must equal the word that the same input gives 5 us
+    after a step from zero with the supply up, in the same run. Nominal word 10000, no trim."""
+    c = b.conv
+    b.measure_conditions()
+    c.set_word(16)
+    time, cols = c.power_up(CODE21_CENTRE, RAMP_UP, RAMP_UP + READ_AFTER)
+    c.report_phase("measure")
+    w_up = word_at_end(cols, b.vdd)
+    time, cols = c.step_response(0.0, CODE21_CENTRE, STEP_AT, STEP_AT + PD_EDGE_READ + READ_AFTER)
+    c.report_phase("measure")
+    w_step = word_at_end(cols, b.vdd)
+    b.figure("powerup_code", w_up, "{:d}")
+    b.figure("step_code", w_step, "{:d}")
+    b.figure("powerup_match", int(w_up == w_step), "{:d}")
+
+
+PD_EDGE_READ = 10e-9       # the step's edge, before the 5 us of the power-up test's reading
+
+BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power, "powerup": powerup}
+INDEX_SOURCE = {"ramp"}    # benches whose static sweeps read hysteresis (no transients)
 
 
 def main(argv):
@@ -185,9 +227,9 @@ def main(argv):
         print(f"usage: python3 -m rastergray BENCH, BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        b = Bench()
+        b = Bench(index_source=argv[0] in INDEX_SOURCE)
         BENCHES[argv[0]](b)
-        b.finish()
+        b.finish(trimmed=argv[0] != "powerup")
     except (MeasurementError, PhaseError, RuntimeError) as e:
         print(f"bench {argv[0]} failed: {e}", file=sys.stderr, flush=True)
         return 1

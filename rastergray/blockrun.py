@@ -13,13 +13,13 @@ import subprocess
 import sys
 
 from .adc import OSDI, OSDI_DIR
-from .deck import CORNERS, LEAF_BLOCKS, write_run
+from .deck import ALL_CORNERS, LEAF_BLOCKS, write_run
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description="run a block bench at one corner")
     ap.add_argument("deck")
-    ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    ap.add_argument("--corner", default="tt", choices=sorted(ALL_CORNERS))
     ap.add_argument("--seed", type=int, default=None)
     ap.add_argument("--out", default=os.path.join("build", "blocks"))
     ap.add_argument("--cells", default=",".join(LEAF_BLOCKS),

@@ -3,16 +3,15 @@ trim search and the measurement that follows it: the circuit, and with it the mi
 once, and each analysis continues in the same simulator.
 
 Only what the project needs: load a circuit, send commands, read real vectors, and keep every line
-that ngspice prints, so that a caller can fail on an error or on gmin/source stepping.
+that ngspice prints, so that a caller can fail on an error and count the points that needed gmin or
+source stepping. Every analysis runs through one call, NgSpice.cmd.
 """
 import ctypes
 import ctypes.util
 import os
 import re
-import time
 
-# Lines that void a run: ngspice failed, or a point after the first of an analysis needed
-# stepping (R1).
+# Lines that fail a command: ngspice reported an error.
 ERROR_PATTERNS = (
     re.compile(r"^\s*error", re.I),
     re.compile(r"no such vector", re.I),
@@ -121,66 +120,27 @@ class NgSpice:
         self._mark = len(self.log)
         return lines
 
-    def check(self, lines, what, stepping_voids=True):
+    def check(self, lines, what):
         for line in lines:
             for pat in ERROR_PATTERNS:
                 if pat.search(line):
                     raise SpiceError(f"{what}: ngspice said: {line.strip()}")
-        # The first point of an analysis has no point before it to continue from: it is found cold,
-        # and may need stepping. Any later point that needs stepping was not continued from the
-        # point before it, which voids a static sweep (R1).
-        late = [n for n in self.stepped_at if n > 0]
-        if stepping_voids and late:
-            raise SpiceError(f"{what}: point {late[0] + 1} needed gmin or source stepping, "
-                             "the run is void")
 
-    def cmd(self, command, what=None, stepping_voids=True):
-        """Send one command; raise on an error line, or on stepping unless stepping_voids is False
-        (a transient's starting point, which no static figure is read from)."""
+    def cmd(self, command, what=None):
+        """Send one command and wait for it; raise on an error line. Returns the points of the
+        command's analysis, if any, that needed gmin or source stepping, past its first (R1): the
+        first point of an analysis has no point before it to continue from, is found cold and may
+        need stepping; a later one was not continued from the point before it. The caller decides
+        what such points void; a point that no stepping reached ends the analysis with an error
+        line, which raises here."""
         self.new_lines()
         self.points, self.stepped_at = 0, []
         rc = self._lib.ngSpice_Command(command.encode())
         lines = self.new_lines()
         if rc != 0 or self.exited:
             raise SpiceError(f"command failed: {command}")
-        self.check(lines, what or command, stepping_voids)
-        return lines
-
-    def analysis(self, command, what=None, halt_on_stepping=False):
-        """Run one analysis in ngspice's background thread and wait for it. With halt_on_stepping
-        the analysis is halted as soon as a point after its first needs gmin or source stepping
-        (R1: such a sweep is void there anyway), so that a failing corner costs seconds, not the
-        bench's time-out. Returns True when it was halted. Error lines raise."""
-        self.new_lines()
-        self.points, self.stepped_at = 0, []
-        rc = self._lib.ngSpice_Command(("bg_" + command).encode())
-        if rc != 0:
-            raise SpiceError(f"command failed: {command}")
-        halted = False
-        time.sleep(0.01)
-        while self._lib.ngSpice_running():
-            if halt_on_stepping and not halted and any(k > 0 for k in self.stepped_at):
-                self._lib.ngSpice_Command(b"bg_halt")
-                halted = True
-            time.sleep(0.02)
-        lines = self.new_lines()
-        if self.exited:
-            raise SpiceError(f"ngspice exited during: {command}")
-        if halt_on_stepping:
-            # A point after the first that no stepping reached ends the analysis with a
-            # convergence error, and bg_halt reports "Couldn't stop ngspice" when the thread was
-            # inside a stepping procedure (the loop above waited until it had stopped). Either
-            # way the sweep stopped at a point that needed stepping: that point is recorded as
-            # stepped and the caller treats it so (R1); other error lines still raise.
-            conv = [ln for ln in lines if re.search(
-                r"too many iterations|doanalyses|couldn't stop ngspice", ln, re.I)]
-            if conv and self.points > 1:
-                if not any(k > 0 for k in self.stepped_at):
-                    self.stepped_at.append(self.points)
-                lines = [ln for ln in lines if ln not in conv]
-                halted = True
-        self.check(lines, what or command, stepping_voids=False)
-        return halted
+        self.check(lines, what or command)
+        return sorted({k for k in self.stepped_at if k > 0})
 
     def load(self, deck_text):
         """Parse a whole deck (title first, .end last)."""

@@ -22,9 +22,10 @@ def phase_line(name, temper, vdd):
     return f"phase {name}: temper {temper:.3f} C, vdd {vdd:.4f} V"
 
 
-def check_phases(lines, temp, vdd):
+def check_phases(lines, temp, vdd, trimmed=True):
     """lines: what the bench printed. Every 'phase' line must parse; the trim phase must be at
-    27 C, 1.2 V, every other phase at (temp, vdd). At least one trim and one other phase."""
+    27 C, 1.2 V, every other phase at (temp, vdd). At least one trim (unless trimmed is False: a
+    bench at a fixed word) and one other phase."""
     seen = {"trim": 0, "measure": 0}
     for line in lines:
         if not line.startswith("phase"):
@@ -37,6 +38,10 @@ def check_phases(lines, temp, vdd):
         if abs(t - want_t) > 1e-3 or abs(v - want_v) > 1e-3:
             raise PhaseError(f"phase {name} ran at {t} C, {v} V; it should run at {want_t} C, {want_v} V")
         seen["trim" if name == "trim" else "measure"] += 1
-    if not seen["trim"] or not seen["measure"]:
+    if trimmed and not seen["trim"]:
+        raise PhaseError(f"a trim phase and a measurement phase are both needed, saw {seen}")
+    if not trimmed and seen["trim"]:
+        raise PhaseError("a bench at a fixed word ran a trim phase")
+    if not seen["measure"]:
         raise PhaseError(f"a trim phase and a measurement phase are both needed, saw {seen}")
     return True
