@@ -2,104 +2,120 @@
 *
 * Ports: VDD VSS IIN SNS OUT IBC
 *   IIN  photodiode cathode: the photodiode sinks iph = 0..11 uA out of IIN. Source of the
-*        common-gate device CG. Held at 0.18..0.33 V over the corners, moving 11..16 mV
+*        common-gate device CG. Held at 0.18..0.33 V over the corners, moving 11..19 mV
 *        over 0..10 uA.
 *   SNS  input of the regulating amplifier (gate of A). The level above joins SNS to IIN;
 *        the stability bench breaks the loop there.
 *   OUT  sources iph + Is (Is = 1 uA, the bit cells' standing current) into cell 1's input
-*        (an NMOS diode with its cascode, 0.31..0.61 V at tt).
-*   IBC  bias: the reference mirror sinks 2 uA out of IBC, a PMOS diode (VDD-0.41..VDD-0.55 V).
+*        (an NMOS diode with its cascode: 0.36..0.64 V at 1..12 uA slow-cold, 0.72 V at
+*        12 uA ss_hot). Room for OUT up to about VDD - 0.35 V.
+*   IBC  bias: the reference mirror sinks 2 uA out of IBC, a PMOS diode (VDD-0.45..VDD-0.60 V).
 *        Every other current of the block is a copy of it.
 *
-* Function. B sinks a standing Ib = 2 uA from IIN, so CG carries Ib + iph and stays on at
-* iph = 0. P1/P2 copy Ib + iph to node Y; K, a matched copy of half of B, sinks Ib/2 from Y,
-* and iph + Ib/2 = iph + Is leaves Y through the cascode C into OUT: cell 1 gets the same
-* standing current Is that each cell adds for the next. A with its load (PA, F, X) holds IIN still:
-* IIN up -> G down -> CG passes less. The loop gain is kept low on purpose (about 3 at
-* iph = 10 uA, 5.5 at 0): the two poles of the loop (IIN: Cpd/gm_CG; G: about 60 fF times
-* 2/gm_F) pass each other as Cpd runs 1..10 pF and iph 0..10 uA, and a two-pole loop with a
-* gain below about 6 keeps 45 deg wherever its poles sit. The load stack F over X is a
-* narrow replica of CG over A, so G sits at V(IIN) + VGS(CG) at every corner and supply
-* without a bias of its own. Cin (2 pF MIM) keeps the input pole from running far above
-* node G's pole with a 1 pF photodiode.
+* Function. B sinks Is = 1 uA from IIN, so CG carries iph + Is and stays on at iph = 0. A with
+* its load (PA, F, X) holds IIN still: IIN up -> G down -> CG passes less. The loop gain is kept
+* low on purpose (about 3 at iph = 10 uA, 5.5 at 0): the loop's two poles (IIN: Cpd/gm_CG; G:
+* its small C times 1/gm_F) pass each other as Cpd runs 1..10 pF and iph 0..10 uA, and a
+* two-pole loop with a gain below about 6 keeps 45 deg wherever its poles sit. F over X is a
+* narrow replica of CG over A, so G sits at V(IIN) + VGS(CG) without a bias of its own.
+* The output mirror P1:P2 (1:1) copies CG's current iph + Is into OUT. Both sides are cascoded
+* alike (a low-voltage cascode: P1's gate is D, the cascode PC1's drain): PC1 and C are equal,
+* carry the same current and share the gate VQ, so P2's drain Y equals P1's drain D1 at every
+* current, corner and supply, and the ratio does not depend on the PMOS output resistance. VQ
+* follows D down by VGS(NF), which keeps P1 and PC1 both saturated from 1 to 12 uA.
 *
-* Cancelling Ib. B and K copy the same diode NB1 and see nearly the same drain voltage: B's
-* drain is IIN, K's drain Z is held by the cascode KK (gate VNC = NB + VGS(NB2)) 5..15 mV
-* under IIN at every corner. This matters because NMOS lv output resistance is poor here
-* (VA 2..5 V at VDS 0.2..0.8 V even at L = 4..10 um): no NMOS ratio in this block works
-* across different drain voltages. C's gate VQ sits two PMOS diodes (QA, QB) under VDD so
-* that P2's source-drain voltage follows VDD like P1's.
+* Stacks at ss, 1.08 V, -20 C (benches/blocks/conveyor_dc.sp, VDS - VDSsat at iph = 0 / 11 uA;
+* the bench prints every device; worst 61 mV, C at 11 uA):
+*   IIN 0.331/0.318 - B (223/210 mV) - VSS
+*   VDD - P1 (VSG 0.43/0.57; 144/107 mV) - D1 0.839/0.812 - PC1 (95/183 mV) - D 0.654/0.514
+*       - CG (230/95 mV) - IIN
+*   VDD - P2 (145/106 mV) - Y 0.838/0.813 - C (390/61 mV) - OUT 0.358/0.637 (rg_term)
+*   VDD - NF (VGS 0.25/0.23; 579/703 mV) - VQ 0.409/0.285 - NQ (301/177 mV) - VSS
+*   VDD - PA (303/237 mV) - G 0.625/0.691 - A (518/588 mV) - VSS;  G - F - X 0.275/0.309 - X
+*   VDD - PI (diode, VSG 0.55);  VDD - PB (641 mV) - NB 0.287 - NB1 (diode) - VSS
+*   Other corners (not the headroom rule's): ss_hot at 11 uA leaves C and P2 2..8 mV (OUT 0.72 V);
+*   at ff, 85 C P1 and P2 sit 20..36 mV inside VDSsat at 11 uA, with equal drains (gain +0.06 %).
 *
-* Stacks at ss, 1.08 V, -20 C (operating points of benches/blocks/conveyor_dc.sp, node
-* voltages at iph = 0 / 11 uA; the bench prints every device's VDS - VDSsat, worst 65 mV):
-*   VDD - P1 (diode, VSG 0.46/0.57) - D (0.63/0.51) - CG (VDSsat 0.09/0.10) - IIN (0.33/0.32)
-*       - B (VDS = V(IIN), VDSsat about 0.1) - VSS
-*   VDD - P2 - Y (0.54/0.69) - C (gate VQ 0.17) - OUT (0.17/0.40 into the stand-in load)
-*   Y - KK (gate VNC 0.62) - Z (0.32) - K - VSS
-*   VDD - PA - G (0.64/0.69) - A - VSS;   G - F - X (0.28/0.31) - X - VSS
-*   VDD - QA - QM (0.63) - QB - VQ (0.17) - QS (the worst margin, 65 mV) - VSS
+* Matched ratios (only the zero's offset and the gain's drift matter: the chain's gain is
+* trimmed with the reference; sigma from AVT 3.9 / 2.2 mV um at the device's gm/ID, slow-cold):
+*   ratio   carries        polarity gm/ID   W*L per side   sigma(ratio)       offset sigma
+*   B/NB1   Is 1 uA        NMOS     23      80 um2         1.4 %              14 nA
+*   PB/PI   IBC/2 1 uA     PMOS     12      62 / 128 um2   0.42 %             4 nA
+*   P2/P1   iph + Is       PMOS     27..12  78 um2         0.94 % at 1 uA,    9 nA
+*                                                          0.42 % at 11 uA (the gain)
+*   C/PC1 moves Y against D1 by their offset (0.35 mV sigma): under 0.01 %.
+*   Root-sum 18 nA (0.11 LSB). Run: 20 fixed-seed samples (seeds 1..20) of the block bench gave
+*   offset sigma 17.4 nA at tt and 19.8 nA at ss_cold (mean -0.4 / 0.0 nA), gain sigma 0.40 % /
+*   0.44 %.
 *
-* Matched ratios (only the zero's offset matters: the chain's gain is trimmed with the
-* reference; sigma from AVT 3.9 / 2.2 mV um at the device's gm/ID, estimates):
-*   ratio   carries   polarity gm/ID  W*L per device   sigma(ratio)  offset sigma
-*   K/B     Ib 2 uA   NMOS     ~24    160 um2          ~1.0 %         ~20 nA
-*   P2/P1   Ib+iph    PMOS     ~22    160 um2          ~0.55 %        ~11 nA at iph = 0
-*   root-sum ~23 nA (0.15 LSB). Run: 20 fixed-seed mismatch samples of the block bench gave
-*   offset sigma 17.5 nA at tt and 20.1 nA at ss_cold, gain sigma 0.24 % / 0.27 %.
+* Nodes (C from the operating point's Cgg and junctions; tau = C / gm at the smallest current,
+* iph = 0, and at 5 uA; slow-cold, ss_hot in brackets):
+*   node   C                          smallest current     tau at 0 / 5 uA
+*   IIN    Cpd + 2 pF Cin + 0.04 pF   CG at Is = 1 uA      open loop 137 / 27 ns with 3 pF
+*                                                          (190 / 37); the loop shortens it
+*   D      1.0..1.4 pF (P1, P2, NF)   P1 at 1 uA           38 / 15 ns (48 / 18)
+*   D1, Y  0.09..0.19 pF              PC1, C at 1 uA       2.6 / 1.3 ns
+*   VQ     0.27..0.44 pF              NF at 1.5 uA         5 / 8 ns; slews down at 3.4 V/us
+*   G      ~20..60 fF                 F at 0.18 uA         under 10 ns
+*   Step settling (block bench, 3 pF, to 75 nA = 0.5 LSB of the final OUT current), 0 -> 5 uA /
+*   10 -> 5 uA: tt 61 / 68 ns, ss_cold 66 / 63, ss_hot 94 / 84, ff_hot 67 / 76.
 *
-* Nodes (C estimates; the settling is the block bench's transient with the photodiode's
-* 3 pF, to within 75 nA = 0.5 LSB of the final OUT current):
-*   node  C                          smallest current         settling
-*   IIN   3 pF + 2 pF Cin + ~0.2 pF  CG at Ib = 2 uA          these steps: 0 -> 5 uA 102..124 ns,
-*   G     ~60 fF                     F at 0.24 uA             10 -> 5 uA 86..105 ns (tt, ss_cold,
-*   D     ~2.2 pF (P1, P2 gates)     Ib + iph >= 2 uA         ss_hot, ff_hot)
-*   Y     ~0.2 pF                    iph (C is off at 0)
+* Gain error (endpoint 1..10 uA, block bench): tt -0.05 %, ss_cold -0.07 %, ss_hot -0.15 %,
+* ff_hot +0.06 %; crossings ff 1.08 V 85 C -0.04 %, ss 1.32 V -20 C -0.04 %. Over supply and
+* temperature at one process (benches/blocks/conveyor_drift.sp, 1.08..1.32 V, -20..85 C)
+* it moves -0.06..+0.03 % (tt), -0.09..+0.02 % (ss), -0.03..+0.08 % (ff) from 1.2 V, 27 C.
+* Offset (same line, less Is): -2..+4 nA over the corners and supplies.
 *
 .subckt rg_conveyor VDD VSS IIN SNS OUT IBC
-* --- bias: IBC diode (2 uA from the reference mirror); 8u/4u keeps VSG 0.41..0.55 V,
-*     inside the pin's VDD-0.7..VDD-0.2 V window; L = 4 um like its copies PB and PA
-XPI IBC IBC VDD VDD sg13_lv_pmos w=8u l=4u ng=1
-* PB: 1 uA into the NMOS bias stack NB2 over NB1
-XPB VNC IBC VDD VDD sg13_lv_pmos w=4u l=4u ng=1
-* NB2: diode that sets KK's gate VNC = NB + VGS(NB2) (1 uA in 5u/1u)
-XNB2 VNC VNC NB VSS sg13_lv_nmos w=5u l=1u ng=1
-* NB1: bias diode of B and K, two units 5u/8u (long and wide for matching of B and K)
+* --- bias: IBC diode (2 uA from the reference mirror); 16u/8u (two 8u fingers) keeps VSG
+*     0.45..0.60 V, inside the pin's VDD-0.7..VDD-0.2 V window; L = 8 um for a small Early
+*     error in its copies PB and PA, whose drains sit 0.2..0.6 V lower
+XPI IBC IBC VDD VDD sg13_lv_pmos w=16u l=8u ng=2
+* PB: IBC/2 = 1 uA into NB1. 7.8u, not 8u: PB's drain NB sits 0.2..0.6 V below PI's, which
+*     (with B's drain 30..40 mV above NB1's) made Is 2.6 % high at every corner; the narrower
+*     PB leaves -2..+4 nA of offset over the corners and supplies
+XPB NB IBC VDD VDD sg13_lv_pmos w=7.8u l=8u ng=1
+* NB1: bias diode of B and NQ, two units 5u/8u at 0.5 uA (long and wide for B's matching)
 XNB1a NB NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 XNB1b NB NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-* --- standing bias B at IIN: 4 units = 2 uA (0.5 uA per unit, as in NB1); 160 um2 for
-*     matching with K; VDSsat about 0.1 V under IIN's 0.18..0.33 V
+* --- standing bias B at IIN: two units = Is = 1 uA, the current cell 1 must get on top of
+*     iph; CG then stays on at iph = 0. VDSsat about 0.1 V under IIN's 0.18..0.33 V
 XB1 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 XB2 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-XB3 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-XB4 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-* --- K: two of B's four units, cancelling Ib - Is = 1 uA at Y; drain Z held near V(IIN) by KK
-XK1 Z NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-XK2 Z NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-* KK: cascode of K; 9u/1u at 1 uA (the density of the former 2 x 9u/1u at 2 uA), so that Z
-* sits near V(IIN)
-XKKa Y VNC Z VSS sg13_lv_nmos w=9u l=1u ng=1
-* --- common-gate device CG: 20u/0.5u, weak inversion up to 13 uA (VDSsat about 0.1 V,
+* --- common-gate device CG: 20u/0.5u, weak inversion up to 12 uA (VDSsat about 0.1 V,
 *     gm near ID/(n UT) for the input pole); short for a small Cgs on node G
 XCG D G IIN VSS sg13_lv_nmos w=20u l=0.5u ng=2
-* --- P1/P2: PMOS 1:1 copy of Ib + iph; 40u/4u: VSG 0.57 V at 13 uA slow-cold leaves CG
-*     0.18 V of drain; L = 4 um for the ratio across the P1/P2 drain-voltage difference
-XP1 D D VDD VDD sg13_lv_pmos w=40u l=4u ng=4
-XP2 Y D VDD VDD sg13_lv_pmos w=40u l=4u ng=4
-* --- C: output cascode, lifts Y above OUT so that K's cascode KK has room; 40u/0.5u for
-*     a small VSG (C carries iph alone, so Y still rises with iph by VSG(C): the cause of
-*     the -1.1..-1.8 % gain error, P2's drain voltage falling while P1's rises)
-XC OUT VQ Y VDD sg13_lv_pmos w=40u l=0.5u ng=4
-* --- VQ: two PMOS diodes under VDD at 0.25 uA (QS: half a unit of NB1); sized so that
-*     VQ = 0.17 V slow-cold leaves QS 65 mV of margin and KK 125 mV at iph = 0
-XQA QM QM VDD VDD sg13_lv_pmos w=3.75u l=4u ng=1
-XQB VQ VQ QM VDD sg13_lv_pmos w=5u l=0.5u ng=1
-XQS VQ NB VSS VSS sg13_lv_nmos w=2.5u l=8u ng=1
+* --- output mirror, a low-voltage cascode on both sides: P1 (gate D) under PC1, P2 under C.
+*     PC1 and C are equal devices with one gate VQ and one current (iph + Is), so Y = D1 and
+*     P2 sees P1's drain voltage at every current, corner and supply: the ratio no longer
+*     rides on the PMOS output resistance (the first cut's -1.1..-1.8 % came from P2's drain
+*     moving 0.26 V against P1's). 28u/2.8u (four 7u fingers, 78 um2): VSG 0.43..0.59 V
+*     slow-cold at 1..12 uA leaves CG its drain room; at 160 um2 (40u/4u) the step settled
+*     in 118..148 ns instead of 65..98 ns
+XP1 D1 D VDD VDD sg13_lv_pmos w=28u l=2.8u ng=4
+XP2 Y D VDD VDD sg13_lv_pmos w=28u l=2.8u ng=4
+* PC1 and C: 40u/1u, wide for a small VSDsat (C has the least room, above cell 1's input at
+*     up to 0.64 V slow-cold), L = 1 um so that C's drain (OUT) and PC1's (D), 0.1..0.8 V
+*     apart, move Y against D1 by a few mV only
+XPC1 D VQ D1 VDD sg13_lv_pmos w=40u l=1u ng=4
+XC OUT VQ Y VDD sg13_lv_pmos w=40u l=1u ng=4
+* --- VQ = V(D) - VGS(NF): the cascode gate follows D, so the split of P1's VSG between P1
+*     and PC1 holds from 1 to 12 uA (a fixed VQ left no window slow-cold). NF 80u/2u (eight
+*     10u fingers) at 1.5 uA: VGS 0.25 V slow-cold with its body effect (40u/1u: 0.28 V,
+*     which took 25 mV from PC1 and C)
+XNF VDD D VQ VSS sg13_lv_nmos w=80u l=2u ng=8
+* NQ: NF's sink, three units of NB1 (1.5 uA): VQ slews down at about 3.5 V/us with the
+*     cascodes' 0.26..0.44 pF of gate (one unit, 0.5 uA, slowed the step by 20..30 ns)
+XNQa VQ NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
+XNQb VQ NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
+XNQc VQ NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 * --- regulating amplifier: A (common source, gate SNS) with the current source PA
 *     (1.5 uA) and the replica stack F over X as its load. A is short (L = 2 um): its
-*     channel delay stays small at the loop's 3..26 MHz crossover (L = 8 um cost
+*     channel delay stays small at the loop's 2..25 MHz crossover (L = 8 um cost
 *     about 40 deg of margin). Its VGS sets V(IIN).
 XA G SNS VSS VSS sg13_lv_nmos w=3u l=2u ng=1
-XPA G IBC VDD VDD sg13_lv_pmos w=6u l=4u ng=1
+* PA: 3/4 of PI (12u/8u, two 6u fingers), 1.5 uA
+XPA G IBC VDD VDD sg13_lv_pmos w=12u l=8u ng=2
 * F: diode from G to X, a narrow replica of CG; its width sets the loop gain (3..5.5)
 XF G G X VSS sg13_lv_nmos w=1.5u l=0.5u ng=1
 * X: diode under F, the same length as A, so that X follows V(IIN) over the corners
