@@ -1,39 +1,212 @@
-Design review cases of the plan
-===============================
+Design review: findings and what covers them
+============================================
 
-Cases raised by a second reading of the plan and the specification, each checked here by the
-shortest simulation or calculation that shows it, with what became of it. Figures name their run.
+One row for each finding of "rastergray: design review of the plan": R1 to R10 (its first
+table), C1 and C2 ("Second reading of the plan"), R11 to R16 ("Review of the first cut") and R17
+to R21 ("Review of the second release's plan"). The fixes themselves are in "rastergray:
+architecture and budgets".
 
-Case 1: the residue chain must settle precisely, not only cell 1
----------------------------------------------------------------
+- Severity: *high* where the plan as reviewed fails a locked row or lets a run pass falsely;
+  *medium* where it fails only in part of the cases, or breaks CI's time.
+- "CI 849b1f0" is the last clean-clone CI run (2026-12-25, commit 849b1f0, schematic, ngspice).
+- "pending: NAME" is item NAME of the project's list of open items, which CI prints (a row's
+  item by the row's name).
+- "open: to be run in issue 6": no figure in the tree yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - id
+     - finding
+     - severity
+     - test or run
+     - status
+   * - R1
+     - A transient ramp measures comparator delay, not the static transfer (0.7 us late at
+       0.5 LSB/us; fakes hysteresis and DNL at codes 31/32).
+     - high
+     - bench ``ramp``: two-way DC sweep in one ngspice process, each point continuing from the
+       last; ``tests/test_measure.py::test_known_hysteresis_read_back`` (within 0.02 LSB)
+     - test met at CI 849b1f0 (``make test``); pending: transient-ramp (the make target and
+       its rate-halving run are not built)
+   * - R2
+     - Trim arithmetic: IDAC summed into the diode that feeds the unit is a positive feedback;
+       span_pct was undefined, so a one-sided DAC could pass.
+     - high
+     - bench ``trim`` (span_pct = min(-low, high) against the ideal 10 uA at the current cell 1
+       draws), every corner; ``tests/test_span.py::test_one_sided_span_fails``
+     - met at CI 849b1f0: trim_span 12.78 % worst (ff_hot), 13.81 % at tt; crossings: open: to
+       be run in issue 6
+   * - R3
+     - Reference polarity: the cell's input sinks, so RA and RB need sinks, not PMOS sources
+       and two more NMOS mirrors per cell.
+     - high
+     - bench ``trim`` measures at RA with a cell as load; matched-ratio table in the
+       ``rg_bitcell`` header
+     - built (twelve NMOS sinks in ``rg_refmirror``); trim row met at CI 849b1f0; the table is
+       estimates, no mismatch run
+   * - R4
+     - Full scale up to 0.9 LSB below 10 uA: a step from 10 uA starts over range and cells 2 to
+       6 collapse to zero current.
+     - high
+     - bench ``ramp`` sweeps to 11.02 uA; bench ``step`` starts from 10 uA; bench
+       ``bitcell_dc`` (the residue's clamp)
+     - clamp built, code 63 held to 11.02 uA at tt (``make sim``); pending: step-low-word (the
+       step one trim word low is not built)
+   * - R5
+     - Searches that end without finding a transition print passing numbers.
+     - high
+     - ``tests/test_measure.py``: test_missing_code, test_trim_at_range_end_fails,
+       test_code_63_seen_one_way_only, test_trim_wrong_final_word_fails,
+       test_settle_wrong_final_word_gives_window
+     - met at CI 849b1f0 (``make test``)
+   * - R6
+     - The switch from trim conditions (1.2 V, 27 C) to the corner is never checked.
+     - high
+     - every phase prints the temperature and supply read back; ``rastergray.phases``;
+       ``tests/test_measure.py::test_phases_wrong_fail``
+     - met at CI 849b1f0 (``make test``)
+   * - R7
+     - Mismatch, area and headroom: the 0.45 % sigma needed 300 to 930 um2 a device, while
+       lower gm/ID breaks headroom slow-cold.
+     - high
+     - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
+       slow-cold operating points in each block header
+     - open: all 20 samples void at CI 849b1f0 (pending: mismatch_yield); ``make mismatch100``:
+       open: to be run in issue 6; pending: bitcell-slow-cold
+   * - R8
+     - Speed against accuracy and power: matched nodes are slow at small currents, a node cut
+       off at zero is slower still; power under-budgeted.
+     - high
+     - rows settling (bench ``step``) and power (bench ``power``); node tables in the block
+       headers; ``benches/blocks/mirror_tau.sp``
+     - power met at CI 849b1f0 (0.364 mW at tt); settling open (pending: settling)
+   * - R9
+     - CI cost counted without the trims inside each heavy run, the faults' re-runs and the
+       extracted cell.
+     - medium
+     - CI's own time (``.ci/run``); "Bench times of one whole run"
+     - open: 957 s on 8 cores at CI 849b1f0 only because failing corners end early (pending:
+       ci-time)
+   * - R10
+     - model_match can fail on the trim quantiser: one word moves transition 63 by 0.52 LSB.
+     - medium
+     - row model_match: the model bench, at the transistors' word and at word 16 (comes with
+       the model)
+     - pending: model (release 3)
+   * - C1
+     - The whole residue chain must settle precisely (r1 > 62, r2 < 4, r3 < 8, r4 < 16,
+       r5 < 32 LSB), not only cell 1.
+     - high
+     - row settling (bench ``step``, the final word of the whole chain), every corner; node
+       table in the ``rg_bitcell`` header
+     - open: not measured (pending: review-case-1, settling)
+   * - C2
+     - Cell 1's 130 ns tau used PMOS matching for an NMOS doubling mirror; 0.25 % and 450 ns do
+       not both close.
+     - high
+     - ``benches/blocks/mirror_tau.sp`` (tt, ss_cold); matched-ratio table in the
+       ``rg_bitcell`` header; rows mismatch_yield and settling
+     - open: 348 ns at tt, 298 ns at ss_cold (mirror_tau); first cut 0.76 % a ratio, about
+       1.8 % weighted against 0.9 % (estimate) (pending: review-case-2)
+   * - R11
+     - The fold does not track: the selector leaks before the fold when hot; VSEL came from a
+       replica of the cascodes, not of the selector.
+     - high
+     - bench ``cell`` (row cell_residue_sch, residue_err_pct <= 1.0 %) at every corner;
+       ``make crossings``
+     - open: to be run in issue 6 (pending: selbias-tracking)
+   * - R12
+     - Headroom at ss_cold: the stack of diode X, selector, cascode and mirror loses
+       saturation; the macro reads code 63 at zero input.
+     - high
+     - stack table at ss, 1.08 V, -20 C in the ``rg_bitcell`` header; bench ``cell`` and bench
+       ``ramp`` at ss_cold
+     - open: ramp void at ss_cold at CI 849b1f0 (pending: bitcell-slow-cold)
+   * - R13
+     - Settling: from full scale the word still reads 33 after 5 us; node X (9.4 pF) decays
+       towards a 0.1 uA bleed.
+     - high
+     - row settling (bench ``step``) at every corner, from zero and from full scale; node
+       table per cell
+     - open: ff_hot 3200 ns (the window), other corners void at CI 849b1f0 (pending: settling)
+   * - R14
+     - The static transfer has more than one DC solution: node A floats between a cut-off
+       catch and a cut-off selector.
+     - high
+     - rows stepped_points and stepped_points_samples (bench ``ramp``), 0 at every corner and
+       sample; ``tests/test_sweep.py::test_stepped_points_void_the_ramp``
+     - open: to be run in issue 6 (pending: dc-continuity; 6.7 LSB of hysteresis at ff_hot,
+       CI 849b1f0)
+   * - R15
+     - The reference mirror's thirteen feedback loops are not shown stable; its operating
+       point from zero needs source stepping.
+     - high
+     - bench ``loops`` (row loops_stability, >= 45 deg) at every corner; bench ``powerup``
+       (row powerup)
+     - open: to be run in issue 6 (pending: refmirror-op)
+   * - R16
+     - CI's 7 to 16 minutes hold only because failing corners end early; the planted fault
+       re-runs a ramp.
+     - medium
+     - ``tests/faults/doubling_ratio_slip.patch`` (aimed at codes_tt, bench ``ramp``, in this
+       tree); CI's own time; "Bench times of one whole run"
+     - open: the fault is not yet aimed at bench ``cell`` (pending: ci-time)
+   * - R17
+     - The speed budget did not close by its own numbers (18 nodes in cascade, 28 tau), and
+       was set at ss_cold only.
+     - high
+     - node table in the ``rg_bitcell`` header at ss_cold and ss_hot; row settling at every
+       corner, from zero and from full scale
+     - open: to be run in issue 6 (pending: settling)
+   * - R18
+     - A fixed 10 % floor cannot make matched nodes fast; the doubling mirror's polarity sets
+       every block's port direction.
+     - high
+     - speed-and-matching table in the ``rg_bitcell`` header; the top's power table (not in
+       the tree yet); rows settling and power
+     - open: to be run in issue 6 (pending: review-case-2, settling); power met at tt at CI
+       849b1f0
+   * - R19
+     - A dead zone of 0.1 V breaks the fold's round-off budget: the residue dips 0.49 % and
+       0.84 % of Iref against 0.3 %.
+     - high
+     - bench ``cell``: fold_err_pct at every corner and both crossings (``make crossings``)
+     - open: to be run in issue 6
+   * - R20
+     - The accuracy budget counted the DNL margin twice: 0.87 LSB at the narrowest code in
+       all.
+     - high
+     - rows dnl and mismatch_yield (bench ``ramp``); bench ``cell``'s three figures
+     - open: dnl 0.877 LSB at tt, 1.40 LSB at ss_hot at CI 849b1f0 (pending: dnl)
+   * - R21
+     - The cost table did not hold: a ramp took 320 to 351 s under load against 1.5 min; with
+       every corner working about 200 thread-minutes.
+     - medium
+     - coarse two-way sweep refined to 1/32 LSB (``tests/test_sweep.py``); CI's own time;
+       "Bench times of one whole run" from a whole clean-clone run
+     - open: to be run in issue 6 (pending: ci-time)
+
+Case C1: the residue chain must settle precisely, not only cell 1
+-----------------------------------------------------------------
 
 Held. For the step to the centre of code 32 (32.5 LSB) the residues end at r1 = 63, r2 = 2, r3 = 4,
-r4 = 8, r5 = 16 (in LSB of the cell input, Iref / 64). G0 stays 0 only while 2 r5 < 64; because
-each fold doubles an error, that asks r5 < 32, r4 < 16, r3 < 8, r2 < 4 and r1 > 62: every residue
-must settle to half an LSB referred to the input, not just to the right side of a distant
-threshold. The plan's budget (cells 2 to 6 within 100 ns together, on the argument that they sit
-30 LSB or more from their thresholds) is wrong. The settling row judges the whole chain through
-the step bench, which decodes the final word; the budget to hold the cells to is the chain's:
-r1 > 62, r2 < 4, r3 < 8, r4 < 16, r5 < 32 LSB at the end of the window.
+r4 = 8, r5 = 16 (in LSB of the cell input, Iref / 64). G0 stays 0 only while 2 r5 < 64; each fold
+doubles an error, so every residue must settle to half an LSB referred to the input, not just to
+the right side of a distant threshold. The plan's budget (cells 2 to 6 within 100 ns together)
+was wrong. The settling row judges the whole chain through the step bench, which decodes the
+final word. The first cut's node table (``rg_bitcell`` header) shows the slow node: node X of
+every cell carries only the bleed (about 0.1 uA) near its fold and has 9.4 pF on it.
 
-Status: still open, listed in signoff/pending. The first cut's node table (rg_bitcell header)
-shows why: node X of every cell carries only the bleed (about 0.1 uA) near its fold and has
-9.4 pF on it, so a cell whose residue ends near its fold settles in microseconds. The settling row
-runs the chain through the step bench; at tt its static locate of code 32 did not complete in this
-release (sim step tt: a DC sweep void, R1), so no settling figure exists yet.
-
-Case 2: cell 1's speed budget used PMOS matching for an NMOS doubling mirror
----------------------------------------------------------------------------
+Case C2: cell 1's speed budget used PMOS matching for an NMOS doubling mirror
+-----------------------------------------------------------------------------
 
 Held. The architecture's 130 ns tau at 5 uA, gm/ID 10 and 0.25 % sigma uses the PMOS AVT; the
 doubling mirror is NMOS (current flows into IIN). A 1:2:2 NMOS mirror whose units are sized for a
 0.25 % ratio sigma at gm/ID 10 (495 um2 a unit, from AVT 3.9 mV um and Abeta 0.5 % um) has a
 small-signal tau of 348 ns at tt and 298 ns at ss, 1.08 V, -20 C (run: ``python3 -m
-rastergray.blockrun benches/blocks/mirror_tau.sp --cells '' --corner tt`` and ``--corner
-ss_cold``, schematic). 4.2 tau is 1.3 to 1.5 us against the 450 ns given to all of cell 1, so 0.25 %
-and 450 ns do not both close with an NMOS doubling mirror at 5 uA. Still open: the first cut's
-doubling mirror is 40 / 80 um2 a device (2u/10u units), with an estimated ratio sigma of 0.76 %
-each (cell header, matched-ratio table), so cell 1's weighted root-sum is about 1.8 % against the
-0.9 % budget, while its speed is not yet measured. The choice between more current, a PMOS
-doubling mirror with the chain's polarity reversed, or a looser per-ratio split of the 0.9 %
-budget is release-2 work, listed in signoff/pending.
+rastergray.blockrun benches/blocks/mirror_tau.sp --cells '' --corner tt`` and ``--corner ss_cold``,
+schematic). 4.2 tau is 1.3 to 1.5 us against the 450 ns given to all of cell 1. The choice between
+more current, a PMOS doubling mirror with the chain's polarity reversed, or a looser per-ratio
+split of the 0.9 % budget is release-2 work.
