@@ -2,7 +2,7 @@ trim: cell 1's reference current at RA with a real bit cell as load, words 0, 16
 * Prints i_ra_w0_ua, i_ra_w16_ua and i_ra_w31_ua; the post script (rastergray.span) turns them
 * into span_low_pct = 100 (I(w=0) - 10u)/10u, span_high_pct = 100 (I(w=31) - 10u)/10u and
 * span_pct = min(-span_low_pct, span_high_pct), each against the ideal 10 uA.
-* The cell's VSEL comes from rg_selbias on the reference mirror's IBS, as in the macro; the
+* The cell's biases come from rg_selbias on the reference mirror's IBS, as in the macro; the
 * cell's input takes 5 uA + Is and its output drives a terminator.
 * Models, corner, temperature and vdd come from signoff.
 
@@ -25,10 +25,10 @@ XREF VDD 0 IREF IDAC R1A R1B R2A R2B R3A R3B R4A R4B R5A R5B R6A R6B IBC IBS IU 
 XDAC VDD 0 IU T4 T3 T2 T1 T0 IDAC rg_trimdac
 
 * cell 1 as the load of R1A and R1B; the measured current flows in VMA
-XC1 VDD 0 IIN IOUT RA RB VSEL G rg_bitcell
+XC1 VDD 0 IIN IOUT RA RB VSEL VSN VSP VAX G rg_bitcell
 IIN 0 IIN 6u
-XSEL VDD 0 IBS VSEL rg_selbias
-XT VDD 0 IOUT VSEL rg_term
+XSEL VDD 0 IBS VSEL VSN VSP VAX rg_selbias
+XT VDD 0 IOUT rg_term
 CG G 0 50f
 VMA RA R1A 0
 VMB RB R1B 0

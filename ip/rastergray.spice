@@ -21,16 +21,16 @@ Xconv VDD VSS IIN IIN R0 IBC rg_conveyor
 Xref VDD VSS IREF IDAC R1A R1B R2A R2B R3A R3B R4A R4B R5A R5B R6A R6B IBC IBS IU rg_refmirror
 Xdac VDD VSS IU TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IDAC rg_trimdac
 * --- the selectors' shared gate, one for all six cells
-Xsel VDD VSS IBS VSEL rg_selbias
+Xsel VDD VSS IBS VSEL VSN VSP VAX rg_selbias
 * --- six identical folding cells; cell k gives Gray bit 6-k
-Xc1 VDD VSS R0 R1 R1A R1B VSEL G5 rg_bitcell
-Xc2 VDD VSS R1 R2 R2A R2B VSEL G4 rg_bitcell
-Xc3 VDD VSS R2 R3 R3A R3B VSEL G3 rg_bitcell
-Xc4 VDD VSS R3 R4 R4A R4B VSEL G2 rg_bitcell
-Xc5 VDD VSS R4 R5 R5A R5B VSEL G1 rg_bitcell
-Xc6 VDD VSS R5 R6 R6A R6B VSEL G0 rg_bitcell
+Xc1 VDD VSS R0 R1 R1A R1B VSEL VSN VSP VAX G5 rg_bitcell
+Xc2 VDD VSS R1 R2 R2A R2B VSEL VSN VSP VAX G4 rg_bitcell
+Xc3 VDD VSS R2 R3 R3A R3B VSEL VSN VSP VAX G3 rg_bitcell
+Xc4 VDD VSS R3 R4 R4A R4B VSEL VSN VSP VAX G2 rg_bitcell
+Xc5 VDD VSS R4 R5 R5A R5B VSEL VSN VSP VAX G1 rg_bitcell
+Xc6 VDD VSS R5 R6 R6A R6B VSEL VSN VSP VAX G0 rg_bitcell
 * --- terminator: the same input as a cell, so cell 6's output sees what cells 1..5 see
-Xterm VDD VSS R6 VSEL rg_term
+Xterm VDD VSS R6 rg_term
 * --- estimated wire loads (ideal C, wiring only)
 Cw_iin IIN VSS 50f
 Cw_r0 R0 VSS 20f
@@ -53,6 +53,9 @@ Cw_r5b R5B VSS 60f
 Cw_r6a R6A VSS 60f
 Cw_r6b R6B VSS 60f
 Cw_vsel VSEL VSS 120f
+Cw_vsn VSN VSS 120f
+Cw_vsp VSP VSS 120f
+Cw_vax VAX VSS 120f
 Cw_ibc IBC VSS 40f
 Cw_ibs IBS VSS 40f
 Cw_iu IU VSS 40f

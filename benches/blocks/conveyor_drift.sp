@@ -13,7 +13,7 @@ Rpd IIN 0 1G
 Xc VDD 0 IIN IIN OUT IBC rg_conveyor
 Vm OUT OUTL dc 0
 Vsel VSEL 0 0.7
-Xt VDD 0 OUTL VSEL rg_term
+Xt VDD 0 OUTL rg_term
 .control
 set vl = ( 1.2 1.08 1.32 1.2 1.2 1.08 1.08 1.32 1.32 )
 set tl = ( 27 27 27 -20 85 -20 85 -20 85 )

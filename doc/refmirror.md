@@ -1,0 +1,88 @@
+# rg_refmirror: design notes
+
+The header of `ip/rg_refmirror.spice` holds the ports, the tables and the figures; this page
+holds the reasoning behind the revision that added D0's level shift, the VBN replica, the start-up
+fix and the loops' compensation.
+
+## D0 and its cascode (the +0.6 % drift at 85 C)
+
+In the first cut D0's gate was the pin and D0C, gate VBN, sat between them. Then
+V(pin) = VGS(D0) = VDS(D0) + VDS(D0C), so the room for both saturation voltages is
+VGS(D0) - VDSsat(D0) - VDSsat(D0C). Measured (10 uA into 7 fingers of 2u/10u, PSP operating
+point): VGS - VDSsat(D0) = 0.19 V at tt, 0.26 V at ss_cold, only 0.12 V at ff_hot, for every
+finger width and density tried (2u to 0.15u fingers, gm/ID 4 to 10: at most 0.19 V at ff_hot).
+D0C is in weak inversion (VDSsat 0.13..0.14 V), so D0 and D0C can't both hold 50 mV even at tt,
+and at ff_hot not even 0 mV. At tt D0C was already 48 mV *inside* triode; hot it drops further,
+XD0 parts from the copies' drains (13 mV at tt), and IREF_eff drifts (+0.7 % tt, +1.3 % ff over
+-20..85 C, word 16, scratch deck). A self-cascode (D0C's gate at the pin too) has the same room.
+
+The fix moves D0's gate *below* the pin: one of D0's seven fingers becomes NL, a diode at the
+bottoms' gate GN, fed from the pin through RS (119 kOhm rppd). NL's 1/7 of IREF drops 0.17 V
+across RS, so the pin (D0C's drain) sits 0.17..0.19 V above GN, and the room grows by the same.
+D0 (6 fingers) and D0C are now an exact replica of NP and NPC. The pin rises to 0.63 V at ss_cold
+(the rule: <= VDD - 0.3 V = 0.78 V). NL's drain is at GN, 0.1..0.15 V above the cascoded
+bottoms', so it carries a little more than 1/7: a scale error of -0.2 % (tt) to -0.6 % (ss_cold),
+trimmed, that moves 0.05 % over temperature.
+
+## VBN: a replica, not a stack
+
+VBN came from two long NMOS diodes in strong inversion (near their zero-TC point) while D0C is
+in weak inversion (its VGS falls about 1.5 mV/K): hot, XD0 = VBN - VGS(D0C) rose and took D0C's
+room. Now VBN = VGS(MBN) + I RBN, with MBN one finger of the cascodes' kind at their density
+(1.43 uA a finger) and RBN 200 kOhm rppd: every bottom drain sits at I RBN = 0.29..0.31 V at
+every corner, whatever the cascodes' VGS does. 0.29 V is the compromise between D0 hot (VDSsat
+0.24 V at ff_hot) and NPC under VP at 1.08 V (VP = 0.46 V at ss_cold, 0.475 V at ss_hot).
+
+Result (scratch op deck, word 31, R1A at 0.15 V, VDS - VDSsat of D0C): tt 159, ss_cold 222,
+ss_hot 171, ff_hot 96, ff 1.08 V 85 C 107, ss 1.32 V -20 C 204 mV. IREF_eff at word 16 over
+-20..85 C (scratch deck, R1A at 0.4 V): +0.27 % tt, +0.22 % ss, +0.49 % ff (first cut +0.71,
++0.33, +1.26 %). What is left is mostly the sinks against D1 hot (sink/D1 +0.08 % at 27 C,
++0.39 % at 85 C, ff): MB's VDSsat exceeds XREF hot (MB -27 mV at ff_hot), and in triode the
+1 mV between X and X1 (the two amplifiers' systematic offsets differ) costs 0.3 %.
+
+## Start-up (the op from zero)
+
+PBN, the source of the VBN branch, had its gate at VP. VP is made by NP through its cascode NPC,
+whose gate is VBN: VBN -> NPC -> VP -> PBN -> VBN is a loop with a zero-current solution (VBN = 0,
+NPC off, VP = VDD, PBN off). The first cut's op from zero failed both gmin steppings and needed
+source stepping at every word (refdac_dc at tt: 31 of 34 operating points). Now PBN copies MBP
+(gate VBP), and VBP comes from NB, which is uncascoded with its gate at GN: a pin current reaches
+NB whatever VBN is, and no bias depends on itself any more. Source stepping is gone at every
+corner.
+
+A plain op still needs *dynamic gmin stepping* (which completes) at every corner. Traced in
+scratch decks: with gminsteps = 0 the Newton iterations go to NaN; a lone PMOS diode
+(40u/10u) on an ideal 8.55 uA sink needs gmin stepping too, as does a PMOS or NMOS cascoded
+diode on an ideal source, while the same with a 1 MOhm shunt converges. The kit's PSP (OSDI)
+has no junction or FET voltage limiting, so Newton from an all-zero guess overshoots wherever a
+diode is fed by a current. We read it as the simulator's first guess rather than a second solution of the
+circuit: no second solution was seen (refdac_dc's 34 operating points from zero at each of 8
+corners all converge by dynamic gmin, none by source stepping, and the 32 words give DAC steps
+within 0.018 % of IREF). That is not a proof, and a power-up transient was not run. The lead's
+conveyor and cell runs in build/lead show the same message. Not met as the brief asked.
+
+## Loops and their compensation (bench `loops`)
+
+Three loop kinds, each broken by Tian's probe at a port pair of `rg_refmirror_brk`
+(`rg_refmirror` is that subcircuit with the pairs joined, so bench and product share devices):
+
+- sink 1A (for all twelve: same circuit, same NG, same XREF): X against PA's gate. First run:
+  60 deg at 0.15 V but 32 deg at 0.8 V: the loop crossed at 10 MHz, next to the pole of the
+  amplifier's NA/NB mirror (about 6 MHz: 0.23 uA in 0.5u/10u). CC, 0.29 pF MIM at G, makes G
+  dominant: 0.9..2 MHz, >= 73 deg. A MIM cap, because G runs 0.28..0.50 V and a MOS cap there
+  would sit in depletion at some corners.
+- D1 (X1 = pin IDAC against A0's input): NG's 34 pF is dominant; 69..86 deg, 0.2..0.9 MHz.
+- D0's level-shifted diode (RSB against GN): the pin (high impedance) and GN (1.7 pF behind
+  RS) made two poles: 52..55 deg. CS, 0.49 pF MIM across RS, adds a zero: 73..83 deg.
+
+Each loop runs with R1A at 0.15 V and at 0.8 V (a DC source between the cell's RA and R1A, an AC
+short). The loads of the ten other sinks are a 0.4 V source; their loops are sink 1A's.
+
+Cost: CC and CS are 12 x 196 + 324 um2 of MIM; the sink loop is 5x slower than before, so the
+sink's drain-step settling (0.2 us at tt in the first cut) needs a re-run.
+
+## Found on the way (for the lead)
+
+- The lead's new cell holds RA at 0.13 V at ss_cold (0.18 tt, 0.21 ss_hot, 0.24 ff_hot; bench
+  loops, `ra_cell_v`), below the sinks' 0.15 V floor: there the sink's amplifier rails, MC is
+  fully on, X falls to 0.127 V and the sink sinks 9.89 uA instead of 9.94 (-0.5 %).
