@@ -109,9 +109,11 @@ XCL1 K KL VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XCL2 KL KL VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XCT TL NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 * second stage: the pair's output cannot fall below its tail node (A up to 1.2 V when fast and
-* hot), so a PMOS common source against a 1 uA sink restores full levels
-XMS2 KB K VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XS2N KB NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* hot), so a PMOS common source restores full levels. Its load is 400 kOhm of rhigh (136 um), not a
+* current sink: KB then never sits between two current sources, and a DC sweep crosses the flip
+* without gmin stepping (a 1 uA sink there made about half the crossings need it)
+XMS2 KB K VDD VDD sg13_lv_pmos w=8u l=1u ng=1
+XRL2 KB VSS VSS rhigh w=0.5e-6 l=136e-6
 * output inverter: drives a kit cell input and 50 fF (G high when KB is low, past the fold)
 XI3N G KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XI3P G KB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
