@@ -1,5 +1,5 @@
 cell: one rg_bitcell with rg_selbias, ideal references, loaded by rg_term; two-way DC sweep
-* The cell's input takes r + Is (Is = 1 uA, the floor an upstream stage adds; a DC source, so
+* The cell's input takes r + Is (Is = 1.5 uA, the floor an upstream stage adds; a DC source, so
 * its edges do not enter); RA and RB are sunk by ideal 10 uA sources (internal scale k = 1),
 * IBS by an ideal 1 uA. The output drives rg_term through a 0 V meter, so r_out + Is = i(VM).
 * r runs 0 -> 11 uA and back, each point from the last, in 10 nA steps.
@@ -9,7 +9,7 @@ cell: one rg_bitcell with rg_selbias, ideal references, loaded by rg_term; two-w
 *   flip_err_pct     where G rises on the up sweep, less Iref/2 (signed)
 *   hysteresis_pct   G's rise (up sweep) less its fall (down sweep)
 * Models, corner, temperature and vdd come from signoff.
-.param iref=10u is=1u
+.param iref=10u is=1.5u
 VDD VDD 0 {vdd}
 IBS IBS 0 1u
 XS VDD 0 IBS VSEL VSN VSP VAX rg_selbias
@@ -23,8 +23,8 @@ XT VDD 0 T rg_term
 .options method=gear reltol=1e-4
 .control
 let iref = 10u
-let is = 1u
-dc IIN 1u 12u 0.01u
+let is = 1.5u
+dc IIN 1.5u 12.5u 0.01u
 let r = i(VMI) - is
 let rout = i(VM) - is
 let ideal = (2*r lt iref)*2*r + (2*r ge iref)*(2*iref - 2*r)
@@ -32,7 +32,7 @@ let err = rout - ideal
 let inrange = (r ge 0) * (r le iref)
 let aerr = abs(err)*inrange
 let residue_err_pct = 100*vecmax(aerr)/iref
-meas dc efold find err at=6u
+meas dc efold find err at=6.5u
 let fold_err_pct = 100*efold/iref
 let half = vdd/2
 meas dc gup when v(g)=half rise=1
@@ -41,7 +41,7 @@ set res_pct = $&residue_err_pct
 set fold_pct = $&fold_err_pct
 set flip_pct = $&flip_err_pct
 set gup_a = $&gup
-dc IIN 12u 1u -0.01u
+dc IIN 12.5u 1.5u -0.01u
 let half = vdd/2
 meas dc gdn when v(g)=half fall=1
 let hysteresis_pct = 100*($gup_a - gdn)/10u

@@ -44,7 +44,7 @@ XREF VDD 0 IREF IDAC R1A R1B R2A R2B R3A R3B R4A R4B R5A R5B R6A R6B IBC IBS IU
 XC1 VDD 0 IIN IOUT RAC R1B VSEL VSN VSP VAX G rg_bitcell
 XSEL VDD 0 IBS VSEL VSN VSP VAX rg_selbias
 XT VDD 0 IOUT rg_term
-IIN 0 IIN 6u
+IIN 0 IIN 6.5u
 CG G 0 50f
 VSH RAC R1A dc {vsh}
 

@@ -26,7 +26,7 @@ XDAC VDD 0 IU T4 T3 T2 T1 T0 IDAC rg_trimdac
 
 * cell 1 as the load of R1A and R1B; the measured current flows in VMA
 XC1 VDD 0 IIN IOUT RA RB VSEL VSN VSP VAX G rg_bitcell
-IIN 0 IIN 6u
+IIN 0 IIN 6.5u
 XSEL VDD 0 IBS VSEL VSN VSP VAX rg_selbias
 XT VDD 0 IOUT rg_term
 CG G 0 50f

@@ -1,10 +1,10 @@
 * rg_bitcell: one folding bit cell of rastergray (hand-written, sg13_lv only)
 *
 * Ports: VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
-*   IIN   input: r + Is flows in (Is = 1 uA, the floor that the stage before adds). A cascoded
+*   IIN   input: r + Is flows in (Is = 1.5 uA, the floor that the stage before adds). A cascoded
 *         NMOS diode pair (M1c over M1), 0.52..0.73 V at ss 1.08 V -20 C, 0.12..0.27 V at ff_hot.
-*   IOUT  sources r_out + Is into the next cell's IIN (or rg_term); r_out = min(2r, 2Iref - 2r),
-*         clamped where the diode Q runs out of current (past full scale).
+*   IOUT  sources r_out + Is into the next cell's IIN (or rg_term); r_out = min(2r, 2Iref - 2r).
+*         Past full scale the diode Q runs out of current (the clamp) and IOUT keeps 0.5 uA.
 *   RA RB the reference mirror sinks Iref_eff (10 uA) out of each.
 *   VSEL  cascode gate of the reference inputs and the floor sinks (rg_selbias).
 *   VSN VSP VAX  the fold pair's gates and its crossing level, from rg_selbias's replica.
@@ -17,10 +17,11 @@
 *   the diode X; the catch CA (PMOS, gate VSP) takes the excess to VSS. The replica in
 *   rg_selbias biases both so that each carries I0 = 10 nA at the crossing: one conducts as
 *   the other stops, and A never floats.
-*   Node Q: M3 sinks 2r + 2Is, MX4 sources 2(I_X + Fx), FQ sinks Fx, so the diode Q carries
-*   2r - 2I_X + Is = r_out + Is; MO copies it to IOUT. Q and MO are cascoded alike (gate VPC).
-*   Floors (10 % of Iref): X carries I_X + Fx (FX), Q carries r_out + Is; FX, FQ are copies
-*   of NF (1 uA from D), and Fx is cancelled at Q by FQ against MX4's 2Fx.
+*   Node Q: M3 sinks 2r + 2Is, MX4 sources 2(I_X + Fx), so the diode Q carries
+*   2r - 2I_X + 2Is - 2Fx = r_out + 1 uA (Is = 1.5 uA, Fx = 1 uA); MO copies it to IOUT and MISO
+*   adds the other 0.5 uA of Is. Q and MO are cascoded alike (gate VPC).
+*   Floors (10 % of Iref): X carries I_X + Fx (FX, a copy of NF: 1 uA from D), Q carries
+*   r_out + 1 uA. Past full scale Q clamps at zero and MISO keeps 0.5 uA in the next cell.
 *   Bit: a comparator weighs A against VAX, the replica's crossing level; a second stage and
 *   the output inverter make G.
 *
@@ -70,19 +71,17 @@ XM3c Q IIN N3 VSS sg13_lv_nmos w=128u l=2u ng=16
 XD C C VDD VDD sg13_lv_pmos w=100u l=10u ng=20
 XSB C VSEL RA VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XSB2 C VSEL RB VSS sg13_lv_nmos w=80u l=0.5u ng=8
-* MA1: Iref + 2 Is into A (12 of D's fingers, 1.2 % wider: its cascode leaves it less VSD than
-* the diode D); MA1c keeps MA1's drain still while A moves 0.4 V
-XMA1 AD C VDD VDD sg13_lv_pmos w=60.72u l=10u ng=12
+* MA1: Iref + 2 Is = 13 uA into A (13 of D's fingers, 1.2 % wider: its cascode leaves it less VSD
+* than the diode D); MA1c keeps MA1's drain still while A moves 0.4 V
+XMA1 AD C VDD VDD sg13_lv_pmos w=65.78u l=10u ng=13
 XMA1c A VPC AD VDD sg13_lv_pmos w=20u l=1u ng=2
-* --- floors: MF (1 uA, one finger of D) into the NMOS diode NF (cascoded at VSEL); FX, FQ, the
-*     comparator tail CT, its second stage S2N and the VPC bias PVn copy it
+* --- floors: MF (1 uA, one finger of D) into the NMOS diode NF (cascoded at VSEL); FX, the
+*     comparator tail CT and the VPC bias PVn copy it
 XMF NFG C VDD VDD sg13_lv_pmos w=5u l=10u ng=1
 XNFc NFG VSEL NF1 VSS sg13_lv_nmos w=4u l=2u ng=1
 XNF NF1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 XFXc X VSEL FX1 VSS sg13_lv_nmos w=4u l=2u ng=1
 XFX FX1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
-XFQc Q VSEL FQ1 VSS sg13_lv_nmos w=4u l=2u ng=1
-XFQ FQ1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 * --- the fold pair at node A; the replica in rg_selbias is 10x of each at 10x the current
 * SA: 100u/0.5u, weak inversion up to 10 uA, so A drops only 0.18 V from the crossing to
 * I_X = Iref; CA: 20u/0.5u, the catch, drain on VSS
@@ -98,6 +97,8 @@ XQ QD Q VDD VDD sg13_lv_pmos w=80u l=1u ng=8
 XQc Q VPC QD VDD sg13_lv_pmos w=20u l=1u ng=2
 XMO MD Q VDD VDD sg13_lv_pmos w=80u l=1u ng=8
 XMOc IOUT VPC MD VDD sg13_lv_pmos w=20u l=1u ng=2
+* MISO: the other 0.5 uA of Is (one D finger at twice its length), the output's keeper
+XMISO IOUT C VDD VDD sg13_lv_pmos w=5u l=20u ng=1
 * VPC: a narrow PMOS diode at 1 uA (VSG 0.8 V), which leaves Q, MO, MA1 about 0.4 V of VSD
 XPV VPC VPC VDD VDD sg13_lv_pmos w=1u l=10u ng=1
 XPVc VPC VSEL PV1 VSS sg13_lv_nmos w=4u l=2u ng=1

@@ -6,13 +6,13 @@
 *        over 0..10 uA.
 *   SNS  input of the regulating amplifier (gate of A). The level above joins SNS to IIN;
 *        the stability bench breaks the loop there.
-*   OUT  sources iph + Is (Is = 1 uA, the bit cells' standing current) into cell 1's input
+*   OUT  sources iph + Is (Is = 1.5 uA, the bit cells' standing current) into cell 1's input
 *        (an NMOS diode with its cascode: 0.36..0.64 V at 1..12 uA slow-cold, 0.72 V at
 *        12 uA ss_hot). Room for OUT up to about VDD - 0.35 V.
 *   IBC  bias: the reference mirror sinks 2 uA out of IBC, a PMOS diode (VDD-0.45..VDD-0.60 V).
 *        Every other current of the block is a copy of it.
 *
-* Function. B sinks Is = 1 uA from IIN, so CG carries iph + Is and stays on at iph = 0. A with
+* Function. B sinks Is = 1.5 uA from IIN, so CG carries iph + Is and stays on at iph = 0. A with
 * its load (PA, F, X) holds IIN still: IIN up -> G down -> CG passes less. The loop gain is kept
 * low on purpose (about 3 at iph = 10 uA, 5.5 at 0): the loop's two poles (IIN: Cpd/gm_CG; G:
 * its small C times 1/gm_F) pass each other as Cpd runs 1..10 pF and iph 0..10 uA, and a
@@ -78,10 +78,11 @@ XPB NB IBC VDD VDD sg13_lv_pmos w=7.8u l=8u ng=1
 * NB1: bias diode of B and NQ, two units 5u/8u at 0.5 uA (long and wide for B's matching)
 XNB1a NB NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 XNB1b NB NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
-* --- standing bias B at IIN: two units = Is = 1 uA, the current cell 1 must get on top of
+* --- standing bias B at IIN: three units = Is = 1.5 uA, the current cell 1 must get on top of
 *     iph; CG then stays on at iph = 0. VDSsat about 0.1 V under IIN's 0.18..0.33 V
 XB1 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 XB2 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
+XB3 IIN NB VSS VSS sg13_lv_nmos w=5u l=8u ng=1
 * --- common-gate device CG: 20u/0.5u, weak inversion up to 12 uA (VDSsat about 0.1 V,
 *     gm near ID/(n UT) for the input pole); short for a small Cgs on node G
 XCG D G IIN VSS sg13_lv_nmos w=20u l=0.5u ng=2
