@@ -26,7 +26,7 @@
 *   the output inverter make G.
 *
 * Stacks at ss, 1.08 V, -20 C (bench cell, r = 0 / 5 / 10 uA; V):
-*   VDD - X (diode, 80u/1u) - X 0.712/0.712/0.635 - SA - A 0.775/0.619/0.442 - M2c - N2
+*   VDD - X (diode, 160u/2u) - X 0.712/0.712/0.635 - SA - A 0.775/0.619/0.442 - M2c - N2
 *       0.271/0.337/0.363 - M2 - VSS           (M2c VDS 0.08 at r = 10 uA: the tight spot)
 *   VDD - MA1 - AD - MA1c (gate VPC) - A;  A - CA - VSS
 *   IIN 0.52/0.66/0.72 - M1c (diode) - N1 0.27/0.34/0.37 - M1 (diode) - VSS
@@ -39,7 +39,7 @@
 *   M2/M1      NMOS  2 (past fold)   12     72 / 36        0.95 %
 *   M3/M1      NMOS  1               12     72 / 36        0.95 %
 *   MA1/D      PMOS  1 (Iref)        10     600 / 1000     0.11 %
-*   MX4/X      PMOS  2 (past fold)   25     160 / 80       0.74 %
+*   MX4/X      PMOS  2 (past fold)   25     640 / 320      0.37 %
 *   MO/Q       PMOS  1               15     80 / 80        0.52 %
 *   FX, FQ/NF  NMOS  2, 1 of Fx      15     20 / 20        1.3 % of 1 uA (0.2 % of Iref)
 *   Weighted root-sum about 2.5 % below the fold and 3 % past it, against the 0.9 % budget
@@ -87,10 +87,11 @@ XFX FX1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 * I_X = Iref; CA: 20u/0.5u, the catch, drain on VSS
 XSA X VSN A VSS sg13_lv_nmos w=100u l=0.5u ng=10
 XCA VSS VSP A VDD sg13_lv_pmos w=20u l=0.5u ng=2
-* --- X: diode of I_X + Fx, 80u/1u (W/L 80: VSG 0.37..0.45 V at ss_cold, so X stays above A);
-*     MX4 = 2 X, 2 % wider (it makes up the I_X that M2 loses as A falls), sources 2 (I_X + Fx)
-XX X X VDD VDD sg13_lv_pmos w=80u l=1u ng=8
-XMX4 Q X VDD VDD sg13_lv_pmos w=163.2u l=1u ng=16
+* --- X: diode of I_X + Fx, 160u/2u (W/L 80: VSG 0.37..0.45 V at ss_cold, so X stays above A;
+*     L = 2 um halves the drain-voltage error against MX4, whose drain is the Q node);
+*     MX4 = 2 X, 1.5 % wider (it makes up the I_X that M2 loses as A falls), sources 2 (I_X + Fx)
+XX X X VDD VDD sg13_lv_pmos w=160u l=2u ng=16
+XMX4 Q X VDD VDD sg13_lv_pmos w=324.8u l=2u ng=32
 * --- output: the diode Q (cascoded by Qc, gate on Q below the cascode) carries r_out + Is;
 *     MO with MOc copies it 1:1, both drains at VPC + VSG(cascode)
 XQ QD Q VDD VDD sg13_lv_pmos w=80u l=1u ng=8

@@ -19,10 +19,8 @@ OSDI_DIR = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/osdi")
 OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 OUTPUTS = ["g5", "g4", "g3", "g2", "g1", "g0"]
-FINE = LSB / 32           # the refined step of the static sweeps (R1, R21)
-COARSE = LSB / 4          # the coarse step; each code change is refined to FINE
+FINE = LSB / 32           # the step of the static sweeps (R1)
 PD_EDGE = 10e-9           # photocurrent edges in transients
-NMAP = 1200               # grid points the index source can hold in one analysis
 
 
 LEAF_BLOCKS = ("rg_conveyor", "rg_bitcell", "rg_term", "rg_selbias", "rg_refmirror", "rg_trimdac")
@@ -34,18 +32,12 @@ def defined_subckts(path):
         return {ln.split()[1].lower() for ln in f if ln.lower().startswith(".subckt")}
 
 
-def deck_text(header, netlist, index_source=False):
+def deck_text(header, netlist):
     """The bench's deck around the macro. The netlist signoff gives ($SIGNOFF_NETLIST) holds the
     bench's own block (rg_bitcell, schematic or extracted); each leaf block that it does not define
     comes from its schematic in ip/. Ipd is the photocurrent (a sink out of IIN); its PWL is set
     per transient by alter. The supply, the trim pins and the reference carry a PWL too, constant
-    unless a power-up transient sets it.
-
-    index_source adds the static sweeps' photocurrent: a second sink out of IIN whose current is a
-    table of the grid point's index (an XSPICE pwl of the voltage of Vsidx), so that one DC analysis
-    can follow any monotonic grid, coarse where no code changes and fine where one does (R21). The
-    table is set by altermod before each sweep, and reads 0 A while Vsidx is at 0. Only benches
-    without transients take it: an XSPICE device makes ngspice tighten the transient's trtol."""
+    unless a power-up transient sets it."""
     have = defined_subckts(netlist)
     rest = [os.path.join(ROOT, "ip", b + ".spice") for b in LEAF_BLOCKS if b not in have]
     lines = [
@@ -56,19 +48,14 @@ def deck_text(header, netlist, index_source=False):
         f".include {os.path.join(ROOT, 'ip', 'rastergray.spice')}",
         f".include {os.path.join(ROOT, 'benches', 'rg_bench.inc')}",
         f".include {STDCELL}",
-        # gminsteps=0: a cold operating point goes straight to source stepping (4 s, not 17 s)
-        ".options method=gear reltol=1e-4 gminsteps=0",
+        # ngspice's own order for a point that does not converge: dynamic gmin stepping, then
+        # source stepping (source stepping alone failed on points past full scale)
+        ".options method=gear reltol=1e-4",
         "Vvdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "Ipd IIN 0 dc 0 pwl(0 0 1 0)",
         "Xpd IIN 0 rg_pd cpd=3p",
         "Xiref VDD IREF 0 rg_iref iref=10u",
     ]
-    if index_source:
-        xs = " ".join(str(i) for i in range(NMAP))
-        lines += ["Vsidx SIDX 0 dc 0",
-                  "Apdmap %v(SIDX) %i(IIN) rg_pdmap",
-                  f".model rg_pdmap pwl(x_array=[{xs}] y_array=[{' '.join('0' for _ in range(NMAP))}]"
-                  " input_domain=1e-6 fraction=true)"]
     for i in range(5):
         lines.append(f"Vt{4 - i} TRIM{4 - i} 0 dc 0 pwl(0 0 1 0)")
     lines.append("Xdut VDD 0 IIN IREF TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 G5 G4 G3 G2 G1 G0 rastergray")
@@ -83,11 +70,9 @@ def pwl_text(points):
 
 
 class Converter:
-    """The whole converter in one ngspice process. index_source: the deck carries the static
-    sweeps' index-mapped photocurrent (see deck_text); without it the static sweeps are plain
-    uniform DC sweeps of Ipd."""
+    """The whole converter in one ngspice process; the static sweeps are uniform DC sweeps of Ipd."""
 
-    def __init__(self, workdir, header, netlist, log=print, index_source=True):
+    def __init__(self, workdir, header, netlist, log=print):
         self.workdir = workdir
         self.log = log
         os.makedirs(workdir, exist_ok=True)
@@ -95,12 +80,12 @@ class Converter:
         for cmd in ["set num_threads=1", "set ngbehavior=hsa"] + [
                 f"osdi {os.path.join(OSDI_DIR, f)}" for f in OSDI]:
             self.ng.cmd(cmd)
-        # A point that gmin and source stepping can't reach would otherwise fall back on a 10 us
-        # transient for its operating point; here that fallback is 100 ns long, and such a point
-        # still counts as stepped (R1).
-        self.ng.cmd("optran 1 0 1 10n 100n 0")
-        self.index_source = index_source
-        text = deck_text(header, netlist, index_source)
+        # optran: plain Newton first, then dynamic gmin stepping, then source stepping (source
+        # stepping alone failed on points past full scale); a point that none of them reaches
+        # would otherwise fall back on a 10 us transient for its operating point, here 100 ns,
+        # and such a point still counts as stepped (R1).
+        self.ng.cmd("optran 0 1 1 10n 100n 0")
+        text = deck_text(header, netlist)
         with open(os.path.join(workdir, "bench.sp"), "w") as f:
             f.write(text)
         self.ng.load(text)
@@ -157,120 +142,36 @@ class Converter:
         position, not hysteresis, may use cold points)."""
         self.fresh()
         n = len(inputs)
-        if self.index_source:
-            if n > NMAP:
-                raise MeasurementError(f"{what}: {n} points, the index source holds {NMAP}")
-            # Ipd carries the first point's current and the table the rest, so that the cold
-            # first point sees the whole photocurrent from an ordinary source, which source
-            # stepping scales with the supplies (the XSPICE device is not scaled)
-            base = inputs[0]
-            table = [x - base for x in inputs] + [inputs[-1] - base] * (NMAP - n)
-            self.ng.cmd(f"alter ipd dc={base:.9e}")
-            self.ng.cmd("altermod @rg_pdmap[y_array]=[ " + " ".join(f"{x:.9e}" for x in table) + " ]")
-            stepped = self.ng.cmd(f"dc vsidx 0 {n - 0.5} 1", what)
-            got = self.ng.vector("v-sweep")
-            if len(got) != n or any(abs(g - i) > 1e-6 for i, g in enumerate(got)):
-                raise MeasurementError(f"{what}: DC analysis returned {len(got)} points, {n} asked for")
-        else:
-            step = inputs[1] - inputs[0]
-            if any(abs((b - a) - step) > 1e-3 * abs(step) for a, b in zip(inputs, inputs[1:])):
-                raise MeasurementError(f"{what}: a plain DC sweep needs a uniform grid")
-            stepped = self.ng.cmd(f"dc ipd {inputs[0]:.9e} {inputs[-1] + step / 2:.9e} {step:.9e}",
-                                  what)
-            got = self.ng.vector("i-sweep")
-            if len(got) != n or abs(got[0] - inputs[0]) > abs(step) / 4:
-                raise MeasurementError(f"{what}: DC sweep returned {len(got)} points, {n} asked for")
+        step = inputs[1] - inputs[0]
+        if any(abs((b - a) - step) > 1e-3 * abs(step) for a, b in zip(inputs, inputs[1:])):
+            raise MeasurementError(f"{what}: a plain DC sweep needs a uniform grid")
+        stepped = self.ng.cmd(f"dc ipd {inputs[0]:.9e} {inputs[-1] + step / 2:.9e} {step:.9e}",
+                              what)
+        got = self.ng.vector("i-sweep")
+        if len(got) != n or abs(got[0] - inputs[0]) > abs(step) / 4:
+            raise MeasurementError(f"{what}: DC sweep returned {len(got)} points, {n} asked for")
         self.points += n
         if not locate:
             self.stepped += [(what, inputs[k]) for k in stepped]
         return self.codes()
 
-    def sweep(self, start, stop, locate=False, only=None, coarse=COARSE, fine=FINE):
-        """A static sweep of the photocurrent from start to stop (R1, R21): a coarse pass in steps
-        of 1/4 LSB locates each code change; a second pass, one analysis from start, walks each
-        interval where the code changed in steps of 1/32 LSB, continuing from the state before it,
-        and jumps from the end of one such interval to the start of the next (no code changed
-        between them on the coarse pass). only: the transitions k to refine (default all). A code
-        change that the second pass shows across a jump is refined in a further pass (at most
-        two); a change that still escapes fails. Returns the second pass as a Sweep."""
-        n = int(round(abs(stop - start) / coarse))
+    def sweep(self, start, stop, locate=False, fine=FINE):
+        """A static sweep of the photocurrent from start to stop in steps of 1/32 LSB (R1): one DC
+        analysis, each point continuing from the one before, the first found cold. Every code
+        change is therefore met in 1/32-LSB steps from the state before it. (A coarse pass of
+        1/4 LSB was tried first: at that step cells 5 and 6 cross their fold in one DC step and
+        about one crossing in two needs gmin stepping, see doc/bitcell.md.) Returns a Sweep."""
+        n = int(round(abs(stop - start) / fine))
         if n < 1:
-            raise MeasurementError("a sweep needs a range of at least one coarse step")
-        s = coarse if stop > start else -coarse
+            raise MeasurementError("a sweep needs a range of at least one step")
+        s = fine if stop > start else -fine
         grid = [start + i * s for i in range(n + 1)]
-        sub = int(round(coarse / fine))
-        what = "coarse locating sweep" if locate else "coarse sweep"
-        codes = self._path(grid, what, locate)
-
-        def crosses(c0, c1):
-            return any((min(c0, c1) < k <= max(c0, c1)) for k in (only or range(1, 64)))
-
-        windows = {i for i in range(n) if codes[i] != codes[i + 1] and crosses(codes[i], codes[i + 1])}
-        if not self.index_source:
-            return self._windows(grid, codes, windows, s / sub, locate)
-        for attempt in range(3):
-            # the path: both ends, and each refined interval from its start to its end in fine
-            # steps; between refined intervals it jumps (no code changes there on the coarse pass)
-            keep = {0, n} | windows | {i + 1 for i in windows}
-            path, at = [], []
-            for i in sorted(keep):
-                path.append(grid[i])
-                at.append(i)
-                if i in windows:
-                    path += [grid[i] + j * s / sub for j in range(1, sub)]
-                    at += [None] * (sub - 1)
-            codes2 = self._path(path, "refined sweep", locate)
-            coarse_pts = [k for k, i in enumerate(at) if i is not None]
-            missed = set()
-            for a, b in zip(coarse_pts, coarse_pts[1:]):
-                if at[a] not in windows and codes2[a] != codes2[b] and crosses(codes2[a], codes2[b]):
-                    missed |= set(range(at[a], at[b]))     # every coarse interval of the jump
-            if not missed:
-                return Sweep(path, codes2)
-            self.log(f"refined sweep: a code change outside the refined intervals "
-                     f"({len(missed)} coarse intervals), refined again")
-            windows |= missed
-        raise MeasurementError("refined sweep: code changes still outside the refined intervals")
-
-    def _windows(self, grid, codes, windows, f, locate):
-        """The second pass of a deck without the index source: each run of refined intervals is a
-        uniform fine sweep of its own, from one coarse step before it (found cold) to its end; the
-        coarse points between come from the first pass. Serves the trim's readings and the step
-        bench's search, which read positions; the ramp, which reads hysteresis, uses the index
-        source. A fine sweep whose ends disagree with the coarse pass fails (the state one coarse
-        step from a transition must be unique)."""
-        runs = []
-        for i in sorted(windows):
-            if runs and i <= runs[-1][1] + 1:
-                runs[-1][1] = i
-            else:
-                runs.append([i, i])
-        inputs, out, i = [], [], 0
-        n = len(grid) - 1
-        for a, b in runs:
-            lo = max(a - 1, 0)
-            while i < lo:
-                inputs.append(grid[i])
-                out.append(codes[i])
-                i += 1
-            m = int(round((grid[b + 1] - grid[lo]) / f))
-            piece = [grid[lo] + j * f for j in range(m + 1)]
-            got = self._path(piece, "refined locating sweep" if locate else "refined sweep", locate)
-            if not locate and (got[0] != codes[lo] or got[-1] != codes[b + 1]):
-                raise MeasurementError(f"refined sweep from {grid[lo]:.4e} A: codes {got[0]}..{got[-1]}"
-                                       f" where the coarse pass read {codes[lo]}..{codes[b + 1]}")
-            inputs += piece
-            out += got
-            i = b + 2
-        while i <= n:
-            inputs.append(grid[i])
-            out.append(codes[i])
-            i += 1
-        return Sweep(inputs, out)
+        what = "locating sweep" if locate else "sweep"
+        return Sweep(grid, self._path(grid, what, locate))
 
     def transition(self, k, lo, hi, locate=False):
         """Transition k on an up sweep from lo to hi; a search that finds nothing fails."""
-        t = transitions(self.sweep(lo, hi, locate, only={k}))
+        t = transitions(self.sweep(lo, hi, locate))
         if k not in t:
             raise MeasurementError(f"transition {k} not found between {lo:.4e} and {hi:.4e} A")
         return t[k]

@@ -13,12 +13,12 @@ import json
 import os
 import sys
 
-from .adc import COARSE, Converter
+from .adc import FINE, Converter
 from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
 from .phases import TRIM_TEMP, TRIM_VDD, PhaseError, check_phases
 from .trim import TARGET, trim
 
-SWEEP_TOP = 282 * COARSE   # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the coarse grid
+SWEEP_TOP = 2256 * FINE    # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the sweep grid
 CODE32 = binary_to_gray(32)
 STEP_AT = 200e-9
 WINDOW = 3.2e-6            # at least 3 us after the step
@@ -29,7 +29,7 @@ READ_AFTER = 5e-6          # the power-up test reads the word this long after th
 
 
 class Bench:
-    def __init__(self, env=os.environ, index_source=False):
+    def __init__(self, env=os.environ):
         try:
             self.header = env["SIGNOFF_HEADER"]
             self.netlist = env["SIGNOFF_NETLIST"]
@@ -39,8 +39,7 @@ class Bench:
         except KeyError as e:
             raise MeasurementError(f"missing environment {e}") from None
         self.lines = []
-        self.conv = Converter(self.dir, self.header, self.netlist, log=self.say,
-                              index_source=index_source)
+        self.conv = Converter(self.dir, self.header, self.netlist, log=self.say)
 
     def say(self, line):
         self.lines.append(line)
@@ -146,7 +145,7 @@ def step(b):
     tr = b.do_trim()
     b.measure_conditions()
     # the search for code 32 reads a position, not hysteresis: it may use cold points
-    up = b.conv.sweep(0.0, 6e-6, locate=True, only={32, 33})
+    up = b.conv.sweep(0.0, 6e-6, locate=True)
     b.conv.report_phase("measure")
     t = transitions(up)
     if 32 not in t or 33 not in t:
@@ -219,7 +218,6 @@ def powerup(b):
 PD_EDGE_READ = 10e-9       # the step's edge, before the 5 us of the power-up test's reading
 
 BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power, "powerup": powerup}
-INDEX_SOURCE = {"ramp"}    # benches whose static sweeps read hysteresis (no transients)
 
 
 def main(argv):
@@ -227,7 +225,7 @@ def main(argv):
         print(f"usage: python3 -m rastergray BENCH, BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
         return 2
     try:
-        b = Bench(index_source=argv[0] in INDEX_SOURCE)
+        b = Bench()
         BENCHES[argv[0]](b)
         b.finish(trimmed=argv[0] != "powerup")
     except (MeasurementError, PhaseError, RuntimeError) as e:

@@ -1,11 +1,11 @@
-"""Short tests of the static sweep's two passes (rastergray.adc.Converter.sweep) on a synthetic
-converter: a quantiser with known transitions and a known hysteresis stands in for ngspice, so the
-answer is known. Also the corner table read from the locked limits."""
+"""Short tests of the static sweep (rastergray.adc.Converter.sweep) on a synthetic converter: a
+quantiser with known transitions and a known hysteresis stands in for ngspice, so the answer is
+known. Also the corner table read from the locked limits."""
 import pytest
 
 from rastergray import deck
-from rastergray.adc import COARSE, FINE, Converter
-from rastergray.benches import ramp_figures, word_at_end
+from rastergray.adc import FINE, Converter
+from rastergray.benches import SWEEP_TOP, ramp_figures, word_at_end
 from rastergray.linearity import LSB, MeasurementError, analyse, binary_to_gray, transitions
 from rastergray.phases import PhaseError, check_phases, phase_line
 
@@ -14,87 +14,51 @@ class FakeConverter(Converter):
     """Converter whose analyses are a quantiser: T_k = (k + offset_k) LSB on the way up and
     hysteresis h LSB lower on the way down; each analysis follows its path from its first point."""
 
-    def __init__(self, h=0.0, shift=None, index_source=True, lie=0):
-        self.index_source = index_source
+    def __init__(self, h=0.0, shift=None):
         self.stepped, self.points, self.log = [], 0, lambda *_: None
         self.t = {k: (k + 0.3 + (shift or {}).get(k, 0.0)) * LSB for k in range(1, 64)}
         self.h = h * LSB
         self.calls = []
-        self.lie = lie          # refined analyses that show a code change across a jump
 
     def _path(self, inputs, what, locate):
         self.calls.append((what, len(inputs)))
         self.points += len(inputs)
         up = inputs[-1] > inputs[0]
-        codes = []
-        for x in inputs:
-            codes.append(sum(1 for k in range(1, 64)
-                             if x >= (self.t[k] if up else self.t[k] - self.h)))
-        if self.lie and len(self.calls) > 1:
-            self.lie -= 1
-            step = abs(inputs[1] - inputs[0]) if len(inputs) > 1 else 0
-            jumps = [b for b in range(1, len(inputs))
-                     if abs(inputs[b] - inputs[b - 1]) > 1.5 * FINE and b + 1 < len(inputs)]
-            if jumps:
-                b = jumps[len(jumps) // 2]
-                codes[b] = min(codes[b] + 1, 63)
-        return codes
+        return [sum(1 for k in range(1, 64) if x >= (self.t[k] if up else self.t[k] - self.h))
+                for x in inputs]
 
 
 def test_transitions_on_the_fine_grid_both_ways():
     c = FakeConverter(h=0.1)
-    top = 282 * COARSE
-    up, down = c.sweep(0.0, top), c.sweep(top, 0.0)
+    up, down = c.sweep(0.0, SWEEP_TOP), c.sweep(SWEEP_TOP, 0.0)
     res = analyse(up, down)
     assert res.codes_in_order == 64
     for k in range(1, 64):
         assert abs(res.t_up[k] - c.t[k]) <= FINE / 2 + 1e-15
         assert abs(res.t_down[k] - (c.t[k] - c.h)) <= FINE / 2 + 1e-15
     assert abs(res.hysteresis_max_lsb - 0.1) <= 1 / 32 + 1e-9
-    # two analyses a direction: coarse, 283 points; refined, 9 a code change and both ends
-    assert [n for _, n in c.calls] == [283, 2 + 9 * 63] * 2
-    assert c.points == 2 * (283 + 569)   # 1704: "about 1,600" (R21)
+    # one analysis a direction, every point 1/32 LSB from the one before
+    assert [n for _, n in c.calls] == [2257, 2257]
+    assert c.points == 2 * 2257
 
 
-def test_a_change_outside_the_refined_intervals_is_refined_again():
-    good = transitions(FakeConverter().sweep(0.0, 282 * COARSE))
-    c = FakeConverter(lie=1)   # the first refined pass shows a code change across a jump
-    got = transitions(c.sweep(0.0, 282 * COARSE))
-    assert len(c.calls) == 3 and c.calls[2][1] > c.calls[1][1]
-    assert got == good
-
-
-def test_a_change_that_keeps_escaping_fails():
-    c = FakeConverter(lie=10)
-    with pytest.raises(MeasurementError):
-        c.sweep(0.0, 282 * COARSE)
-
-
-def test_only_one_transition_refined():
+def test_the_grid_is_uniform_and_ends_at_stop():
     c = FakeConverter()
-    sw = c.sweep(8.5e-6, 11.5e-6, only={63})
-    assert abs(transitions(sw)[63] - c.t[63]) <= FINE / 2 + 1e-15
-    assert c.calls[1][1] == 2 + 9        # both ends, and T63's interval in fine steps
-
-
-def test_windows_without_the_index_source():
-    c = FakeConverter(index_source=False)
-    sw = c.sweep(0.0, 6e-6, locate=True, only={32, 33})
-    t = transitions(sw)
-    for k in (32, 33):
-        assert abs(t[k] - c.t[k]) <= FINE / 2 + 1e-15
-    assert abs(t[31] - c.t[31]) <= COARSE   # not refined: read on the coarse grid
+    sw = c.sweep(8.5e-6, 11.5e-6)
+    xs = sw.inputs
+    assert abs(xs[0] - 8.5e-6) < 1e-15 and abs(xs[-1] - 11.5e-6) <= FINE / 2
+    assert all(abs((b - a) - FINE) < 1e-15 for a, b in zip(xs, xs[1:]))
 
 
 def test_too_short_a_sweep_fails():
     with pytest.raises(MeasurementError):
-        FakeConverter().sweep(1e-6, 1e-6 + COARSE / 3)
+        FakeConverter().sweep(1e-6, 1e-6 + FINE / 3)
 
 
 # --- figures of the ramp and the power-up test -----------------------------------------------
 def test_stepped_points_void_the_ramp():
     c = FakeConverter()
-    res = analyse(c.sweep(0.0, 282 * COARSE), c.sweep(282 * COARSE, 0.0))
+    res = analyse(c.sweep(0.0, SWEEP_TOP), c.sweep(SWEEP_TOP, 0.0))
     assert ramp_figures(res, True, 0)["codes_in_order"] == 64
     fig = ramp_figures(res, True, 2)
     assert fig["codes_in_order"] == 0 and fig["no_missing"] == 0 and fig["stepped_points"] == 2

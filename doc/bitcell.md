@@ -1,0 +1,118 @@
+# rg_bitcell and rg_selbias: design notes
+
+The block headers hold the ports, the function, and the stack and matching tables. This page
+gives the reasons and the measurements behind them. A figure names the bench and the corner that
+made it. "Cell bench" means `benches/cell.sp`, run with `signoff sim signoff/rastergray.toml cell
+--corner C`.
+
+## Polarity and scale
+
+The chain keeps the first cut's polarity: an NMOS doubling mirror, with current flowing into
+IIN and out of IOUT. The reference mirror sinks RA and RB, and the conveyor sources through its
+PMOS output mirror. The internal scale is k = 1: Iref is 10 uA and the standing current Is is
+1.5 uA.
+
+This polarity was kept because the conveyor and the reference mirror were built and verified in
+it. The mirror image, a PMOS doubling mirror, is predicted to be 2.2 to 2.6 times faster at
+equal sigma (architecture, Speed), and NMOS output conductance is poor in this kit. The matching
+and speed results below are the case for that image in the next revision.
+
+## Fold node
+
+Node A is the two-input maximum. MA1 sources Iref + 2Is into A, and M2 sinks 2r + 2Is from it.
+
+- **Selector SA** (NMOS, source on A, drain on the diode X) supplies the deficit
+  I_X = max(0, 2r - Iref).
+- **Catch CA** (PMOS, source on A, drain on VSS) takes the excess.
+
+The two form a class-AB pair. Their gates come from one replica in rg_selbias, built at 10x the
+width and 10x the current (I0m = 100 nA). SN and CR are diodes hung above and below VAX, and VAX
+is one finger of X at 20x X's floor density. In a cell, each device of the pair therefore
+carries I0 = 10 nA when A sits at VAX. The catch stops as the selector starts at every corner,
+so A never floats.
+
+The cell bench shows the crossing current directly, with SA and CA currents equal near r = 5 uA:
+
+| corner | I0 |
+|---|---|
+| tt | 9 to 13 nA |
+| ss_hot | 13 to 20 nA |
+| ff 1.08 V 85 C | 35 nA |
+
+At ff 1.08 V 85 C the crossing sits 33 mV above VAX: the replica's diode SN has too little
+drain voltage there to be saturated.
+
+The comparator weighs A against VAX with an NMOS pair. Its flip is the fold's own crossing, and
+it has no hysteresis (the cell bench's `hysteresis_pct` is 0 at every corner).
+
+## Floors
+
+| node | floor |
+|---|---|
+| X | Fx = 1 uA (FX, a copy of NF) |
+| Q | r_out + 1 uA |
+| IIN | r + 1.5 uA |
+
+MX4 copies X's floor into Q as 2Fx = 2 uA. This cancels 2 uA of M3's 2Is = 3 uA, so Q carries
+r_out + 1 uA with no floor sink of its own. MISO adds the other 0.5 uA of Is at IOUT.
+
+Past full scale the diode Q runs out of current: that is the over-range clamp. MISO keeps 0.5 uA
+in the next cell, so no input collapses and no node of the chain sits at zero current.
+
+## Input and cascodes
+
+M1:M2:M3 = 1:2:2 is a standard cascode mirror. M1c is a diode over the diode M1, and M2c and M3c
+share M1c's gate, so N2 and N3 follow N1 at every current.
+
+A low-voltage cascode with a fixed gate (VSEL) was tried first. It left M1c in triode at low
+current when hot (N1 0.11 V against N2 0.30 V at ff_hot), and the residue error reached 8 % of
+2Is at r = 0.
+
+The cost of the standard cascode is the input voltage: 0.52 to 0.70 V at ss 1.08 V -20 C over
+1.5 to 12.5 uA. The conveyor's output cascode C is left with -12 mV at 11 uA there
+(`benches/blocks/conveyor_dc.sp`; listed in signoff/pending).
+
+## DC convergence (Newton)
+
+The kit's transistors come as PSP through OSDI, and ngspice applies no voltage limiting to them.
+Measured on one cell swept in large steps (`build`-side scans, twelve start offsets a step size):
+
+- **Comparator second stage.** With a current sink as the load of its common-source stage, 5 of
+  12 sweeps at tt and 10 of 12 at ff_hot needed gmin stepping at 156 nA steps. With 400 kOhm of
+  rhigh instead, none did, at tt, ss_cold, ss_hot and ff_hot.
+- **Fold pair at large steps.** At 1.25 uA steps, which is what cell 6 sees when the converter's
+  input moves 1/4 LSB, 4 to 6 of 12 sweeps still need stepping where the fold is crossed in one
+  step.
+  - Loading A with a linear 100 kOhm instead of the pair removes the stepping, and so does a 4x
+    crossing current (1 of 12).
+  - Source degeneration of SA and CA (5 and 20 kOhm) does not help.
+  - The dead zone's small conductance (2 I0 / n UT, about 0.6 uS) is what Newton cannot cross in
+    one step without limiting. R19 sets I0 <= 15 nA for the fold's round-off.
+
+So the converter's coarse 1/4-LSB pass needs stepping at some fold crossings of cells 4 to 6.
+The refined 1/32-LSB steps do not, for one cell. See signoff/pending, row stepped_points.
+
+## Accuracy (cell bench, residue error against min(2r, 2 Iref - 2r), % of Iref)
+
+Runs of this revision (Is = 1.5 uA, rhigh load):
+
+| corner | residue_err_pct | fold_err_pct | flip_err_pct | hysteresis_pct |
+|---|---|---|---|---|
+| tt | 1.26 | -0.23 | -0.05 | 0 |
+| ss_cold | 1.25 | -0.79 | 0.05 | 0 |
+| ss_hot | 0.77 | -0.18 | 0.15 | 0 |
+| ff_hot | 1.36 | -0.37 | -0.25 | 0 |
+
+The flip figures are read from a 10 nA grid, so their resolution is 0.1 %.
+
+The largest errors are systematic:
+
+- **MX4 against X** at mid-range past the fold. X's VSD is 0.2 to 0.45 V and the Q node's is 0.3
+  to 0.6 V, on L = 1 um devices: +1.0 to 1.5 % of 2 I_X.
+- **M2 against M1** at the end of the range, where A falls to 0.44 to 0.46 V at ss_cold and
+  ss_hot and M2c nears triode: -0.4 %.
+- **M2 and M3 against M1 at ff_hot.** The cascodes' drain voltages differ (A and Q near 1 V,
+  IIN 0.1 to 0.3 V), N2 and N3 sit 16 to 27 mV above N1, and the mirror gains +0.6 to +3 %.
+
+MA1 (1.2 % wider) and MX4 (2 % wider) are sized to centre these over the corners. The attempts
+are in doc/failures.md (Bit cell).
