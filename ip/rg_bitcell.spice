@@ -110,6 +110,9 @@ XCP2 KL VAX TL VSS sg13_lv_nmos w=2u l=2u ng=1
 XCL1 K KL VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XCL2 KL KL VDD VDD sg13_lv_pmos w=2u l=2u ng=1
 XCT TL NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* RK across the mirror load: 2 MOhm of rhigh (676 um) sets the pair's gain near 20 and gives K a
+* conductance of its own (no current flows in it at the balance, so the flip does not move)
+XRK K KL VSS rhigh w=0.5e-6 l=676e-6
 * second stage: the pair's output cannot fall below its tail node (A up to 1.2 V when fast and
 * hot), so a PMOS common source restores full levels. Its load is 400 kOhm of rhigh (136 um), not a
 * current sink: KB then never sits between two current sources, and a DC sweep crosses the flip

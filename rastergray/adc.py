@@ -80,11 +80,10 @@ class Converter:
         for cmd in ["set num_threads=1", "set ngbehavior=hsa"] + [
                 f"osdi {os.path.join(OSDI_DIR, f)}" for f in OSDI]:
             self.ng.cmd(cmd)
-        # optran: plain Newton first, then dynamic gmin stepping, then source stepping (source
-        # stepping alone failed on points past full scale); a point that none of them reaches
-        # would otherwise fall back on a 10 us transient for its operating point, here 100 ns,
-        # and such a point still counts as stepped (R1).
-        self.ng.cmd("optran 0 1 1 10n 100n 0")
+        # No optran: with it set, every point of a DC sweep went through gmin stepping (62 points
+        # at 1/32 LSB took 600 s instead of 8 s, none of them needing stepping without it). A
+        # point that no stepping reaches falls back on ngspice's transient operating point and
+        # still counts as stepped (R1).
         text = deck_text(header, netlist)
         with open(os.path.join(workdir, "bench.sp"), "w") as f:
             f.write(text)
@@ -133,7 +132,11 @@ class Converter:
     # --- static sweeps --------------------------------------------------------------------------
     def codes(self):
         """The Gray outputs of the last analysis, decoded at every point."""
-        return codes_from_voltages([self.ng.vector(f"v({g})") for g in OUTPUTS], self.vdd)
+        # Each bit is read where the kit cell that receives it puts it (the load's inverter output,
+        # inverted back): a DC point can land on a comparator at its balance, with G between the
+        # levels, and the receiving cell then decides it as it would on silicon.
+        ys = [self.ng.vector(f"v(xl{g}.y)") for g in OUTPUTS]
+        return codes_from_voltages([[self.vdd - v for v in y] for y in ys], self.vdd)
 
     def _path(self, inputs, what, locate):
         """One DC analysis through the given inputs, in order, each point continuing from the one
