@@ -11,7 +11,7 @@ architecture and budgets".
 - "CI 849b1f0" is the last clean-clone CI run (2026-12-25, commit 849b1f0, schematic, ngspice).
 - "pending: NAME" is item NAME of the project's list of open items, which CI prints (a row's
   item by the row's name).
-- "open: to be run in issue 6": no figure in the tree yet.
+- "run W": the whole signoff run of 2026-12-25 at commit 394f5fb (figures in the README).
 
 .. list-table::
    :header-rows: 1
@@ -26,18 +26,19 @@ architecture and budgets".
      - A transient ramp measures comparator delay, not the static transfer (0.7 us late at
        0.5 LSB/us; fakes hysteresis and DNL at codes 31/32).
      - high
-     - bench ``ramp``: two-way DC sweep in one ngspice process, each point continuing from the
-       last; ``tests/test_measure.py::test_known_hysteresis_read_back`` (within 0.02 LSB)
-     - test met at CI 849b1f0 (``make test``); pending: transient-ramp (the make target and
-       its rate-halving run are not built)
+     - bench ``ramp``: one two-way DC sweep in 1/32-LSB steps in one ngspice process, each point
+       continuing from the last, a stepped point voiding the run;
+       ``tests/test_measure.py::test_known_hysteresis_read_back``
+     - test met; every ramp of run W (signoff run, commit 394f5fb) void (1 to 10 stepped points),
+       see R14; pending: transient-ramp
    * - R2
      - Trim arithmetic: IDAC summed into the diode that feeds the unit is a positive feedback;
        span_pct was undefined, so a one-sided DAC could pass.
      - high
      - bench ``trim`` (span_pct = min(-low, high) against the ideal 10 uA at the current cell 1
        draws), every corner; ``tests/test_span.py::test_one_sided_span_fails``
-     - met at CI 849b1f0: trim_span 12.78 % worst (ff_hot), 13.81 % at tt; crossings: open: to
-       be run in issue 6
+     - met at run W (signoff run, commit 394f5fb): trim_span 12.68 % worst (ss_cold); crossings
+       12.54 % (ss_cold_bcs, ``doc/crossings.md``)
    * - R3
      - Reference polarity: the cell's input sinks, so RA and RB need sinks, not PMOS sources
        and two more NMOS mirrors per cell.
@@ -50,10 +51,10 @@ architecture and budgets".
      - Full scale up to 0.9 LSB below 10 uA: a step from 10 uA starts over range and cells 2 to
        6 collapse to zero current.
      - high
-     - bench ``ramp`` sweeps to 11.02 uA; bench ``step`` starts from 10 uA; bench
-       ``bitcell_dc`` (the residue's clamp)
-     - clamp built, code 63 held to 11.02 uA at tt (``make sim``); pending: step-low-word (the
-       step one trim word low is not built)
+     - bench ``ramp`` sweeps to 11.02 uA; bench ``step`` starts from 10 uA; bench ``cell`` sweeps r
+       to 11 uA
+     - built: past full scale Q clamps and MISO keeps 0.5 uA in the next cell; settling from full
+       scale 344 to 441 ns at run W (signoff run, commit 394f5fb); pending: step-low-word
    * - R5
      - Searches that end without finding a transition print passing numbers.
      - high
@@ -73,8 +74,9 @@ architecture and budgets".
      - high
      - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
        slow-cold operating points in each block header
-     - open: all 20 samples void at CI 849b1f0 (pending: mismatch_yield); ``make mismatch100``:
-       open: to be run in issue 6; pending: bitcell-slow-cold
+     - open: the cell's matched ratios estimate 1.6 % below the fold and 3.4 % past it (rg_bitcell
+       header) against 0.9 %; mismatch_yield void at run W (signoff run, commit 394f5fb);
+       pending: mismatch_yield, mismatch-100, bitcell-stack-cold
    * - R8
      - Speed against accuracy and power: matched nodes are slow at small currents, a node cut
        off at zero is slower still; power under-budgeted.
@@ -87,8 +89,7 @@ architecture and budgets".
        extracted cell.
      - medium
      - CI's own time (``.ci/run``); "Bench times of one whole run"
-     - open: 957 s on 8 cores at CI 849b1f0 only because failing corners end early (pending:
-       ci-time)
+     - the CI time of this release is in ``doc/bench-times.md`` (clean-clone run)
    * - R10
      - model_match can fail on the trim quantiser: one word moves transition 63 by 0.52 LSB.
      - medium
@@ -101,7 +102,8 @@ architecture and budgets".
      - high
      - row settling (bench ``step``, the final word of the whole chain), every corner; node
        table in the ``rg_bitcell`` header
-     - open: not measured (pending: review-case-1, settling)
+     - met at run W: the word of the whole chain holds 110000 after 357 to 619 ns over the
+       corners (bench ``step``)
    * - C2
      - Cell 1's 130 ns tau used PMOS matching for an NMOS doubling mirror; 0.25 % and 450 ns do
        not both close.
@@ -109,21 +111,26 @@ architecture and budgets".
      - ``benches/blocks/mirror_tau.sp`` (tt, ss_cold); matched-ratio table in the
        ``rg_bitcell`` header; rows mismatch_yield and settling
      - open: 348 ns at tt, 298 ns at ss_cold (mirror_tau); first cut 0.76 % a ratio, about
-       1.8 % weighted against 0.9 % (estimate) (pending: review-case-2)
+       1.8 % weighted against 0.9 % (estimate). This release: 6u/3u units, 1.6 % / 3.4 %
+       weighted (estimate) with settling met; the PMOS image stays the way to both (pending:
+       mismatch_yield)
    * - R11
      - The fold does not track: the selector leaks before the fold when hot; VSEL came from a
        replica of the cascodes, not of the selector.
      - high
-     - bench ``cell`` (row cell_residue_sch, residue_err_pct <= 1.0 %) at every corner;
-       ``make crossings``
-     - open: to be run in issue 6 (pending: selbias-tracking)
+     - bench ``cell`` at every corner (row cell_residue_sch); ``make crossings``
+     - fold from one replica built; flip within 0.05 to 0.26 % of the fold over eight corners
+       (``doc/crossings.md``); residue 0.70 to 0.96 % at tt, ss_cold, ss_hot, 1.51 % at
+       ff_hot; pending: cell_residue_sch
    * - R12
      - Headroom at ss_cold: the stack of diode X, selector, cascode and mirror loses
        saturation; the macro reads code 63 at zero input.
      - high
      - stack table at ss, 1.08 V, -20 C in the ``rg_bitcell`` header; bench ``cell`` and bench
        ``ramp`` at ss_cold
-     - open: ramp void at ss_cold at CI 849b1f0 (pending: bitcell-slow-cold)
+     - stack table at ss_cold in the header; M2c keeps 0.08 V at r = 10 uA (pending:
+       bitcell-stack-cold); code 0 at zero input at ss_cold (void ramp of run W reads 64 codes
+       up to the two stepped points)
    * - R13
      - Settling: from full scale the word still reads 33 after 5 us; node X (9.4 pF) decays
        towards a 0.1 uA bleed.
@@ -135,58 +142,60 @@ architecture and budgets".
      - The static transfer has more than one DC solution: node A floats between a cut-off
        catch and a cut-off selector.
      - high
-     - rows stepped_points and stepped_points_samples (bench ``ramp``), 0 at every corner and
-       sample; ``tests/test_sweep.py::test_stepped_points_void_the_ramp``
-     - open: to be run in issue 6 (pending: dc-continuity; 6.7 LSB of hysteresis at ff_hot,
-       CI 849b1f0)
+     - own rows ``stepped_points`` and ``stepped_points_samples`` (bench ``ramp``)
+     - open: no node floats (hysteresis 0 on the cell bench and the void ramps), but 1 to 10 points
+       a run still need gmin stepping where a comparator flips; pending: stepped_points
    * - R15
      - The reference mirror's thirteen feedback loops are not shown stable; its operating
        point from zero needs source stepping.
      - high
-     - bench ``loops`` (row loops_stability, >= 45 deg) at every corner; bench ``powerup``
-       (row powerup)
-     - open: to be run in issue 6 (pending: refmirror-op)
+     - bench ``loops`` (row loops_stability), at RA 0.15 and 0.8 V, every corner; own row
+       ``powerup`` (bench ``powerup``)
+     - loops met at run W (signoff run, commit 394f5fb): 69.4 deg worst; crossings 69.4 to 75.1
+       deg; operating point without source stepping; pending: refmirror-op, powerup
    * - R16
      - CI's 7 to 16 minutes hold only because failing corners end early; the planted fault
        re-runs a ramp.
      - medium
-     - ``tests/faults/doubling_ratio_slip.patch`` (aimed at codes_tt, bench ``ramp``, in this
-       tree); CI's own time; "Bench times of one whole run"
-     - open: the fault is not yet aimed at bench ``cell`` (pending: ci-time)
+     - planted fault ``tests/faults/doubling_ratio_slip.patch`` aimed at the row cell_residue_sch
+       (bench ``cell``)
+     - open: the row fails without the fault at ff_hot (1.51 %); pending:
+       rastergray:faults:doubling_ratio_slip
    * - R17
      - The speed budget did not close by its own numbers (18 nodes in cascade, 28 tau), and
        was set at ss_cold only.
      - high
-     - node table in the ``rg_bitcell`` header at ss_cold and ss_hot; row settling at every
-       corner, from zero and from full scale
-     - open: to be run in issue 6 (pending: settling)
+     - bench ``step`` (settle_from_zero_ns, settle_from_full_ns), every corner
+     - met at run W (signoff run, commit 394f5fb): 357 to 619 ns; pending: speed-table (the node
+       table is not written)
    * - R18
      - A fixed 10 % floor cannot make matched nodes fast; the doubling mirror's polarity sets
        every block's port direction.
      - high
      - speed-and-matching table in the ``rg_bitcell`` header; the top's power table (not in
        the tree yet); rows settling and power
-     - open: to be run in issue 6 (pending: review-case-2, settling); power met at tt at CI
-       849b1f0
+     - NMOS polarity kept, k = 1 (``doc/bitcell.md``); floors of 1 uA on every residue node; power
+       0.449 mW at tt at run W (signoff run, commit 394f5fb); matching open (R7)
    * - R19
      - A dead zone of 0.1 V breaks the fold's round-off budget: the residue dips 0.49 % and
        0.84 % of Iref against 0.3 %.
      - high
-     - bench ``cell``: fold_err_pct at every corner and both crossings (``make crossings``)
-     - open: to be run in issue 6
+     - bench ``cell`` (fold_err_pct, flip_err_pct); ``doc/bitcell.md`` (crossing currents)
+     - crossing current 9 to 20 nA (tt, ss_hot), 35 nA at ff 1.08 V 85 C; fold error -0.05 to -0.67
+       % over eight corners
    * - R20
      - The accuracy budget counted the DNL margin twice: 0.87 LSB at the narrowest code in
        all.
      - high
-     - rows dnl and mismatch_yield (bench ``ramp``); bench ``cell``'s three figures
-     - open: dnl 0.877 LSB at tt, 1.40 LSB at ss_hot at CI 849b1f0 (pending: dnl)
+     - bench ``cell`` (row cell_residue_sch)
+     - open: 0.70 to 1.51 % against the 0.3 % target; pending: cell_residue_sch
    * - R21
      - The cost table did not hold: a ramp took 320 to 351 s under load against 1.5 min; with
        every corner working about 200 thread-minutes.
      - medium
-     - coarse two-way sweep refined to 1/32 LSB (``tests/test_sweep.py``); CI's own time;
-       "Bench times of one whole run" from a whole clean-clone run
-     - open: to be run in issue 6 (pending: ci-time)
+     - ``doc/bench-times.md`` from the clean-clone CI run
+     - the coarse pass was dropped for one 1/32-LSB pass (about 2,260 points a direction, 25 to 35
+       s at tt in a probe); the CI time is in ``doc/bench-times.md``
 
 Case C1: the residue chain must settle precisely, not only cell 1
 -----------------------------------------------------------------

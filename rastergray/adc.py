@@ -121,10 +121,11 @@ class Converter:
             self.ng.cmd(f"alter vt{4 - i} dc={b * self.vdd}")
         self.word = word
 
-    def report_phase(self, name):
-        """Print the temperature and supply that the last analysis really ran at."""
-        t = self.ng.vector("v(tsense)")[0]
-        v = self.ng.vector("v(vdd)")[0]
+    def report_phase(self, name, at=0):
+        """Print the temperature and supply that the last analysis really ran at, read at its
+        point at (the first; a power-up reads its last, once the supply is up)."""
+        t = self.ng.value("v(tsense)", at)
+        v = self.ng.value("v(vdd)", at)
         line = phase_line(name, t, v)
         self.log(line)
         return line

@@ -205,7 +205,7 @@ def powerup(b):
     b.measure_conditions()
     c.set_word(16)
     time, cols = c.power_up(CODE21_CENTRE, RAMP_UP, RAMP_UP + READ_AFTER)
-    c.report_phase("measure")
+    c.report_phase("measure", at=-1)
     w_up = word_at_end(cols, b.vdd)
     time, cols = c.step_response(0.0, CODE21_CENTRE, STEP_AT, STEP_AT + PD_EDGE_READ + READ_AFTER)
     c.report_phase("measure")

@@ -22,7 +22,7 @@ BENCHES = {
     "rg_bitcell": ("benches/cell.sp", "rg_bitcell,rg_selbias,rg_term"),
     "rg_refmirror loops": ("benches/loops.sp", None),
     "rg_refmirror, rg_trimdac": ("benches/blocks/refdac_dc.sp", "rg_refmirror,rg_trimdac"),
-    "rg_conveyor": ("benches/blocks/conveyor_dc.sp", "rg_conveyor"),
+    "rg_conveyor": ("benches/blocks/conveyor_dc.sp", "rg_conveyor,rg_term"),
 }
 FIG = re.compile(r"^(\w+) = (\S+)$", re.M)
 

@@ -6,10 +6,9 @@ optical encoder. The photodiode sinks 0 to 10 uA out of IIN; six identical foldi
 current into a static Gray word G5..G0, one bit a cell, with no clock and no logic. A 5-bit trim
 word scales the reference so that full scale lands on 10 uA.
 
-This release is the first cut: every block is transistors and simulates as a whole converter,
-schematic only (no layout yet). Only the row `codes_tt` is meant to be met in this release; the
-other rows run and print their figures, and each unmet one stands in `signoff/pending` with its
-reason.
+This is the second release's first step (corners and mismatch on the schematic). The bit cell,
+its selector bias and the reference mirror are redesigned, and the converter runs at every corner.
+There is no layout yet. Each unmet row stands in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
@@ -29,44 +28,60 @@ reason.
      +-------------+
 ```
 
-Each cell (`rg_bitcell`) doubles its input with an NMOS 1:2:2 mirror, takes the two-input maximum
-of 2 r and Iref at a node with a selector held at the edge of conduction (VSEL), and gives
-r_out = min(2 r, 2 Iref - 2 r) and the bit (2 r >= Iref): the folding cell of section 2.3 of "A
-high-speed algorithmic ADC based on Maximum Circuit". A standing current Is = Iref / 10 rides
-along the residue chain so that no mirror is ever cut off.
+Each cell (`rg_bitcell`) doubles its input with an NMOS 1:2:2 cascode mirror and takes the
+two-input maximum of 2r and Iref at node A. At A, a selector and a catch are biased from one
+replica (`rg_selbias`) so that each carries 10 nA at the crossing: one conducts as the other
+stops. The cell gives r_out = min(2r, 2 Iref - 2r), and the bit (2r >= Iref) from a comparator
+on A against the replica's crossing level. This is the folding cell of section 2.3 of "A
+high-speed algorithmic ADC based on Maximum Circuit".
+
+A standing current Is = 1.5 uA rides along the residue chain, and every node keeps at least 1 uA.
+The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 | block | file | job |
 |---|---|---|
 | `rg_conveyor` | `ip/rg_conveyor.spice` | regulated-cascode input: holds IIN still, gives iph + Is to cell 1 |
-| `rg_bitcell` (x6) | `ip/rg_bitcell.spice` | doubling mirror, maximum node, fold, current comparator |
+| `rg_bitcell` (x6) | `ip/rg_bitcell.spice` | doubling mirror, fold pair at node A, comparator on A |
 | `rg_term` | `ip/rg_term.spice` | a cell's input, as cell 6's load |
-| `rg_selbias` | `ip/rg_selbias.spice` | the selectors' and cascodes' gate VSEL from a replica |
+| `rg_selbias` | `ip/rg_selbias.spice` | the fold pair's gates VSN, VSP and crossing level VAX from a replica; VSEL |
 | `rg_refmirror` | `ip/rg_refmirror.spice` | D0, D1 and twelve regulated sinks of Iref_eff (R1A..R6B) |
 | `rg_trimdac` | `ip/rg_trimdac.spice` | 5-bit current-steering trim DAC |
 | `rastergray` | `ip/rastergray.spice` | the level above: instances, terminator, estimated wire loads |
 
 ## Results (schematic, ngspice, IHP SG13G2 models)
 
-Each figure names the run that made it. "tt" is process tt, 1.2 V, 27 C, after the production
-trim (at 1.2 V, 27 C). Runs of `signoff sim signoff/rastergray.toml BENCH --corner tt --samples 0`
-are written "sim BENCH tt".
+Each figure names the run that made it:
+
+- **run W**: the whole `signoff run signoff/rastergray.toml` of 2026-12-25 at commit 394f5fb.
+- **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`.
+
+The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
+(1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C.
 
 | row | limit | figure | run | status |
 |---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | 64 | CI run (clean clone, 2026-12-25, commit 849b1f0); sim ramp tt | met |
-| codes | 64 at every corner | 64 tt, 56 ss_hot, 34 ff_hot, ss_cold void | CI run | open (pending) |
-| dnl | at most 0.8 LSB | 0.877 LSB tt, 1.40 LSB ss_hot | CI run | open (pending) |
-| mismatch_yield | 18 of 20 samples, ss_cold | no sample measured (all void) | CI run | open (pending) |
-| settling | at most 1000 ns | ff_hot 3200 ns (the window); tt, ss_hot, ss_cold: static locate void | CI run | open (pending) |
-| fs_error | within +-1 LSB | +2.32 LSB worst of 7 points measured (tt, 85 C, 1.08 V) | CI run | open (pending) |
-| power | at most 1.0 mW | 0.364 mW at tt | CI run; sim power tt | met |
-| trim_span | at least 12 % | 12.78 % worst (ff_hot), 13.81 % at tt | CI run; sim trim tt | met |
-| conveyor_stability | at least 45 deg | 61.3 deg worst (ss_cold, 1 pF, 0 uA) | CI run | met |
+| codes_tt | 64 codes in order at tt | void (1 stepped DC point); 64 before voiding | run W | open (pending) |
+| codes | 64 at every corner | void everywhere (1 to 10 stepped points) | run W | open (pending) |
+| dnl | at most 0.8 LSB | void runs read 0.18 tt, 0.11 ss_hot, 0.35 ff_hot, 51.8 ss_cold | run W | open (pending) |
+| mismatch_yield | 18 of 20 samples at ss_cold | all 20 samples void | run W | open (pending) |
+| settling | at most 1000 ns | 436 tt, 357 ss_cold, 579 ss_hot, 619 ff_hot (worse of the two steps) | run W | met |
+| fs_error | within +-1 LSB at 12 points | -0.59 to +0.85 LSB | run W | met |
+| power | at most 1.0 mW | 0.449 mW at tt | run W | met |
+| trim_span | at least 12 % | 12.68 % worst (ss_cold) | run W | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | run W | met |
+| loops_stability | at least 45 deg | 69.4 deg worst (ss_cold, the loop of D1) | run W | met |
 | model_match | at most 0.25 LSB | no model yet | - | open (pending) |
+| stepped_points (own) | 0 | tt 1, ss_cold 10, ss_hot 2, ff_hot 5 | run W | open (pending) |
+| cell_residue_sch (own) | at most 1.0 % | 0.75 tt, 0.70 ss_cold, 0.96 ss_hot, 1.51 ff_hot | run W | open (pending) |
+| powerup (own) | word after power-up equals word after a step | see signoff/pending | run W | open (pending) |
 
-INL at tt: 1.26 LSB (endpoint; sim ramp tt, no row). Trim word chosen at tt: 15.
+- **INL.** The void runs read 0.26 LSB at tt and 0.17 LSB at ss_hot.
+- **Trim.** The trim chose word 17 at every corner.
+- **Crossings.** The bit cell at ff 1.08 V 85 C and at ss 1.32 V -20 C reads 1.23 % and 1.53 %.
+  Every block bench at every corner and crossing is in `doc/crossings.md`.
 
-The whole converter's transfer at typical (`make sim`, schematic, tt):
+The plot below is of the first cut at typical. `make sim` writes it again; this release has not
+rerun it:
 
 ![transfer at tt](doc/transfer_tt.png)
 
@@ -74,6 +89,8 @@ The whole converter's transfer at typical (`make sim`, schematic, tt):
 
 - `make sim` — the main job: the two-way DC sweep of the whole converter at typical after trim;
   prints each code's transitions and widths and writes `build/sim/transfer_tt.png`.
+- `make crossings` — each block's shortest bench at the corners and the crossings (`doc/crossings.md`);
+  `make mismatch100` — the ramp on 100 fixed-seed samples at ss_cold (not run yet).
 - `make check` — builds the gm/ID tables from the kit's models (`make tables`), runs the tests
   (`make test`) and runs `signoff run` on each configuration in `signoff/`.
 

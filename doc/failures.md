@@ -3,7 +3,63 @@
 Each failure met while designing, with its cause and its fix. Runs are schematic, ngspice, at the
 corner named.
 
-## Bit cell (tt, bench benches/blocks/bitcell_dc.sp unless named; then the whole macro)
+## Bit cell, second revision (issue 6; bench benches/cell.sp unless named)
+
+Each attempt at the cell row (residue error, locked ceiling 1.0 % of Iref), with its figure:
+
+1. **Class-AB fold pair from one replica, with the first cut's low-voltage cascode mirror**
+   (2u/10u units, cascode gate VSEL). Residue error 1.2 to 4.3 % over tt, ss_cold, ss_hot and
+   ff_hot.
+   - Cause: the M units in strong inversion at 22 uA (VDS,sat about 0.4 V), so no fixed cascode
+     gate serves 1 and 22 uA.
+   - Hot, M1c sat in triode at low current: N1 at 0.11 V against N2 at 0.30 V at ff_hot. A
+     replica that shifted VSEL with VGS(M) starved the cascodes at ff_hot (VSEL 0.19 V).
+   - Fix: units at W/L 2 (6u/3u), and a standard cascode input (M1c a diode, M2c and M3c on its
+     gate).
+2. **Standard cascode input, Q and MO cascoded (gate VPC), MA1 cascoded and 1.2 % wider, MX4 2 %
+   wider.** 0.77 to 1.51 % (dev bench, then bench cell).
+   - Cause of what remains: MX4 against X at L = 1 um (X's drain 0.2 to 0.45 V under VDD, the Q
+     node's 0.3 to 0.6 V): +1.0 to 1.5 % of 2 I_X at mid-range past the fold.
+   - The Q/MO cascode cannot saturate at ff_hot with a wide Q (VSG 0.18 V), and a wider VPC
+     diode starves MA1's cascode (residue -74 %).
+   - A narrower Q (20u/1u, 40u/2u) made the rising side worse (1.6 to 2.5 %).
+3. **X and MX4 at L = 2 um (160u/2u, MX4 1.5 % wider).** tt 0.75 %, ss_cold 0.70 %, ss_hot 0.96 %,
+   ff_hot 1.51 %.
+   - ff_hot still misses: M2 and M3 read +0.6 to +3 % against M1 there. Their cascodes' drains
+     (A and Q near 1 V) differ from M1c's (IIN 0.1 to 0.3 V), and N2 and N3 sit 16 to 27 mV above
+     N1.
+   - Longer cascodes (4 um) and longer units (6 um) moved it by under 0.02 uA. The row stays in
+     signoff/pending with this figure.
+
+Other failures and fixes on the way:
+
+- **Comparator on currents (X's copy against a copy of NF)** flipped 0.05 to 0.3 uA off the fold.
+  The PMOS and NMOS copies of a 1 uA floor differ by 2 to 5 %, and an L = 1 um copy loses its
+  drain voltage. Fix: an NMOS pair weighs A against VAX, the replica's crossing level.
+- **Pair output could not reach a logic level at ff_hot.** Its output K cannot fall below its tail
+  node, and A reaches 1.2 V there. Fix: a PMOS common-source second stage.
+- **DC sweeps needed gmin stepping where a comparator flips.**
+  - With a 1 uA sink as the second stage's load, 5 of 12 one-cell sweeps at tt and 10 of 12 at
+    ff_hot needed it (156 nA steps). Fix: a 400 kOhm rhigh load, which then needed none.
+  - In the whole converter, a 1/32-LSB sweep still stepped at cell 5's flip. Fix: 2 MOhm across
+    the pair's mirror load, after which tt was clean at words 0, 16 and 31.
+  - Open: with 500 kOhm the pair's gain is too low, and DC points land between the logic levels.
+    With 2 MOhm, 1 to 4 points of a 2258-point two-way sweep still need stepping at tt, ss_cold
+    and ff_hot (signoff/pending, stepped_points).
+- **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
+  6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
+  degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
+  Fix: the static sweeps are one pass of 1/32-LSB steps (R1's own step).
+- **Past full scale, cells 2 to 6 lost their input current** (Q clamped, IOUT 0), and a point at
+  10.9 uA failed every stepping. Fix: Is = 1.5 uA. Q carries r_out + 1 uA, and MISO keeps 0.5 uA
+  in the next cell.
+- **ngspice's optran setting** ("optran 0 1 1 ..." and "1 0 1 ...") sent every point of a DC
+  sweep through stepping: 62 points took 600 s instead of 8 s. Fix: no optran.
+- **RA at 0.13 V at ss_cold** (below the reference sinks' 0.15 V floor) once VSEL fell with the
+  new cascodes. Fix: SB and SB2 at 80u/0.5u, Q1 of the VSEL leg at 1.5u/10u; RA is 0.22 to
+  0.35 V.
+
+## Bit cell, first cut (tt, bench benches/blocks/bitcell_dc.sp, since removed; then the whole macro)
 
 - **Doubling ratio far from 2 at small inputs** in the first draft (3.2 at 0.5 uA, 1.92 at 10 uA).
   Cause: M2's drain (node A) near 1.19 V while the reference wins, M1's at its VGS; the kit's
@@ -97,4 +153,22 @@ corner named.
   continued state within 1 mV at every node. At tt this held for the ramp; at other corners and
   in the step bench's locate restarts landed 9 to 80 mV away (nodes A and X of a cell near its
   fold), and ff_hot shows 6.7 LSB of hysteresis: the macro has more than one DC solution there.
-  Listed as dc-continuity in signoff/pending.
+  (First cut; the second revision is below.)
+
+## Reference mirror (issue 6)
+
+1. **D0 cascode in triode when hot.** A cascoded NMOS diode with its gate at the pin cannot keep
+   both devices saturated in this kit: the room VGS - VDSsat(D0) is 0.19 V at tt and 0.12 V at
+   ff_hot, against 0.23 V needed. D0C was in triode at tt, and IREF_eff drifted +0.7 to +1.3 %
+   over -20..85 C. Fix: a bleed finger and a resistor that shift the pin above the gate.
+2. **VBN not following the cascodes.** VBN came from a strong-inversion stack, which sits near
+   its zero-TC point while the cascodes are weakly inverted, so the bottom drains rose when hot.
+   Fix: a replica, one cascode finger on a resistor.
+3. **Start-up needed source stepping.** VBN's current source took its gate from VP, which depends
+   on VBN: a zero-current solution, and source stepping at every operating point. Fix: the gate
+   from VBP, driven by an uncascoded device on GN.
+4. **Sink loop at 32 deg** with R1A at 0.8 V: the crossing at 10 MHz sat next to the amplifier's
+   mirror pole (about 6 MHz). Fix: CC, 0.29 pF MIM at G.
+5. **D0 level-shift loop at 52 to 55 deg** from the pin and GN poles. Fix: CS, 0.49 pF across RS.
+6. **Open:** a plain operating point from zero still ends with dynamic gmin stepping, for any
+   diode fed by a current (the kit's model has no voltage limiting).
