@@ -25,25 +25,27 @@
 *   Bit: a comparator weighs A against VAX, the replica's crossing level; a second stage and
 *   the output inverter make G.
 *
-* Stacks at ss, 1.08 V, -20 C (bench cell, r = 0 / 5 / 10 uA; V):
-*   VDD - X (diode, 160u/2u) - X 0.712/0.712/0.635 - SA - A 0.775/0.619/0.442 - M2c - N2
-*       0.271/0.337/0.363 - M2 - VSS           (M2c VDS 0.08 at r = 10 uA: the tight spot)
+* Stacks at ss, 1.08 V, -20 C (cell bench's circuit, r = 0 / 5 / 10 uA; V):
+*   VDD - X (diode, 160u/2u) - X 0.717/0.717/0.641 - SA - A 0.775/0.615/0.442 - M2c - N2
+*       0.285/0.341/0.367 - M2 - VSS      (M2c keeps 0.08 V at r = 10 uA: under 50 mV of margin,
+*       the tight spot; SA has 0.20 V)
 *   VDD - MA1 - AD - MA1c (gate VPC) - A;  A - CA - VSS
-*   IIN 0.52/0.66/0.72 - M1c (diode) - N1 0.27/0.34/0.37 - M1 (diode) - VSS
-*   VDD - Q - QD - Qc - Q 0.63/0.46/0.62 - M3c - N3 - M3 - VSS
-*   VDD - D (diode, 20 uA) - C 0.47 - SB, SB2 (gate VSEL) - RA, RB
+*   IIN 0.53/0.64/0.70 - M1c (diode) - N1 0.28/0.34/0.38 - M1 (diode) - VSS
+*   VDD - Q - QD - Qc - Q 0.71/0.63/0.71 - M3c - N3 - M3 - VSS; IOUT into rg_term 0.53/0.70/0.53
+*   VDD - D (diode, 20 uA) - C 0.47 - SB, SB2 (gate VSEL) - RA, RB 0.22
 *
 * Matched ratios (sigma = gm/ID AVT sqrt(1/A1 + 1/A2); gm/ID from the operating point;
 * estimates; weight = its share of r_out):
 *   ratio      pol.  weight          gm/ID  W*L (um2)      sigma
-*   M2/M1      NMOS  2 (past fold)   12     72 / 36        0.95 %
-*   M3/M1      NMOS  1               12     72 / 36        0.95 %
+*   M2/M1      NMOS  2 (past fold)   18     72 / 36        1.43 %
+*   M3/M1      NMOS  1               18     72 / 36        1.43 %
 *   MA1/D      PMOS  1 (Iref)        10     600 / 1000     0.11 %
-*   MX4/X      PMOS  2 (past fold)   25     640 / 320      0.37 %
-*   MO/Q       PMOS  1               15     80 / 80        0.52 %
-*   FX, FQ/NF  NMOS  2, 1 of Fx      15     20 / 20        1.3 % of 1 uA (0.2 % of Iref)
-*   Weighted root-sum about 2.5 % below the fold and 3 % past it, against the 0.9 % budget
-*   (open: the NMOS doubling mirror at this speed; doc/bitcell.md, Matching).
+*   MX4/X      PMOS  2 (past fold)   25     650 / 320      0.38 %
+*   MO/Q       PMOS  1               20     80 / 80        0.70 %
+*   FX/NF      NMOS  2 of Fx         15     20 / 20        1.85 % of 1 uA (0.37 % of Iref)
+*   MISO/D     PMOS  1 of 0.5 uA     10     100 / 1000     0.1 % of 0.5 uA
+*   Weighted root-sum 1.6 % below the fold and 3.4 % past it, against the 0.9 % budget
+*   (estimates; the mismatch run is the ramp's 20 samples; doc/bitcell.md).
 *
 * Nodes (C from the operating point; tau = C / gm at the smallest current in the code-32 step):
 *   see doc/bitcell.md, Speed; node A holds SA, CA, MA1c, M2c and the comparator input.

@@ -76,7 +76,7 @@ let iout = i(Vm)
 meas dc i1 find iout at=1u
 meas dc i10 find iout at=10u
 let gain_err_pct = ((i10 - i1)/9u - 1)*100
-let offset_na = (i1 - (i10 - i1)/9 - 1u)*1e9
+let offset_na = (i1 - (i10 - i1)/9 - 1.5u)*1e9
 * the sweep's own axis, 0..10 uA in 0.1 uA steps
 let sw = vector(length(iout))*0.1u
 let adev = abs(iout - (i1 + (i10 - i1)/9u*(sw - 1u)))
