@@ -1,20 +1,22 @@
 # Bench times of one whole run
 
-From the last CI run of 2026-12-25 in a clean clone (commit 849b1f0) (`.ci/run`, which runs `signoff run
-signoff/rastergray.toml` whole; schematic, 8 cores, up to 8 runs at once), read off each run
-folder's first and last file times. CI took 957 s in all: 755 s for the rows, 198 s for the
-planted fault. The architecture's cost table budgets about 90 thread-minutes; the rows here used
-about 85, but only because the failing corners end early (void at their first stepped point).
+These times come from the CI run of 2026-12-25 in a clean clone, at commit 3d7c356. That run is
+`.ci/run`, which runs `signoff run signoff/rastergray.toml` whole, on the schematic, with 8
+cores and up to 8 runs at once. Each time is read off a run folder's first and last file times.
 
-| bench | runs | each (s) | notes |
-|---|---|---|---|
-| ramp | 4 corners + 20 samples at ss_cold | tt 351, ss_hot 324, ff_hot 320; ss_cold 134 (void); samples about 160 (void) | trim (4 fine readings) and a two-way sweep; 190 to 260 s at tt alone |
-| step | 4 | tt 123 (void), ff_hot 201 | trim, static locate of code 32, two 3.2 us transients |
-| fullscale | 12 (3 processes x 4 points) | 102 measured (tt, 85 C, 1.32 V), 96 void (tt, -20 C, 1.08 V) | trim and a local search to 11.5 uA |
-| power | 1 | 107 | trim and a 10 uA transient |
-| trim | 4 | under 60 (43 alone at tt, sim trim tt) | three operating points |
-| stability | 16 | under 60 | four AC runs a corner |
-| planted fault | 1 (codes_tt at tt) | 198 | the ramp on a patched copy |
+- **CI total:** 774 s, with `make check` ending SIGNOFF OPEN. The rows took 769 s and the planted
+  fault 3 s (bench `cell` at four corners).
+- **Thread time:** the rows used about 100 thread-minutes in all, against the architecture's
+  table of about 91.
 
-Against the table: a ramp run is 2 to 4 times its 1.5-minute budget, so with all corners working
-the rows would take about 200 thread-minutes. Listed as ci-time in signoff/pending.
+| bench | runs | each (s) | DC points a run | notes |
+|---|---|---|---|---|
+| ramp | 4 corners + 20 samples at ss_cold | 96 to 270; 4160 in all | 5387 to 5516 | trim (3 to 4 readings of T63), then one two-way sweep of 2 x 2257 points at 1/32 LSB. The slow runs are those with stepped points (each costs seconds of gmin stepping) |
+| step | 4 | 91 to 151 | - | trim, locate code 32, two transients |
+| fullscale | 12 (3 processes x 4 points) | 51 to 100 | - | trim at 1.2 V, 27 C, then a local search at the point |
+| powerup | 4 | 51 to 60 | - | a 10 us supply ramp, then a step, in one run |
+| power | 1 | 52 | - | trim and a 10 uA transient |
+| loops | 4 | 12 to 20 | - | six loop breaks, two AC runs each |
+| trim | 4 | 4 to 7 | - | three operating points |
+| cell | 4 | 2 to 3 | 2202 | two-way sweep of one cell |
+| stability | 16 | under 1 | - | two AC runs |
