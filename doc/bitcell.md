@@ -89,19 +89,32 @@ Measured on one cell swept in large steps (`build`-side scans, twelve start offs
   - The dead zone's small conductance (2 I0 / n UT, about 0.6 uS) is what Newton cannot cross in
     one step without limiting. R19 sets I0 <= 15 nA for the fold's round-off.
 
-So the converter's coarse 1/4-LSB pass needs stepping at some fold crossings of cells 4 to 6.
-The refined 1/32-LSB steps do not, for one cell. See signoff/pending, row stepped_points.
+So the static sweeps are one pass of 1/32-LSB steps, in which one cell crosses its fold without
+stepping.
+
+The comparator chain still trips Newton in the whole converter. A rhigh resistor across the
+pair's mirror load gives K a conductance of its own:
+
+- **500 kOhm:** outputs land between the logic levels.
+- **2 MOhm:** 1 to 10 points of a 5,400-point ramp still need gmin stepping where cell 5 or 6
+  flips (tt 1, ss_cold 10, ss_hot 2, ff_hot 5).
+
+At ss_cold two of them landed on a wrong code, which is what R1 guards against. See
+signoff/pending, row stepped_points.
 
 ## Accuracy (cell bench, residue error against min(2r, 2 Iref - 2r), % of Iref)
 
-Runs of this revision (Is = 1.5 uA, rhigh load):
+From the whole signoff run at commit 394f5fb. `make crossings` adds the crossings, in
+doc/crossings.md.
 
 | corner | residue_err_pct | fold_err_pct | flip_err_pct | hysteresis_pct |
 |---|---|---|---|---|
-| tt | 1.26 | -0.23 | -0.05 | 0 |
-| ss_cold | 1.25 | -0.79 | 0.05 | 0 |
-| ss_hot | 0.77 | -0.18 | 0.15 | 0 |
-| ff_hot | 1.36 | -0.37 | -0.25 | 0 |
+| tt | 0.75 | -0.10 | -0.05 | 0 |
+| ss_cold | 0.70 | -0.67 | 0.05 | 0 |
+| ss_hot | 0.96 | -0.05 | 0.15 | 0 |
+| ff_hot | 1.51 | -0.21 | -0.15 | 0 |
+| ff 1.08 V 85 C | 1.23 | -0.51 | 0.26 | 0 |
+| ss 1.32 V -20 C | 1.53 | -0.57 | -0.15 | 0 |
 
 The flip figures are read from a 10 nA grid, so their resolution is 0.1 %.
 
