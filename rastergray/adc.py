@@ -181,7 +181,7 @@ class Converter:
         return t[k]
 
     def read_t63(self, word):
-        """The trim's reading at one word, from a refined sweep (R1). The first reading searches
+        """The trim's reading at one word, from a static sweep (R1). The first reading searches
         8.5..11.5 uA; later ones search 2 LSB either side of the value that the readings so far
         predict (T63 scales with IREF_eff, 0.9 % a word), and widen to 8.5..11.5 uA if it is not
         there. A search that finds nothing fails."""
@@ -199,39 +199,38 @@ class Converter:
         return t
 
     # --- transients -----------------------------------------------------------------------------
-    def hold_supplies(self):
-        """Supply, trim pins and reference constant in a transient (their PWLs at the DC values)."""
-        self.ng.cmd(f"alter @vvdd[pwl] = {pwl_text([(0, self.vdd), (1, self.vdd)])}")
+    def _drive_sources(self, t_ramp=None):
+        """The PWLs of the supply, the trim pins and IREF: constant at their DC values, or rising
+        together from 0 over t_ramp (a power-up)."""
+        def pwl(v):
+            return pwl_text([(0, v), (1, v)] if t_ramp is None else [(0, 0), (t_ramp, v)])
+        self.ng.cmd(f"alter @vvdd[pwl] = {pwl(self.vdd)}")
         for i, b in enumerate(word_bits(self.word)):
-            v = b * self.vdd
-            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl_text([(0, v), (1, v)])}")
-        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl_text([(0, 10e-6), (1, 10e-6)])}")
+            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl(b * self.vdd)}")
+        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl(10e-6)}")
+
+    def _outputs(self):
+        """Time and the six output columns of the last transient."""
+        return self.ng.vector("time"), [self.ng.vector(f"v({g})") for g in OUTPUTS]
 
     def step_response(self, i0, i1, t_step, t_stop, tstep=2e-9):
         """Photocurrent from i0 to i1 at t_step with a 10 ns edge; returns (time, output columns)."""
         self.fresh()
-        self.hold_supplies()
+        self._drive_sources()
         pwl = pwl_text([(0, i0), (t_step, i0), (t_step + PD_EDGE, i1)])
         self.ng.cmd(f"alter @ipd[pwl] = {pwl}")
         self.ng.cmd(f"alter ipd dc={i0:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", "transient")
-        time = self.ng.vector("time")
-        cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
-        return time, cols
+        return self._outputs()
 
     def power_up(self, iph, t_ramp, t_stop, tstep=5e-9):
         """VDD, the trim pins and IREF rise together from 0 in t_ramp, the photocurrent iph
         present throughout; returns (time, output columns)."""
         self.fresh()
-        self.ng.cmd(f"alter @vvdd[pwl] = {pwl_text([(0, 0), (t_ramp, self.vdd)])}")
-        for i, b in enumerate(word_bits(self.word)):
-            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl_text([(0, 0), (t_ramp, b * self.vdd)])}")
-        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl_text([(0, 0), (t_ramp, 10e-6)])}")
+        self._drive_sources(t_ramp)
         self.ng.cmd(f"alter @ipd[pwl] = {pwl_text([(0, iph), (1, iph)])}")
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e} uic", "power-up transient")
-        time = self.ng.vector("time")
-        cols = [self.ng.vector(f"v({g})") for g in OUTPUTS]
-        return time, cols
+        return self._outputs()
 
     def supply_current(self):
         return self.ng.vector("i(vvdd)")

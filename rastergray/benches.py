@@ -13,7 +13,7 @@ import json
 import os
 import sys
 
-from .adc import FINE, Converter
+from .adc import FINE, PD_EDGE, Converter
 from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
 from .phases import TRIM_TEMP, TRIM_VDD, PhaseError, check_phases
 from .trim import TARGET, trim
@@ -207,15 +207,13 @@ def powerup(b):
     time, cols = c.power_up(CODE21_CENTRE, RAMP_UP, RAMP_UP + READ_AFTER)
     c.report_phase("measure", at=-1)
     w_up = word_at_end(cols, b.vdd)
-    time, cols = c.step_response(0.0, CODE21_CENTRE, STEP_AT, STEP_AT + PD_EDGE_READ + READ_AFTER)
+    time, cols = c.step_response(0.0, CODE21_CENTRE, STEP_AT, STEP_AT + PD_EDGE + READ_AFTER)
     c.report_phase("measure")
     w_step = word_at_end(cols, b.vdd)
     b.figure("powerup_code", w_up, "{:d}")
     b.figure("step_code", w_step, "{:d}")
     b.figure("powerup_match", int(w_up == w_step), "{:d}")
 
-
-PD_EDGE_READ = 10e-9       # the step's edge, before the 5 us of the power-up test's reading
 
 BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power, "powerup": powerup}
 
