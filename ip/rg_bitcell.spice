@@ -39,7 +39,7 @@
 *   ratio      pol.  weight          gm/ID  W*L (um2)      sigma
 *   M2/M1      NMOS  2 (past fold)   18     72 / 36        1.43 %
 *   M3/M1      NMOS  1               18     72 / 36        1.43 %
-*   MA1/D      PMOS  1 (Iref)        10     600 / 1000     0.11 %
+*   MA1/D      PMOS  1 (Iref)        10     658 / 1000     0.11 %
 *   MX4/X      PMOS  2 (past fold)   25     650 / 320      0.38 %
 *   MO/Q       PMOS  1               20     80 / 80        0.70 %
 *   FX/NF      NMOS  2 of Fx         15     20 / 20        1.85 % of 1 uA (0.37 % of Iref)

@@ -24,32 +24,32 @@
 * current, corner and supply, and the ratio does not depend on the PMOS output resistance. VQ
 * follows D down by VGS(NF), which keeps P1 and PC1 both saturated from 1 to 12 uA.
 *
-* Stacks at ss, 1.08 V, -20 C (benches/blocks/conveyor_dc.sp, VDS - VDSsat at iph = 0 / 11 uA;
-* the bench prints every device; worst 61 mV, C at 11 uA):
-*   IIN 0.331/0.318 - B (223/210 mV) - VSS
-*   VDD - P1 (VSG 0.43/0.57; 144/107 mV) - D1 0.839/0.812 - PC1 (95/183 mV) - D 0.654/0.514
-*       - CG (230/95 mV) - IIN
-*   VDD - P2 (145/106 mV) - Y 0.838/0.813 - C (390/61 mV) - OUT 0.358/0.637 (rg_term)
-*   VDD - NF (VGS 0.25/0.23; 579/703 mV) - VQ 0.409/0.285 - NQ (301/177 mV) - VSS
-*   VDD - PA (303/237 mV) - G 0.625/0.691 - A (518/588 mV) - VSS;  G - F - X 0.275/0.309 - X
+* Stacks at ss, 1.08 V, -20 C (benches/blocks/conveyor_dc.sp with Is = 1.5 uA and the cell's new
+* input as load, make crossings of 2026-12-25; VDS - VDSsat at iph = 0 / 11 uA; worst -12 mV,
+* C at 11 uA, under the 50 mV rule: listed in signoff/pending as conveyor-headroom):
+*   IIN 0.330/0.317 - B (222/209 mV) - VSS
+*   VDD - P1 (141/106 mV) - D1 0.837/0.811 - PC1 (108/185 mV) - D 0.638/0.510 - CG (215/92 mV) - IIN
+*   VDD - P2 (142/102 mV) - Y 0.837/0.815 - C (214/-12 mV) - OUT 0.532/0.708 (rg_term)
+*   VDD - NF (593/706 mV) - VQ 0.395/0.282 - NQ (287/174 mV) - VSS
+*   VDD - PA (293/235 mV) - G 0.635/0.693 - A (528/590 mV) - VSS;  G - F - X 0.280/0.309 - X
 *   VDD - PI (diode, VSG 0.55);  VDD - PB (641 mV) - NB 0.287 - NB1 (diode) - VSS
-*   Other corners (not the headroom rule's): ss_hot at 11 uA leaves C and P2 2..8 mV (OUT 0.72 V);
-*   at ff, 85 C P1 and P2 sit 20..36 mV inside VDSsat at 11 uA, with equal drains (gain +0.06 %).
+*   Other corners (not the headroom rule's, same run): the worst margin is -19 mV at ff_hot and
+*   -38 mV at ff, 1.08 V, 85 C (P1 and P2 at 11 uA), doc/crossings.md.
 *
 * Matched ratios (only the zero's offset and the gain's drift matter: the chain's gain is
 * trimmed with the reference; sigma from AVT 3.9 / 2.2 mV um at the device's gm/ID, slow-cold):
 *   ratio   carries        polarity gm/ID   W*L per side   sigma(ratio)       offset sigma
-*   B/NB1   Is 1 uA        NMOS     23      80 um2         1.4 %              14 nA
+*   B/NB1   Is 1.5 uA      NMOS     23      120 / 80 um2   1.3 %              19 nA
 *   PB/PI   IBC/2 1 uA     PMOS     12      62 / 128 um2   0.42 %             4 nA
 *   P2/P1   iph + Is       PMOS     27..12  78 um2         0.94 % at 1 uA,    9 nA
 *                                                          0.42 % at 11 uA (the gain)
 *   C/PC1 moves Y against D1 by their offset (0.35 mV sigma): under 0.01 %.
-*   Root-sum 18 nA (0.11 LSB). Run: 20 fixed-seed samples (seeds 1..20) of the block bench gave
-*   offset sigma 17.4 nA at tt and 19.8 nA at ss_cold (mean -0.4 / 0.0 nA), gain sigma 0.40 % /
-*   0.44 %.
+*   Root-sum 22 nA (0.14 LSB), estimate. Run at Is = 1 uA (two B units, before this revision):
+*   20 fixed-seed samples (seeds 1..20) of the block bench gave offset sigma 17.4 nA at tt and
+*   19.8 nA at ss_cold (mean -0.4 / 0.0 nA), gain sigma 0.40 % / 0.44 %; not rerun at 1.5 uA.
 *
-* Nodes (C from the operating point's Cgg and junctions; tau = C / gm at the smallest current,
-* iph = 0, and at 5 uA; slow-cold, ss_hot in brackets):
+* Nodes (at Is = 1 uA, before this revision; C from the operating point's Cgg and junctions;
+* tau = C / gm at the smallest current, iph = 0, and at 5 uA; slow-cold, ss_hot in brackets):
 *   node   C                          smallest current     tau at 0 / 5 uA
 *   IIN    Cpd + 2 pF Cin + 0.04 pF   CG at Is = 1 uA      open loop 137 / 27 ns with 3 pF
 *                                                          (190 / 37); the loop shortens it
@@ -57,14 +57,15 @@
 *   D1, Y  0.09..0.19 pF              PC1, C at 1 uA       2.6 / 1.3 ns
 *   VQ     0.27..0.44 pF              NF at 1.5 uA         5 / 8 ns; slews down at 3.4 V/us
 *   G      ~20..60 fF                 F at 0.18 uA         under 10 ns
-*   Step settling (block bench, 3 pF, to 75 nA = 0.5 LSB of the final OUT current), 0 -> 5 uA /
-*   10 -> 5 uA: tt 61 / 68 ns, ss_cold 66 / 63, ss_hot 94 / 84, ff_hot 67 / 76.
+*   Step settling (block bench, 3 pF, to 75 nA = 0.5 LSB of the final OUT current, Is = 1.5 uA,
+*   make crossings of 2026-12-25), 0 -> 5 uA / 10 -> 5 uA: tt 72 / 67 ns, ss_cold 66 / 62,
+*   ss_hot 91 / 82, ff_hot 83 / 75.
 *
-* Gain error (endpoint 1..10 uA, block bench): tt -0.05 %, ss_cold -0.07 %, ss_hot -0.15 %,
-* ff_hot +0.06 %; crossings ff 1.08 V 85 C -0.04 %, ss 1.32 V -20 C -0.04 %. Over supply and
-* temperature at one process (benches/blocks/conveyor_drift.sp, 1.08..1.32 V, -20..85 C)
-* it moves -0.06..+0.03 % (tt), -0.09..+0.02 % (ss), -0.03..+0.08 % (ff) from 1.2 V, 27 C.
-* Offset (same line, less Is): -2..+4 nA over the corners and supplies.
+* Gain error (endpoint 1..10 uA, block bench, Is = 1.5 uA, make crossings of 2026-12-25): tt
+* -0.07 %, ss_cold -0.12 %, ss_hot -0.12 %, ff_hot +0.08 %; ff 1.08 V 85 C +0.05 %, ss 1.32 V
+* -20 C -0.06 %. Offset (same line, less Is): -1.6..+5.8 nA over the eight corners. The drift
+* over supply and temperature (benches/blocks/conveyor_drift.sp) was measured at Is = 1 uA:
+* -0.09..+0.08 % from 1.2 V, 27 C; not rerun.
 *
 .subckt rg_conveyor VDD VSS IIN SNS OUT IBC
 * --- bias: IBC diode (2 uA from the reference mirror); 16u/8u (two 8u fingers) keeps VSG

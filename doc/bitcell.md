@@ -31,7 +31,10 @@ is one finger of X at 20x X's floor density. In a cell, each device of the pair 
 carries I0 = 10 nA when A sits at VAX. The catch stops as the selector starts at every corner,
 so A never floats.
 
-The cell bench shows the crossing current directly, with SA and CA currents equal near r = 5 uA:
+A development deck of one cell, with 0 V meters in SA's and CA's branches, shows the crossing
+current directly, with SA and CA currents equal near r = 5 uA. It ran on an earlier step of this
+revision (Is = 1 uA, X at L = 1 um), with the same fold pair and replica; it was not rerun on the
+final cell, whose bench `cell` has no meters:
 
 | corner | I0 |
 |---|---|
