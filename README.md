@@ -118,5 +118,5 @@ the design-review cases and the design failures.
 ## CI
 
 `.ci/run` installs what it uses, builds the tables, runs `make check` and prints `signoff/pending`.
-The last CI run (2026-12-25, clean clone, commit 3d7c356) took 774 s (13 minutes) on 8 cores and ended
+The last CI run (2026-12-25, clean clone, commit 85e248e) took 819 s (14 minutes) on 8 cores and ended
 SIGNOFF OPEN.

@@ -5,7 +5,8 @@ These times come from the CI run of 2026-12-25 in a clean clone, at commit 3d7c3
 cores and up to 8 runs at once. Each time is read off a run folder's first and last file times.
 
 - **CI total:** 774 s, with `make check` ending SIGNOFF OPEN. The rows took 769 s and the planted
-  fault 3 s (bench `cell` at four corners).
+  fault 3 s (bench `cell` at four corners). A later clean-clone CI run, at commit 85e248e, took
+  819 s with the same figures for every row.
 - **Thread time:** the rows used about 100 thread-minutes in all, against the architecture's
   table of about 91.
 
