@@ -53,14 +53,16 @@
 *   Halving the MB sigma takes 4x the gate (2800 um2 per sink, 36,000 um2 in all).
 *
 * Loops (bench loops, phase margin, worst of R1A at 0.15 V and 0.8 V; the twelve sinks by sink
-* 1A): sink 73.7 / D1 75.8 / D0 78.5 deg at tt; 74.6 / 69.4 / 82.8 ss_cold; 75.7 / 80.0 / 79.7
-* ss_hot; 73.6 / 85.6 / 73.9 ff_hot; crossings ff 1.08 V 85 C 73.8 / 85.6 / 73.2 and
-* ss 1.32 V -20 C 74.4 / 69.4 / 82.5. Unity gain 0.2..2.1 MHz.
-* Nodes (tt): NG 34 pF (13 MB gates, 2.6 pF each), low impedance only through A0's loop;
+* 1A; sim loops --schematic with SU): sink 73.7 / D1 75.7 / D0 78.5 deg at tt; 74.6 / 69.3 / 82.8
+* ss_cold; 75.5 / 80.0 / 79.6 ss_hot; 73.6 / 88.3 / 73.9 ff_hot; crossings (before SU, not re-run)
+* ff 1.08 V 85 C 73.8 / 85.6 / 73.2 and ss 1.32 V -20 C 74.4 / 69.4 / 82.5. Unity gain 0.2..2.1 MHz.
+* Nodes (tt): NG 34 pF (13 MB gates, 2.6 pF each), low impedance only through A0's loop (and SU at start-up);
 *   G 0.29 pF (CC) + 0.1 pF; X, X1 about 0.2 pF at 10 uA; pin IREF 1 pF (bench) with CS 0.49 pF
 *   to RSB; GN about 1.7 pF. The sink's step response (0.15 -> 0.6 V on its drain) was 0.2 us
 *   to 0.1 % before CC slowed the sink loop to 0.9..1.9 MHz; not re-run.
 * Current of its own (from VDD, sinks excluded): 31.4 uA at tt with the DAC (bench refdac_dc).
+* Start-up (bench powerup): SU diode-connects D1 while NG is low, so NG is within 1 mV of its
+*   value 1 us after VDD settles at every corner (2 to over 5 us with A0's slewing alone).
 * Open: a plain op from zero still needs dynamic gmin stepping (no source stepping, at every
 *   corner): in this kit even a lone PMOS diode on an ideal current sink does (doc/refmirror.md).
 *
@@ -178,6 +180,15 @@ XA0B H0 SNSD T0 VDD sg13_lv_pmos w=8u l=4u ng=1
 *     NG's 34 pF is the loop's dominant pole
 XA0NA NG H0 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XA0NB H0 H0 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
+* SU: start-up of NG (doc/refmirror.md, Start-up (issue 6)). A0's tail (0.47 uA) alone slews
+*     NG's 34 pF at 14..34 mV/us: NG settled 2 us (ff_hot) to over 5 us (ss_cold) after VDD
+*     in bench powerup. While MB1 sinks less
+*     than P1 gives, X1 rises and SU, an NMOS diode from X1 into NG, passes the difference
+*     (up to 10 uA) into NG: D1 is diode-connected through one VGS until NG is within a few mV,
+*     with no overshoot; A0 then holds X1 at XREF. In steady state X1 lies 0..0.12 V below NG,
+*     so SU is off: 0.35 nA at ss_hot and ff_hot (op), which moves the sinks by -0.01 %.
+*     2u/1u keeps X1 = NG + VGS(SU) under P1C's drain limit at ss_cold
+XSU IDAC IDAC NG VSS sg13_lv_nmos w=2u l=1u ng=1
 * --- twelve regulated sinks, one instance each (no m=)
 XS1A VDD VSS R1A NG XREF VP X1A SNS1A rg_refmirror_sink
 XS1B VDD VSS R1B NG XREF VP XS1B XS1B rg_refmirror_sink

@@ -86,3 +86,79 @@ sink's drain-step settling (0.2 us at tt in the first cut) needs a re-run.
 - The lead's new cell holds RA at 0.13 V at ss_cold (0.18 tt, 0.21 ss_hot, 0.24 ff_hot; bench
   loops, `ra_cell_v`), below the sinks' 0.15 V floor: there the sink's amplifier rails, MC is
   fully on, X falls to 0.127 V and the sink sinks 9.89 uA instead of 9.94 (-0.5 %).
+
+## Start-up (issue 6)
+
+Row `powerup`: VDD, the trim pins and IREF rise from 0 in 10 us, input 21.5 LSB, word 16; the
+word 5 us after VDD settles must equal the word 5 us after a step from zero with the supply up.
+Before this change it was met at ff_hot only (21/22 at tt, 40/22 at ss_cold, 23/21 at ss_hot,
+signoff/pending). Node figures below are from `build/pu6/probe.py CORNER` (a development script,
+not a bench: the bench's own `Converter.power_up` to 15 us, then its step from zero to the end of
+5 us, corner headers of rastergray.deck with typical passives); "final" is the step's end.
+
+**What was slow.** Two nodes, both bias nodes with a large capacitance and a small charging
+current:
+
+- NG (the sinks' shared gate, 34 pF) is driven only by A0, whose tail is 0.47 uA: NG rose at
+  14..34 mV/us and reached its value about 4 us after VDD at tt (0.1884 V at 14 us), 5 us at
+  ss_hot and after 15 us at ss_cold (0.2415 V at 15 us against 0.2545 V). Every sink and every
+  cell's node C followed it (C 0.509 V at 15 us against 0.469 V at ss_cold).
+- VSN (rg_selbias) is charged only by the replica's 100 nA into about 2 pF (SN and the six SA):
+  50 mV/us. At 15 us it was 142 mV low at ss_cold and 11 mV low at tt. Node A of every cell whose
+  selector conducts follows VSN, so the residues moved with it (at ss_hot the last cells still
+  flipped 2 us after NG had settled).
+
+**What changed.**
+
+- rg_refmirror, SU: an NMOS diode (2u/1u) from X1 (the pin IDAC, MB1's drain) to NG. While MB1
+  sinks less than P1 gives, X1 rises and SU passes the difference, up to 10 uA, into NG: D1 is a
+  diode through one VGS, which settles without overshoot; when NG is within a few mV X1 falls to
+  XREF and A0 takes over. In steady state X1 lies 0..0.12 V below NG and SU is off. Its leakage,
+  at the op (scratch deck `build/pu6/rmdc.py`, word 16, R1A at 0.15 V), is 0.14 nA at tt and
+  0.35 nA at ss_hot and ff_hot, and moves sink 1A by -0.001 % (tt), -0.004 % (ss_hot) and
+  -0.010 % (ff_hot).
+- rg_selbias, a start-up comparator for VSN: SNF, one finger of SN at 0.13 uA, gives a fast
+  replica VSNF = VSN_final + 0.11..0.15 V; a pair MC1 (VSN, 10 fingers) against MC2 (VSNF,
+  1 finger) with a 1:30 load trips nUT ln 300 below VSNF, and PB1/PB2 source 1.4..1.9 uA into VSN
+  while VSN is below the trip. Measured with MC1's gate swept apart from VSN (scratch deck
+  `build/pu6/trip.py`): the boost is 100 nA at VSN_final - 59 / -46 / -75 / -104 mV (tt / ss_cold
+  / ss_hot / ff_hot), 1 nA at -29 / -22 / -44 / -73 mV, and at VSN_final 8 pA / 0.1 pA / 38 pA /
+  0.34 nA (the PMOS pair's leakage). NF1..4 take SNF's current back out of VAX; PF mirrors the
+  same NMOS stack (NG1..4), because a PMOS stack from IBS gave 100 nA against NF's 130..140 nA
+  and moved VAX by -0.5..-0.7 mV. With PFD:PF the op (scratch deck `build/pu6/sbdc.py`, IBS from
+  an ideal 1 uA) moves VAX and VSN by at most 0.04 mV and VSN - VAX by at most 0.024 mV.
+  The comparator costs 1.4 uA.
+
+**Result.** After VDD settles at 10 us (probe, same scripts):
+
+| node | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| NG at 10 / 11 us, mV from final | -1.9 / 0.0 | -1.3 / 0.0 | -2.7 / -0.1 | -3.4 / -0.6 |
+| VSN at 10 / 11 / 12 / 13 us, mV from final | -29 / -17 / -4.4 / -0.9 | -11 / -10 / -1.9 / -0.3 | -53 / -19 / -5.1 / -1.2 | -14 / -0.5 / -0.6 / -0.2 (*) |
+| word equal to the step's from | 11 us | 11 us | 13 us | 12 us (*) |
+
+(*) ff_hot from the revision before PFD:PF (the same comparator, VAX 0.5 mV low); not re-run.
+VSN's last millivolts are SN's own settling, tau = C nUT / 100 nA = 0.55 us (ss_cold) to 0.8 us
+(hot), which no start-up that is off in steady state can shorten; the comparator's trip lies
+farther below VSN_final hot (its offset is nUT ln 300, VSNF's lead is about 0.12 V), so ss_hot is
+the slowest corner, 3 us.
+
+Sign-off benches (`signoff sim signoff/rastergray.toml BENCH --corner C --schematic -j 1`; the
+configuration now names the extracted bit cell, see below):
+
+| bench, figure | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| powerup, power-up / step code, match | 22 / 22, 1 | 22 / 22, 1 | 21 / 21, 1 | 22 / 22, 1 |
+| loops, phase_margin_deg (sink / D1 / D0) | 73.7 (73.7 / 75.7 / 78.5) | 69.3 (74.6 / 69.3 / 82.8) | 75.5 (75.5 / 80.0 / 79.6) | 73.6 (73.6 / 88.3 / 73.9) |
+| trim, span_pct | 13.18 | 12.68 | 12.93 | 13.82 |
+| stability, phase_margin_deg (worst) | 62.4 | 62.2 | 68.6 | 64.8 |
+| cell, residue_err_pct (signoff/rg_bitcell.toml) | 0.752 | 0.702 | 0.958 | 1.508 |
+
+step at ss_cold: settle_ns 357.4 (from zero 357.4, from full scale 343.9). power at tt: 0.4502 mW
+(0.449 before; the comparator's 1.4 uA). D1's margin at ss_cold went from 69.4 to 69.3 deg.
+
+With the extracted bit cell (signoff/rastergray.toml's `extracted` key),
+`signoff sim signoff/rastergray.toml powerup --corner ss_cold -j 1` reads 22 / 22, met. An earlier
+run of the same command did not finish in the bench's 6 minutes: it used a merged netlist that
+still held the floating resistor bodies (doc/failures.md, Layout). The whole run on the extracted
+cell is in the README.
