@@ -1,14 +1,18 @@
 # rastergray: build, tests and sign-off.
 #   make sim     the main job: a two-way DC sweep of the whole converter at typical, after trim;
 #                Gray codes and DNL printed, PNG of the transfer in build/sim/
-#   make check   build (the gm/ID tables), tests, then signoff run on each configuration
+#   make layout  the bit cell's GDS (layout/rg_bitcell.py), its extraction by signoff (Magic) and the
+#                same netlist with parallel fingers merged (layout/merge.py), for the converter's benches
+#   make check   build (the gm/ID tables, the layout), tests, the own layout rules, then signoff run on
+#                each configuration
 #   make mismatch100, make crossings   longer runs outside CI, recorded in doc/
 PYTHON ?= python3
+PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables test sim signoff check clean mismatch100 crossings
+.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 crossings rules
 
-all: tables
+all: tables layout
 
 tables:
 	$(PYTHON) -m rastergray.tables --out build/tables
@@ -23,7 +27,22 @@ sim:
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: tables test signoff
+check: tables layout test rules signoff
+
+gds:
+	$(PYTHON) layout/rg_bitcell.py build/gds/rg_bitcell.gds
+
+layout: gds
+	signoff extract signoff/rg_bitcell.toml rg_bitcell
+	$(PYTHON) layout/merge.py build/extracted/rg_bitcell.spice build/extracted/rg_bitcell_merged.spice
+
+# The layout's picture in doc/ (committed; remade by hand after a layout change).
+layout-png: gds
+	$(PYEXE) layout/png.py build/gds/rg_bitcell.gds doc/rg_bitcell_layout.png 1400
+
+# LU.b and the wide-line spaces on the bit cell's layout (layout/rules.py, KLayout's Python module).
+rules: gds
+	$(PYEXE) layout/rules.py build/gds/rg_bitcell.gds
 
 # Outside CI (results recorded in doc/): the ramp on 100 fixed-seed mismatch samples at ss_cold
 # (R7), and each block's shortest bench at the corners and the crossings.

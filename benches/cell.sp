@@ -9,6 +9,10 @@ cell: one rg_bitcell with rg_selbias, ideal references, loaded by rg_term; two-w
 *   flip_err_pct     where G rises on the up sweep, less Iref/2 (signed)
 *   hysteresis_pct   G's rise (up sweep) less its fall (down sweep)
 * Models, corner, temperature and vdd come from signoff.
+* The bias and the load are bench parts, included from their schematics (the converter's
+* configuration lists them as cells too).
+.include $ROOT/ip/rg_selbias.spice
+.include $ROOT/ip/rg_term.spice
 .param iref=10u is=1.5u
 VDD VDD 0 {vdd}
 IBS IBS 0 1u

@@ -172,3 +172,51 @@ Other failures and fixes on the way:
 5. **D0 level-shift loop at 52 to 55 deg** from the pin and GN poles. Fix: CS, 0.49 pF across RS.
 6. **Open:** a plain operating point from zero still ends with dynamic gmin stepping, for any
    diode fed by a current (the kit's model has no voltage limiting).
+
+## Layout (issue 7; signoff run signoff/rg_bitcell.toml unless named)
+
+- **Contacts outside poly.** On I3N and I3P (L = 0.13 um), the last finger's gate contact (0.16 um)
+  stood 15 nm past the poly bar, which ended at the finger's edge (KLayout Cnt.g, 2 places). Fix:
+  the bar runs at least 0.15 um past the last contact's centre (Cnt.d, 0.07 um of poly around it).
+- **Off the 5 nm grid.** With the resistors cut into 10 um segments (RK 676 um / 68), each
+  segment was 9.941 um long and every resistor layer lay off the grid (about 700 markers). Fix:
+  segment counts that divide the length on the grid: RK 52 x 13 um, RL2 16 x 8.5 um.
+- **The extracted cell in the converter was too slow.** Magic's netlist has one device per finger
+  (200 MOS) and 68 rhigh segments a cell. Each segment is a three-terminal model with its own
+  internal nodes. A two-way ramp at tt had not finished after 12 minutes (sim ramp tt), against
+  2 minutes on the schematic. Fix: `layout/merge.py` joins parallel fingers (37 devices) and
+  series segments (2 resistors); capacitors on inner nodes move to the chain's ends.
+- **Floating resistor bodies held the operating point in gmin stepping.** Magic gives each
+  resistor segment's body a net of its own, tied to ground only through 1e15 Ohm. With those 408
+  nodes in the converter, the first operating point was still in dynamic gmin stepping after
+  several minutes. Fix: merge.py moves each such node's capacitors onto the resistor terminals
+  that it couples to. The first operating point then took 3.2 s (3.9 s on the schematic; a
+  Converter op at tt, word 16, run by hand), and the ramp at tt took 117 s (sim ramp tt).
+
+## Start-up (issue 6)
+
+Row powerup (doc/refmirror.md, Start-up (issue 6)); node figures from build/pu6/probe.py, a
+development script around the bench's Converter.power_up (typical passives), unless named.
+
+- **NG slewed on A0's tail.** The sinks' gate (34 pF) rose at 14..34 mV/us from A0's 0.47 uA
+  tail and settled 2 us (ff_hot) to over 5 us (ss_cold: 0.2415 V at 15 us against 0.2545 V)
+  after VDD. Fix: SU, an NMOS diode from X1 to NG that passes P1's excess into NG while MB1 is
+  short and is off in steady state; NG then within 1 mV 1 us after VDD at every corner. Alone it
+  left ss_cold failing (words 21 / 22 at 15 us): VSN was still 164 mV low at 15 us.
+- **A follower from a fast replica did not track.** An NMOS follower (0.5u/4u) from VDD into VSN,
+  gate at VSNF (one SN finger at 100 nA, VSNF = VSN_final + 0.11..0.13 V), stops one threshold
+  (0.45..0.6 V with body effect) below its gate: at ss_cold VSN was still 79 mV low at 13 us and
+  7.5 mV low at 15 us (words equal from 13 us). A larger gate drive would leave it on at ff_hot,
+  where VSN_final - VAX is 8 mV and the follower's steady current is set by that, not by VSN. Also
+  SNF's 100 nA into VAX raised VAX by 1.8 mV. Fix: a comparator (gain) instead of a follower, and
+  NF1..4 to take SNF's current back out of VAX.
+- **A PMOS stack from IBS against an NMOS stack at NB did not cancel.** With SNF fed by four
+  2u/10u PMOS at IBS (100 nA) and NF1..4 at NB returning it, VAX and VSN sat 0.5..0.7 mV low at
+  every corner (op, build/pu6/sbdc.py): NF (like NS1..4) sinks 130..140 nA, not 100. Fix: PFD:PF
+  mirrors a copy of the same NMOS stack (NG1..4) into SNF; VAX and VSN then move <= 0.04 mV.
+- **The extracted cell's first netlist stalled the power-up bench.** The first `signoff sim
+  signoff/rastergray.toml powerup --corner ss_cold` on the extracted bit cell did not finish in 6
+  minutes: it sat in the step's operating point after the power-up. That run used the merged
+  netlist of the time, which still held the floating resistor bodies (section Layout). With the
+  bodies folded away, the same command read 22 / 22 (met) in under 2 minutes. The other figures
+  of this section are on the schematic (--schematic).

@@ -1,0 +1,74 @@
+# rg_bitcell layout
+
+`layout/rg_bitcell.py` (gdstk) draws the bit cell and writes `build/gds/rg_bitcell.gds` (`make gds`,
+built in CI, never committed). The devices are the kit's PCells (`layout/pcells.py`, run with
+KLayout's Python), one static cell each, sized from `ip/rg_bitcell.spice`; the script places them
+and draws every wire. The picture below is made by `make layout-png` (`layout/png.py`).
+
+![rg_bitcell layout](rg_bitcell_layout.png)
+
+## Plan
+
+| row (bottom to top) | devices, left to right | well and ring |
+|---|---|---|
+| NMOS | dummy, M3a M2a M3b M2b M1a M1b M2d M3d M2e M3e, dummy; M1c, M2c, M3c; SA; SB, SB2; NF, NFc, FX, FXc, PVn, PVc, CT; CP1, CP2; I3N; RK (52 segments of 13 um), RL2 (16 of 8.5 um) | P+ substrate-tie ring (VSS) |
+| PMOS 1 | D; MF, PV, MISO; CA; CL1, CL2; MS2; I3P | one N-well, N+ well-tie ring (VDD) |
+| PMOS 2 | MA1, MA1c; X, MX4; Q, Qc, MO, MOc | one N-well, N+ well-tie ring (VDD) |
+
+- **Wiring.** Every source/drain strip, every gate bar and each resistor end goes down on a Metal2
+  strap to its net's Metal3 track, in a channel under its row. A channel serves one row, so no two
+  straps cross. Metal4 trunks at the left edge join a net's tracks in different channels.
+- **Gates.** Each device's fingers are joined by a poly bar over the top, with a contact on each
+  finger and a Metal1 strap over the bar. The gate's Metal2 strap starts at a pad left of the
+  device.
+- **Ports.** Each port is labelled on its trunk (Metal4 pin and text), in the schematic's order.
+- **Size.** The cell is 344 x 80 um (signoff's `rg_bitcell.area_um2`: 27613 um2, run L below).
+
+## Matching (the cell header's matched-ratio table)
+
+- **Doubling mirror.** The 1:2:2 mirror is one common-centroid row, M3 M2 M3 M2 M1 | M1 M2 M3 M2
+  M3, with one dummy unit (6u/3u, every terminal on VSS) at each end. Each of M1, M2 and M3 has its
+  centroid at the row's centre.
+- **Pairs side by side.** D and MA1 (the reference and its copy), X and MX4, and Q and MO each
+  stand side by side, with their fingers in one orientation. The mirror's cascodes M1c, M2c and
+  M3c stand side by side.
+- **Floors.** The floor copies (MF into NF; FX, PVn and CT copying NF) stand next to each other.
+- **Not met: the replica.** The selector SA and the catch CA are not drawn beside their replica.
+  The replica (SN, CR) is in `rg_selbias`, a block that this release does not draw. Its ratio to
+  SA and CA only sets the crossing current I0, not a matched ratio of the residue.
+
+## Rules
+
+- **KLayout.** The kit's deck, run by signoff, finds no violation (run L). Density rules are not
+  run on a cell, and antenna rules are not run.
+- **The project's own script.** `layout/rules.py` measures the two rules that the specification
+  asks for, on the drawn cell (`make rules`). LU.b's worst distance from an N+ point outside a
+  well to a substrate tie is 8.03 um, against 20 um. The cell has no wide line on any metal: the
+  widest is the 0.36 um Metal1 of the tie rings, which is wider than 0.3 um. Every space beside it
+  is 0.44 um or more, against the 0.22 um of M1.e.
+- **Tests.** `tests/test_rules.py` runs the script on small GDS cases that the test writes, from
+  `tests/cases/rules_cases.py`. They cover a clean case, one case a rule broken by a little, one
+  just inside each limit, both orders of two unequal spaces, and a missing or garbled file.
+- **The kit's deck is looser on LU.b than its rule text.** The deck flags an N+ shape only when
+  no part of it lies within about 20 um of a tie, and it grows the ties in octagon steps. The
+  script checks every point at its Euclidean distance, as the rule's text reads. On the cases
+  `lu_b_20.2_over` and `lu_b_diagonal_20.2_over`, the deck (run on those files while the script
+  was written) passes and the script fails. The drawn cell is far inside both.
+
+## LVS and extraction
+
+- **LVS.** signoff's LVS (Magic and netgen) matches 45 devices and 11 ports, with the dummies
+  dropped (run L).
+- **Extraction.** Magic extracts capacitance only: 1927 fF of wiring (`rg_bitcell.wiring_fF`, run
+  L), with one device per finger, about 200 in all.
+- **The converter's netlist.** `layout/merge.py` joins parallel fingers into one device with ng
+  fingers, and chains of resistor segments into one resistor. Capacitors on inner nodes of a
+  chain move to its ends. The converter's configuration simulates this netlist (`extracted` in
+  `signoff/rastergray.toml`), with all of Magic's capacitance kept (1924 of 1927 fF: the 3 fF lost
+  lay across parts of one resistor).
+  - Without the merge, a two-way ramp at tt did not finish in 12 minutes. The 408 three-terminal
+    rhigh segment models of six cells made most of that.
+- **The cell's own row.** The cell's own configuration (`signoff/rg_bitcell.toml`) judges its row
+  on Magic's netlist as it is.
+
+Run L: `signoff run signoff/rg_bitcell.toml` on the layout at the commit that adds this file.
