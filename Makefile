@@ -3,16 +3,17 @@
 #                Gray codes and DNL printed, PNG of the transfer in build/sim/
 #   make layout  the bit cell's GDS (layout/rg_bitcell.py), its extraction by signoff (Magic) and the
 #                same netlist with parallel fingers merged (layout/merge.py), for the converter's benches
-#   make check   build (the gm/ID tables, the layout), tests, the own layout rules, then signoff run on
+#   make model   the converter's Verilog-A model compiled by OpenVAF (build/model/rastergray.osdi)
+#   make check   build (the gm/ID tables, the layout, the model), tests, the own layout rules, then signoff run on
 #                each configuration
 #   make mismatch100, make crossings   longer runs outside CI, recorded in doc/
 PYTHON ?= python3
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 crossings rules
+.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 crossings rules tramp steplow trimcurve plots model
 
-all: tables layout
+all: tables layout model
 
 tables:
 	$(PYTHON) -m rastergray.tables --out build/tables
@@ -20,14 +21,14 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-sim:
+sim: layout
 	$(PYTHON) -m rastergray.sim --corner tt --out build/sim
 
 # Every configuration, whole; the last line of each run is its verdict.
 signoff:
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
-check: tables layout test rules signoff
+check: tables layout model test rules signoff
 
 gds:
 	$(PYTHON) layout/rg_bitcell.py build/gds/rg_bitcell.gds
@@ -46,11 +47,33 @@ rules: gds
 
 # Outside CI (results recorded in doc/): the ramp on 100 fixed-seed mismatch samples at ss_cold
 # (R7), and each block's shortest bench at the corners and the crossings.
-mismatch100:
+mismatch100: layout
 	$(PYTHON) -m rastergray.mc --corner ss_cold --samples 100
 
 crossings:
 	$(PYTHON) -m rastergray.crossings
+
+# Records outside CI, on the extracted cell (results in doc/records.md): the transient ramp and its
+# rate-halving run (R1), the step from 10 uA at the word below the chosen one (R4), T63 against
+# the trim word (the datasheet's plot), and the datasheet's plots from the last signoff run.
+tramp: layout
+	$(PYTHON) -m rastergray.records tramp
+
+steplow: layout
+	@rc=0; for c in tt ss_cold ss_hot ff_hot; do $(PYTHON) -m rastergray.records steplow --corner $$c || rc=1; done; exit $$rc
+
+trimcurve: layout
+	$(PYTHON) -m rastergray.trimcurve
+
+plots:
+	$(PYTHON) -m rastergray.plots
+
+# The converter's Verilog-A model, compiled by OpenVAF for ngspice (bench model loads it).
+model: build/model/rastergray.osdi
+
+build/model/rastergray.osdi: model/rastergray.va
+	mkdir -p build/model
+	openvaf model/rastergray.va -o $@
 
 clean:
 	rm -rf build

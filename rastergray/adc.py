@@ -11,7 +11,7 @@ import os
 from .linearity import LSB, MeasurementError, Sweep, codes_from_voltages, transitions
 from .ngshared import NgSpice, SpiceError
 from .phases import phase_line
-from .trim import UNIT, word_bits
+from .trim import I_HI, I_LO, UNIT, word_bits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -198,6 +198,15 @@ class Converter:
         self.t63_readings[word] = t
         return t
 
+    def read_codes(self, word):
+        """The production tester's read at one word (rastergray.trim.production_trim): the
+        photocurrent forced to I_LO, then to I_HI, the word read at each. One DC analysis of the
+        two points, the first found cold and the second from the first (the tester approaches
+        from below). Returns the two binary codes."""
+        self.set_word(word)
+        codes = self._path([I_LO, I_HI], f"trim read at word {word}", locate=True)
+        return tuple(codes)
+
     # --- transients -----------------------------------------------------------------------------
     def _drive_sources(self, t_ramp=None):
         """The PWLs of the supply, the trim pins and IREF: constant at their DC values, or rising
@@ -221,6 +230,16 @@ class Converter:
         self.ng.cmd(f"alter @ipd[pwl] = {pwl}")
         self.ng.cmd(f"alter ipd dc={i0:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", "transient")
+        return self._outputs()
+
+    def ramp_response(self, points, tstep=5e-9):
+        """Photocurrent along the PWL points [(t, i)], the first held from 0; a transient ramp
+        (a make target's record, never a measurement of the static transfer, R1)."""
+        self.fresh()
+        self._drive_sources()
+        self.ng.cmd(f"alter @ipd[pwl] = {pwl_text(points)}")
+        self.ng.cmd(f"alter ipd dc={points[0][1]:.6e}")
+        self.ng.cmd(f"tran {tstep:.3e} {points[-1][0]:.6e}", "transient ramp")
         return self._outputs()
 
     def power_up(self, iph, t_ramp, t_stop, tstep=5e-9):

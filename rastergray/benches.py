@@ -15,8 +15,9 @@ import sys
 
 from .adc import FINE, PD_EDGE, Converter
 from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
+from .model import model
 from .phases import TRIM_TEMP, TRIM_VDD, PhaseError, check_phases
-from .trim import TARGET, trim
+from .trim import TARGET, production_trim
 
 SWEEP_TOP = 2256 * FINE    # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the sweep grid
 CODE32 = binary_to_gray(32)
@@ -49,15 +50,17 @@ class Bench:
         self.say(f"{name} = {fmt.format(value)}")
 
     def do_trim(self):
+        """The production trim at 1.2 V, 27 C (rastergray.trim.production_trim): two forced
+        currents a visited word, a bisection over the words."""
         c = self.conv
         c.set_conditions(TRIM_TEMP, TRIM_VDD)
         c.set_word(16)
-        result = trim(c.read_t63)
+        result = production_trim(c.read_codes)
         c.report_phase("trim")
-        readings = ", ".join(f"{w}: {(t - TARGET) / LSB:+.3f}" for w, t in sorted(result.readings.items()))
-        self.say(f"trim readings (word: T63 - 63 LSB, in LSB) {readings}")
-        self.say(f"trim {'passed' if result.ok else 'FAILED: ' + result.reason}; "
-                 f"step {result.step / LSB:.3f} LSB a word")
+        reads = ", ".join(f"{w}: {lo}/{hi}" for w, lo, hi in result.reads)
+        self.say(f"trim reads (word: code at I_LO / at I_HI) {reads}; {result.forced_currents} "
+                 "forced currents")
+        self.say(f"trim {'passed' if result.ok else 'FAILED: ' + result.reason}")
         self.figure("trim_word", result.word, "{:d}")
         c.set_word(result.word)
         return result
@@ -119,6 +122,23 @@ def word_at_end(cols, vdd):
     return codes_from_voltages([[c[-1]] for c in cols], vdd)[0]
 
 
+def word_trace(time, cols, vdd, t_step, every=2e-9):
+    """The decoded word against time after t_step, about one sample each 2 ns (-1 where an output
+    is no logic level), for the datasheet's plot."""
+    ts, ws, last = [], [], None
+    for i, t in enumerate(time):
+        if t < t_step or (last is not None and t - last < every):
+            continue
+        try:
+            w = codes_from_voltages([[c[i]] for c in cols], vdd)[0]
+        except MeasurementError:
+            w = -1
+        ts.append(t - t_step)
+        ws.append(w)
+        last = t
+    return [ts, ws]
+
+
 def settle_time(time, cols, vdd, t_step, word=CODE32):
     """Time after t_step from which the outputs hold `word` to the end; the window length when the
     last sample does not hold it (R5)."""
@@ -153,11 +173,14 @@ def step(b):
     centre = 0.5 * (t[32] + t[33])
     b.say(f"centre of code 32 at {centre * 1e6:.4f} uA ({centre / LSB:.3f} LSB)")
     t_stop = STEP_AT + WINDOW
-    res = {}
+    res, words = {}, {}
     for name, i0 in (("from_zero", 0.0), ("from_full", 10e-6)):
         time, cols = b.conv.step_response(i0, centre, STEP_AT, t_stop)
         b.conv.report_phase("measure")
         res[name] = settle_time(time, cols, b.vdd, STEP_AT) * 1e9
+        words[name] = word_trace(time, cols, b.vdd, STEP_AT)
+    with open(os.path.join(b.dir, "steps.json"), "w") as f:
+        json.dump(words, f)        # the datasheet's step plot (rastergray.plots)
     b.figure("settle_from_zero_ns", res["from_zero"], "{:.1f}")
     b.figure("settle_from_full_ns", res["from_full"], "{:.1f}")
     b.figure("settle_ns", max(res.values()), "{:.1f}")
@@ -215,7 +238,8 @@ def powerup(b):
     b.figure("powerup_match", int(w_up == w_step), "{:d}")
 
 
-BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power, "powerup": powerup}
+BENCHES = {"ramp": ramp, "step": step, "fullscale": fullscale, "power": power, "powerup": powerup,
+           "model": model}
 
 
 def main(argv):

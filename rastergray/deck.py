@@ -60,9 +60,13 @@ def header_text(corner, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def write_run(folder, corner="tt", seed=None, blocks=LEAF_BLOCKS):
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "rg_bitcell_merged.spice")
+
+
+def write_run(folder, corner="tt", seed=None, blocks=LEAF_BLOCKS, extracted=None):
     """Write header.spice and cells.spice (the listed leaf blocks) into folder; return the
-    environment a bench needs."""
+    environment a bench needs. extracted: a netlist that stands for rg_bitcell's schematic (the
+    drawn cell, `make layout`)."""
     os.makedirs(folder, exist_ok=True)
     header = os.path.join(folder, "header.spice")
     cells = os.path.join(folder, "cells.spice")
@@ -70,7 +74,8 @@ def write_run(folder, corner="tt", seed=None, blocks=LEAF_BLOCKS):
         f.write(header_text(corner, seed))
     with open(cells, "w") as f:
         for name in blocks:
-            with open(os.path.join(ROOT, "ip", name + ".spice")) as g:
+            path = extracted if (extracted and name == "rg_bitcell") else os.path.join(ROOT, "ip", name + ".spice")
+            with open(path) as g:
                 f.write(g.read() + "\n")
     _, vdd, temp, _ = ALL_CORNERS[corner]
     return {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": folder,

@@ -1,5 +1,5 @@
 """A mismatch run of the whole converter outside CI (make mismatch100, R7): the ramp bench, trim
-included, on fixed-seed samples at one corner, one process and one run folder a sample, one thread
+included, on the extracted bit cell (make layout), on fixed-seed samples at one corner, one process and one run folder a sample, one thread
 an ngspice run.
 
     python3 -m rastergray.mc [--corner ss_cold] [--samples 100] [--first 1] [--jobs 8]
@@ -15,14 +15,14 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from .deck import ALL_CORNERS, write_run
+from .deck import ALL_CORNERS, EXTRACTED, write_run
 
 FIG = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.M)
 
 
 def one(folder, corner, seed, timeout):
     env = dict(os.environ)
-    env.update(write_run(folder, corner, seed))
+    env.update(write_run(folder, corner, seed, extracted=EXTRACTED))
     env["SIGNOFF_SEED"] = str(seed)
     try:
         p = subprocess.run([sys.executable, "-m", "rastergray", "ramp"], env=env, capture_output=True,

@@ -1,5 +1,6 @@
 """make sim: the main job. A two-way DC sweep of the whole converter at typical (after trim), the Gray
-codes and DNL printed, and a PNG of the transfer (build/sim/transfer.png).
+codes and DNL printed, and a PNG of the transfer (build/sim/transfer.png). The bit cell is the
+drawn one (extracted, `make layout`) when its netlist is there, else its schematic.
 
     python3 -m rastergray.sim [--corner tt] [--out build/sim]
 """
@@ -9,7 +10,7 @@ import os
 import sys
 
 from . import benches
-from .deck import CORNERS, write_run
+from .deck import CORNERS, EXTRACTED, write_run
 from .linearity import LSB, Sweep, analyse, binary_to_gray
 
 
@@ -38,7 +39,8 @@ def main(argv=None):
     ap.add_argument("--out", default=os.path.join("build", "sim"))
     a = ap.parse_args(argv)
     folder = os.path.abspath(os.path.join(a.out, a.corner))
-    os.environ.update(write_run(folder, a.corner))
+    extracted = EXTRACTED if os.path.exists(EXTRACTED) else None
+    os.environ.update(write_run(folder, a.corner, extracted=extracted))
     rc = benches.main(["ramp"])
     if rc:
         return rc
@@ -55,7 +57,8 @@ def main(argv=None):
         print(f"{k:4d}  {g}  {'' if tu is None else f'{tu / LSB:10.3f}'}  "
               f"{'' if td is None else f'{td / LSB:10.3f}'}  {width}")
     png = os.path.join(os.path.abspath(a.out), f"transfer_{a.corner}.png")
-    plot(data, png, f"rastergray two-way DC sweep, schematic, {a.corner}, trim word {data['trim_word']}")
+    plot(data, png, f"rastergray two-way DC sweep, {'extracted' if extracted else 'schematic'} bit cell, "
+                   f"{a.corner}, trim word {data['trim_word']}")
     print(f"transfer plot: {png}")
     return 0
 

@@ -1,13 +1,10 @@
-"""The production trim procedure: at the process corner's 1.2 V and 27 C, read transition 63 at two
-trim words, choose the word that puts it at 63 LSB, read it back, and judge the trim (R2, R5).
+"""The production trim procedure, as a tester runs it: at the process corner's 1.2 V and 27 C, force
+two input currents at each word it visits, read the output words, and find the word whose
+transition 63 lies between them (R2, R5). The word is then held over supply and temperature.
 
 The reference of every cell is IREF_eff = IREF (1 + (w - 16) u), u = 0.9 %, so transition 63 moves
-by about 0.58 LSB a word: T63(w) = T63(16) (1 + (w - 16) u). Two readings give the slope that the
-silicon really has; the word is the nearest to the target on that line. A trim fails when the word
-lands on an end of the range (0 or 31), or when the read-back of T63 at the chosen word lies more
-than half a step from 63 LSB after trying its neighbours; that step is the one measured between
-the chosen word and its neighbour across the target, at most the average step plus twice the
-budget of one DAC step's error (0.1 LSB), so that a broken DAC step still fails.
+by about 0.58 LSB a word. The procedure and its counts are below (production_trim); the
+datasheet gives the tester's view of it.
 """
 from dataclasses import dataclass, field
 
@@ -16,74 +13,6 @@ from .linearity import LSB, MeasurementError
 WORD_MIN, WORD_MAX, WORD_NOMINAL = 0, 31, 16
 UNIT = 0.009           # u, the DAC's unit as a share of IREF
 TARGET = 63 * LSB      # where transition 63 belongs
-MAX_READINGS = 6       # each reading is one short sweep; the trim never takes more
-DAC_STEP_ERR = 0.1 * LSB   # the fs_error budget's share for one DAC step's error
-
-
-@dataclass
-class TrimResult:
-    word: int
-    t63: float                 # read-back at the chosen word (A)
-    step: float                # measured change of T63 for one word (A)
-    ok: bool
-    reason: str = ""
-    readings: dict = field(default_factory=dict)   # word -> T63 (A)
-
-    @property
-    def error_lsb(self):
-        return (self.t63 - TARGET) / LSB
-
-
-def trim(read_t63):
-    """read_t63(word) -> T63 in A at 1.2 V, 27 C (raises MeasurementError when not found)."""
-    readings = {}
-
-    def read(w):
-        if w not in readings:
-            if len(readings) >= MAX_READINGS:
-                raise MeasurementError("trim took more readings than allowed")
-            readings[w] = read_t63(w)
-        return readings[w]
-
-    t16 = read(WORD_NOMINAL)
-    # second reading eight words toward the target, inside the range
-    guess = WORD_NOMINAL + (TARGET / t16 - 1) / UNIT
-    w2 = WORD_NOMINAL + (8 if guess >= WORD_NOMINAL else -8)
-    t2 = read(w2)
-    step = (t2 - t16) / (w2 - WORD_NOMINAL)
-    if step <= 0:
-        return TrimResult(WORD_NOMINAL, t16, step, False,
-                          "transition 63 does not rise with the trim word", readings)
-    w = round(WORD_NOMINAL + (TARGET - t16) / step)
-    w = min(WORD_MAX, max(WORD_MIN, w))
-    best = w
-    for _ in range(3):
-        t = read(best)
-        if abs(t - TARGET) <= step / 2:
-            break
-        nxt = best + (1 if t < TARGET else -1)
-        if not WORD_MIN <= nxt <= WORD_MAX:
-            break
-        if abs(read(nxt) - TARGET) >= abs(t - TARGET):
-            break
-        best = nxt
-    t = read(best)
-    # the step that quantises the trim is the one between the chosen word and its neighbour on
-    # the target's other side (the DAC's steps differ a little from their average)
-    local = step
-    nb = best + (1 if t < TARGET else -1)
-    if WORD_MIN <= nb <= WORD_MAX and best not in (WORD_MIN, WORD_MAX):
-        tn = read(nb)
-        if (tn - TARGET) * (t - TARGET) <= 0 and (tn - t) * (nb - best) > 0:
-            local = abs(tn - t)
-    quantum = min(local, step + 2 * DAC_STEP_ERR)
-    ok, reason = True, ""
-    if best in (WORD_MIN, WORD_MAX):
-        ok, reason = False, f"the trim ended at the range end, word {best}"
-    elif abs(t - TARGET) > quantum / 2:
-        ok, reason = False, (f"read-back of transition 63 is {(t - TARGET) / LSB:+.3f} LSB from 63 LSB, "
-                             f"more than half a step ({quantum / LSB / 2:.3f} LSB)")
-    return TrimResult(best, t, quantum, ok, reason, readings)
 
 
 def word_bits(word):
@@ -91,3 +20,63 @@ def word_bits(word):
     if not WORD_MIN <= word <= WORD_MAX:
         raise MeasurementError(f"trim word out of range: {word}")
     return [(word >> (4 - i)) & 1 for i in range(5)]
+
+
+# --- the production tester's procedure ------------------------------------------------------------
+# A tester forces currents and reads words; it has no sweep. At each word it visits, it forces
+# two currents, I_LO and I_HI, 0.35 LSB either side of 63 LSB, and reads the word at each,
+# approaching from below. Transition 63 lies between them when the first reads below 63 and the
+# second 63. T63 rises with the word (IREF_eff, 0.9 % a word), so a bisection over the 32 words
+# for the last word that still reads 63 at I_HI takes at most six visits (twelve forced currents
+# and twelve reads), and that word is the answer if it reads below 63 at I_LO. The window
+# (0.7 LSB) holds the widest DAC step met at full scale (0.58 LSB nominal; 0.64 to 0.68 LSB in
+# slow-process mismatch samples, from the earlier procedure's readings), so a good DAC always
+# leaves a word inside and the trim's quantisation stays within 0.35 LSB; a DAC whose step at the
+# target is wider than the window leaves none and fails, as does a word at either end of the range.
+WINDOW = 0.35 * LSB
+I_LO, I_HI = TARGET - WINDOW, TARGET + WINDOW
+
+
+@dataclass
+class ProductionTrim:
+    word: int
+    ok: bool
+    reason: str = ""
+    reads: list = field(default_factory=list)     # (word, code at I_LO, code at I_HI), in order
+
+    @property
+    def forced_currents(self):
+        return 2 * len(self.reads)
+
+
+def production_trim(read_codes):
+    """read_codes(word) -> (code at I_LO, code at I_HI), binary codes read at 1.2 V, 27 C.
+    Returns the word whose transition 63 lies within WINDOW of 63 LSB, or a failed ProductionTrim."""
+    reads = {}
+
+    def visit(w):
+        if w not in reads:
+            lo, hi = read_codes(w)
+            reads[w] = (lo, hi)
+            order.append((w, lo, hi))
+        return reads[w]
+
+    order = []
+    lo, hi = WORD_MIN - 1, WORD_MAX + 1          # T63 <= I_HI below lo+1 .. above hi-1: unknown
+    while hi - lo > 1:
+        mid = (lo + hi) // 2
+        if visit(mid)[1] >= 63:
+            lo = mid
+        else:
+            hi = mid
+    if lo < WORD_MIN:
+        return ProductionTrim(WORD_MIN, False, "no word reads 63 at I_HI: transition 63 was not found "
+                          "below 63.35 LSB", order)
+    code_lo, _ = visit(lo)
+    if code_lo >= 63:
+        return ProductionTrim(lo, False, f"no word puts transition 63 within 0.35 LSB of 63 LSB: word {lo} "
+                          f"reads 63 at I_LO and word {lo + 1} does not at I_HI (a DAC step wider "
+                          "than 0.7 LSB)", order)
+    if lo in (WORD_MIN, WORD_MAX):
+        return ProductionTrim(lo, False, f"the trim ended at the range end, word {lo}", order)
+    return ProductionTrim(lo, True, "", order)

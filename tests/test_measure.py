@@ -1,5 +1,5 @@
 """Short tests of the product measurement: Gray decoding, transitions, DNL/INL, hysteresis, codes in
-order, the trim procedure, the phase check and the settling time. Every transfer here is synthetic,
+order, a failed trim's figures, the phase check and the settling time. Every transfer here is synthetic,
 written in the test from a list of transitions, so its answer is known."""
 import pytest
 
@@ -7,7 +7,6 @@ from rastergray.benches import ramp_figures, settle_time
 from rastergray.linearity import (LSB, MeasurementError, Sweep, analyse, binary_to_gray,
                                   codes_from_voltages, gray_to_binary)
 from rastergray.phases import PhaseError, check_phases, phase_line
-from rastergray.trim import TARGET, UNIT, trim
 
 STEP = LSB / 32
 TOP = 2256  # grid points of the sweep, 0 .. 70.5 LSB
@@ -157,41 +156,7 @@ def test_analyse_wants_up_then_down():
         analyse(s, s)
 
 
-# --- trim (R2, R5) -----------------------------------------------------------------------------
-def linear_reader(t16, unit=UNIT):
-    return lambda w: t16 * (1 + (w - 16) * unit)
-
-
-@pytest.mark.parametrize("gain", [0.95, 1.0, 1.06])
-def test_trim_known_word(gain):
-    t16 = TARGET / gain
-    r = trim(linear_reader(t16))
-    want = round(16 + (gain - 1) / UNIT)   # u = 0.9 % a word
-    assert r.ok and abs(r.word - want) <= 1
-    assert abs(r.error_lsb) <= r.step / LSB / 2
-    assert len(r.readings) <= 6
-
-
-@pytest.mark.parametrize("gain,end", [(1.25, 31), (0.8, 0)])
-def test_trim_at_range_end_fails(gain, end):
-    r = trim(linear_reader(TARGET / gain))  # needs a reference 25 % higher or 20 % lower
-    assert not r.ok and r.word == end and "range end" in r.reason
-
-
-def test_trim_missing_transition_fails():
-    def reader(w):
-        raise MeasurementError("transition 63 not found")
-    with pytest.raises(MeasurementError):
-        trim(reader)
-
-
-def test_trim_wrong_final_word_fails():
-    """A DAC that jumps by 2 LSB between two words: no word lands within half a step."""
-    def reader(w):
-        return TARGET + (w - 20) * 0.58 * LSB + (2 * LSB if w >= 20 else -0.9 * LSB)
-    r = trim(reader)
-    assert not r.ok and "read-back" in r.reason
-
+# --- trim (R2, R5): the production trim's own tests are in tests/test_trim.py ----------------------
 
 def test_failed_trim_prints_zero_codes():
     r = two_way(ideal_t())
