@@ -35,6 +35,12 @@ def _load(run, bench, corner, name):
         return json.load(f)
 
 
+def _corners(run, bench, name):
+    """The corners whose run folder of bench holds name, with the file's data."""
+    data = {c: _load(run, bench, c, name) for c in CORNERS}
+    return {c: d for c, d in data.items() if d}
+
+
 def dnl_inl(t):
     """DNL per code (1..62) and INL per transition (1..63), endpoint line, in LSB."""
     lsb = (t[NCODES - 1] - t[1]) / (NCODES - 2)
@@ -44,8 +50,8 @@ def dnl_inl(t):
 
 
 def linearity(run, out):
-    data = {c: _load(run, "ramp", c, "transfer.json") for c in CORNERS}
-    have = [c for c in CORNERS if data[c]]
+    data = _corners(run, "ramp", "transfer.json")
+    have = list(data)
     if not have:
         return f"no ramp transfer.json under {run}"
     plt = _plt()
@@ -83,8 +89,8 @@ def linearity(run, out):
 
 
 def steps(run, out):
-    data = {c: _load(run, "step", c, "steps.json") for c in CORNERS}
-    have = [c for c in CORNERS if data[c]]
+    data = _corners(run, "step", "steps.json")
+    have = list(data)
     if not have:
         return f"no step steps.json under {run}"
     plt = _plt()
