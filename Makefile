@@ -24,9 +24,10 @@ test:
 sim: layout
 	$(PYTHON) -m rastergray.sim --corner tt --out build/sim
 
-# Every configuration, whole; the last line of each run is its verdict.
+# Every configuration, whole, each to its end; the last line of each run is its verdict, and the
+# target fails when any run failed.
 signoff:
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@rc=0; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c || rc=1; done; exit $$rc
 
 check: tables layout model test rules signoff
 

@@ -11,7 +11,7 @@ import os
 from .linearity import LSB, MeasurementError, Sweep, codes_from_voltages, transitions
 from .ngshared import NgSpice, SpiceError
 from .phases import phase_line
-from .trim import I_HI, I_LO, UNIT, word_bits
+from .trim import I_HI, I_LO, TARGET, UNIT, word_bits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -181,19 +181,19 @@ class Converter:
         return t[k]
 
     def read_t63(self, word):
-        """The trim's reading at one word, from a static sweep (R1). The first reading searches
-        8.5..11.5 uA; later ones search 2 LSB either side of the value that the readings so far
-        predict (T63 scales with IREF_eff, 0.9 % a word), and widen to 8.5..11.5 uA if it is not
-        there. A search that finds nothing fails."""
+        """Transition 63 at one word, from a static sweep (R1): 2 LSB either side of the value
+        that the readings so far predict (T63 scales with IREF_eff, 0.9 % a word), or of 63 LSB
+        before any reading, widened to 8.5..11.5 uA if it is not there. A search that finds
+        nothing fails."""
         self.set_word(word)
         if self.t63_readings:
             w0, t0 = min(self.t63_readings.items(), key=lambda kv: abs(kv[0] - word))
             guess = t0 * (1 + (word - w0) * UNIT)
-            try:
-                t = self.transition(63, guess - 2 * LSB, guess + 2 * LSB)
-            except MeasurementError:
-                t = self.transition(63, 8.5e-6, 11.5e-6)
         else:
+            guess = TARGET          # the trimmed word puts it within 0.35 LSB at 1.2 V, 27 C
+        try:
+            t = self.transition(63, guess - 2 * LSB, guess + 2 * LSB)
+        except MeasurementError:
             t = self.transition(63, 8.5e-6, 11.5e-6)
         self.t63_readings[word] = t
         return t

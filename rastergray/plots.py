@@ -55,7 +55,7 @@ def linearity(run, out):
     if not have:
         return f"no ramp transfer.json under {run}"
     plt = _plt()
-    fig, axes = plt.subplots(len(have), 3, figsize=(10, 2.1 * len(have)), dpi=90, squeeze=False)
+    fig, axes = plt.subplots(len(have), 3, figsize=(10, 2.1 * len(have)), dpi=72, squeeze=False)
     for row, c in zip(axes, have):
         d = data[c]
         up, down = Sweep(*d["up"]), Sweep(*d["down"])

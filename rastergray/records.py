@@ -48,6 +48,7 @@ def trimmed(c):
     tr = production_trim(c.read_codes)
     if not tr.ok:
         raise MeasurementError("trim failed: " + tr.reason)
+    c.set_word(tr.word)
     return tr.word
 
 

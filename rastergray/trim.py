@@ -29,8 +29,8 @@ def word_bits(word):
 # second 63. T63 rises with the word (IREF_eff, 0.9 % a word), so a bisection over the 32 words
 # for the last word that still reads 63 at I_HI takes at most six visits (twelve forced currents
 # and twelve reads), and that word is the answer if it reads below 63 at I_LO. The window
-# (0.7 LSB) holds the widest DAC step met at full scale (0.58 LSB nominal; 0.64 to 0.68 LSB in
-# slow-process mismatch samples, from the earlier procedure's readings), so a good DAC always
+# (0.7 LSB) holds the widest DAC step met at full scale (0.58 LSB from u alone; 0.64 to 0.67 LSB
+# read at tt, make trimcurve; up to 0.68 LSB in slow-process mismatch samples), so a good DAC always
 # leaves a word inside and the trim's quantisation stays within 0.35 LSB; a DAC whose step at the
 # target is wider than the window leaves none and fails, as does a word at either end of the range.
 WINDOW = 0.35 * LSB

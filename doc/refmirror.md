@@ -129,6 +129,17 @@ current:
   an ideal 1 uA) moves VAX and VSN by at most 0.04 mV and VSN - VAX by at most 0.024 mV.
   The comparator costs 1.4 uA.
 
+**Withdrawn: the VSN comparator.** The comparator in rg_selbias made DC operating points fail
+at ss, 1.32 V, -20 C near full scale. Every point of the bench fullscale's search there went
+through dynamic gmin, true gmin and source stepping, all failing, to ngspice's transient operating
+point, about 45 s a point. That search did not end within the bench's 10 minutes in the
+clean-clone CI run at commit 0b95569 (run Y). The same search, in a script run by hand on that
+run's files, took 15 s with the earlier rg_selbias and the new rg_refmirror. With the new
+rg_selbias it took more than 3 minutes, whether the bit cell was drawn or schematic. rg_selbias is
+back to its earlier form, and only SU stays. powerup then reads 22 / 22 at tt, 21 / 22 at ss_cold
+(missed), 21 / 21 at ss_hot and 22 / 22 at ff_hot (`signoff sim signoff/rastergray.toml powerup
+--corner C -j 1`, extracted cell). The rest of this section describes the withdrawn revision.
+
 **Result.** After VDD settles at 10 us (probe, same scripts):
 
 | node | tt | ss_cold | ss_hot | ff_hot |
