@@ -50,6 +50,10 @@
 * Nodes (C from the operating point; tau = C / gm at the smallest current in the code-32 step):
 *   see doc/bitcell.md, Speed; node A holds SA, CA, MA1c, M2c and the comparator input.
 *
+* Layout: layout/rg_bitcell.py draws this cell from the kit's PCells, with the sizes read from this
+*   file (doc/layout.md): the doubling mirror's units in one common-centroid row with dummies;
+*   RK and RL2 as 52 x 13 um and 16 x 8.5 um rhigh segments in series.
+*
 .subckt rg_bitcell VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
 * --- doubling mirror 1:2:2, units 6u/3u (W/L 2: VGS 0.27..0.38 V and VDS,sat about 0.15 V at
 *     ss_cold over 0.5..5.5 uA a unit, so N stays low enough under node A)

@@ -13,10 +13,15 @@
 *   then each carry I0 = 10 nA when node A sits at VAX: the catch stops as the selector
 *   starts, at every corner, and A never floats. The VSEL leg (PC into Q2 over Q1) is the
 *   first cut's, kept for the cascodes of the reference inputs and the floors.
-* Current: 7 uA (IBS 1, VSEL leg 2, NB 1, XR 2.5, replica 0.2).
+* Current: 8.4 uA (IBS 1, VSEL leg 2, NB 1, XR 2.5, replica legs 0.1 (PR) and 0.13 (NS); the
+*   start-up comparator 1.4: tail 1.1, PFD and SNF 0.13 each).
 *
 * Stacks at ss, 1.08 V, -20 C: VDD - XR (diode) - VAX - SN (diode) ... VSN;
-*   VAX - CR (diode) - VSP - NS1..4 (100 nA) - VSS;  VDD - PC - VSEL - Q2 - S1 - Q1 - VSS.
+*   VAX - CR (diode) - VSP - NS1..4 (100 nA) - VSS;  VDD - PC - VSEL - Q2 - S1 - Q1 - VSS;
+*   start-up: VDD - PF (0.19 V) - VSNF 0.89 - SNF - VAX;  VDD - PL2 - E - MC2 - T 0.56 - MCT - VSS.
+*
+* Start-up: VSN has its own start-up comparator (below); VAX, VSP and VSEL are diodes fed by
+*   microamps and settle during the supply's rise (bench powerup, doc/refmirror.md).
 *
 .subckt rg_selbias VDD VSS IBS VSEL VSN VSP VAX
 * PD: the IBS diode (1 uA, 2u/4u)
@@ -39,6 +44,43 @@ XPR2 PR1 IBS PR2 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR3 PR2 IBS PR3 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR4 PR3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XSN VSN VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
+* --- Start-up of VSN (doc/refmirror.md, Start-up (issue 6)). SN's 100 nA alone charges VSN's
+*     2 pF (SN and the six SA gates) at 50 mV/us, 15 us from zero at ss_cold. A comparator
+*     against a fast replica VSNF sources about 1.5 uA into VSN while VSN lies below the trip
+*     (boost 100 nA at VSN_final - 46 mV ss_cold .. -104 mV ff_hot, 1 nA at -22 .. -73 mV) and is
+*     off once VSN is up (boost at VSN_final: 0.1 pA ss_cold .. 0.34 nA ff_hot, its leakage).
+*     VSN's last millivolts are SN's own settling (tau 0.55..0.8 us).
+* NG1..4: NB's copy like NS1..4 (0.13 uA), mirrored by PFD:PF into the replica SNF
+XNG1 PFD NB NG1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNG2 NG1 NB NG2 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNG3 NG2 NB NG3 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNG4 NG3 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* PFD:PF 4u/4u (1:1, 0.55 mV sigma): moderate inversion, so that with 0.19 V between VDD and
+*     VSNF at ss_cold PF still gives NF's current to 1.5 % (op)
+XPFD PFD PFD VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XPF VSNF PFD VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+* SNF: one finger of SN at 0.13 uA (130x SN's density): VSNF = VSN_final + 0.11..0.15 V, a node
+*     of about 30 fF (estimated) that follows VAX while VSN still lags
+XSNF VSNF VSNF VAX VSS sg13_lv_nmos w=10u l=0.5u ng=1
+* NF1..4: the same stack as NG1..4 takes SNF's current back out of VAX, so that XR keeps its
+*     2.5 uA (op: VAX and VSN move <= 0.04 mV at every corner; without NF VAX rose 1.8 mV)
+XNF1 VAX NB NF1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNF2 NF1 NB NF2 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNF3 NF2 NB NF3 VSS sg13_lv_nmos w=2u l=10u ng=1
+XNF4 NF3 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+* MC1 (VSN, 10 fingers of SN, 50 um2 on VSN) against MC2 (VSNF, 1 finger), tail MCT (NB's copy,
+*     1.1 uA); the load PL1:PL2 is 1:30, so the trip lies nUT ln 300 (0.15..0.23 V) below VSNF.
+*     Mismatch about 3 mV at the input (estimated from AVT: PL1, MC2) against 22 mV from
+*     VSN_final to the 1 nA point at ss_cold
+XMC1 M1 VSN T VSS sg13_lv_nmos w=100u l=0.5u ng=10
+XMC2 E VSNF T VSS sg13_lv_nmos w=10u l=0.5u ng=1
+XMCT T NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
+XPL1 M1 M1 VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
+XPL2 E M1 VDD VDD sg13_lv_pmos w=15u l=1u ng=30
+* PB1/PB2: the boost, 1.4..1.9 uA with E low (E sits at T, 0.55..0.93 V); two in series so that
+*     with E at VDD - 10 mV (ff_hot) their leakage into VSN stays 0.34 nA (0.3 % of SN's)
+XPB1 PB1 E VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
+XPB2 VSN E PB1 VDD sg13_lv_pmos w=2u l=0.5u ng=1
 * --- CR (10 x CA, a diode) from VAX to VSP; 100 nA sunk by four 2u/10u in series (NB / 10)
 XCR VSP VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
 XNS1 VSP NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1

@@ -8,7 +8,9 @@ Writes (PNG, small):
   ds_steps.png      the two step responses to the centre of code 32 at each corner, as the
                     decoded word against time (bench step, steps.json)
   ds_trim.png       transition 63 against the trim word at tt (make trimcurve, trimcurve.json)
-A plot whose files are missing is not written, and the script says so and exits non-zero.
+It also prints the untrimmed DNL and full-scale error at word 16 at tt (bench model's
+model_match.json). A plot or figure whose files are missing is not written, and the script says so
+and exits non-zero.
 """
 import argparse
 import json
@@ -131,6 +133,23 @@ def trimcurve(path, out):
     return None
 
 
+def untrimmed(run):
+    """The datasheet's untrimmed figures at tt: DNL and full-scale error at word 16, from the
+    transistors' transitions that the bench model records (model_match.json)."""
+    d = _load(run, "model", "tt", "model_match.json")
+    if not d or "16" not in d:
+        return None, f"no model model_match.json with word 16 under {run}"
+    out = []
+    for name, t in zip(("up", "down"), d["16"]["transistors"]):
+        t = {int(k): v for k, v in t.items()}
+        if any(k not in t for k in range(1, NCODES)):
+            return None, f"word 16, {name}: a transition is missing"
+        dnl, _ = dnl_inl(t)
+        out.append(f"word 16, {name} sweep: DNL {max(abs(x) for x in dnl):.3f} LSB, "
+                   f"T63 - 63 LSB {(t[NCODES - 1] / LSB) - 63:+.3f} LSB")
+    return out, None
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.path.join("build", "signoff", "rastergray"))
@@ -138,6 +157,11 @@ def main(argv=None):
     ap.add_argument("--out", default="doc")
     a = ap.parse_args(argv)
     missing = [m for m in (linearity(a.run, a.out), steps(a.run, a.out), trimcurve(a.trim, a.out)) if m]
+    lines, miss = untrimmed(a.run)
+    if miss:
+        missing.append(miss)
+    for ln in lines or []:
+        print(f"untrimmed, tt: {ln}")
     for m in missing:
         print(f"plots: {m}: not written", file=sys.stderr)
     return 1 if missing else 0

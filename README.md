@@ -6,9 +6,10 @@ optical encoder. The photodiode sinks 0 to 10 uA out of IIN; six identical foldi
 current into a static Gray word G5..G0, one bit a cell, with no clock and no logic. A 5-bit trim
 word scales the reference so that full scale lands on 10 uA.
 
-This is the second release's first step (corners and mismatch on the schematic). The bit cell,
-its selector bias and the reference mirror are redesigned, and the converter runs at every corner.
-There is no layout yet. Each unmet row stands in `signoff/pending` with its figure and reason.
+This release has the bit cell drawn and extracted back into all six positions of the chain, the
+converter's Verilog-A model, the production trim as a tester runs it, and the datasheet
+(`doc/datasheet.md`). The other blocks are simulated from their schematics. Each unmet row stands
+in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
@@ -47,6 +48,8 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 | `rg_refmirror` | `ip/rg_refmirror.spice` | D0, D1 and twelve regulated sinks of Iref_eff (R1A..R6B) |
 | `rg_trimdac` | `ip/rg_trimdac.spice` | 5-bit current-steering trim DAC |
 | `rastergray` | `ip/rastergray.spice` | the level above: instances, terminator, estimated wire loads |
+| layout | `layout/rg_bitcell.py` | the bit cell drawn with gdstk from the kit's PCells (`doc/layout.md`) |
+| model | `model/rastergray.va` | the converter as its equations, for OpenVAF and ngspice (`doc/model.md`) |
 
 ## Results (schematic, ngspice, IHP SG13G2 models)
 

@@ -214,14 +214,17 @@ development script around the bench's Converter.power_up (typical passives), unl
   2u/10u PMOS at IBS (100 nA) and NF1..4 at NB returning it, VAX and VSN sat 0.5..0.7 mV low at
   every corner (op, build/pu6/sbdc.py): NF (like NS1..4) sinks 130..140 nA, not 100. Fix: PFD:PF
   mirrors a copy of the same NMOS stack (NG1..4) into SNF; VAX and VSN then move <= 0.04 mV.
-- **The VSN comparator broke DC convergence at ss, 1.32 V, -20 C.** With it, powerup was met at
+- **The VSN comparator breaks DC convergence at ss, 1.32 V, -20 C.** With it, powerup is met at
   every corner (22/22, 22/22, 21/21, 22/22). But near full scale at that point, every DC point
-  failed dynamic gmin, true gmin and source stepping, and fell back to ngspice's transient
-  operating point (about 45 s a point). The bench fullscale's search there then did not end in
+  fails dynamic gmin, true gmin and source stepping, and falls back to ngspice's transient
+  operating point (about 45 s a point). The bench fullscale's search there then does not end in
   10 minutes (clean-clone CI run at commit 0b95569). The same search, run by hand, took 15 s
   with the earlier rg_selbias and more than 3 minutes with the new one, drawn or schematic cell
-  alike. Fix: the comparator is withdrawn; SU alone leaves powerup missed at ss_cold (21/22).
-  The row is pending.
+  alike.
+  - Withdrawing the comparator (commit a87e21d) left powerup missed at ss_cold (21/22). It also
+    left the ramp at tt with 3 stepped points, so codes_tt failed (clean-clone CI run at a87e21d).
+  - The comparator is back, and the fullscale point is pending (rastergray:spec:fs_error). The
+    cure is in the comparator's DC behaviour, which is not found yet.
 - **The extracted cell's first netlist stalled the power-up bench.** The first `signoff sim
   signoff/rastergray.toml powerup --corner ss_cold` on the extracted bit cell did not finish in 6
   minutes: it sat in the step's operating point after the power-up. That run used the merged

@@ -129,16 +129,16 @@ current:
   an ideal 1 uA) moves VAX and VSN by at most 0.04 mV and VSN - VAX by at most 0.024 mV.
   The comparator costs 1.4 uA.
 
-**Withdrawn: the VSN comparator.** The comparator in rg_selbias made DC operating points fail
-at ss, 1.32 V, -20 C near full scale. Every point of the bench fullscale's search there went
-through dynamic gmin, true gmin and source stepping, all failing, to ngspice's transient operating
-point, about 45 s a point. That search did not end within the bench's 10 minutes in the
-clean-clone CI run at commit 0b95569 (run Y). The same search, in a script run by hand on that
-run's files, took 15 s with the earlier rg_selbias and the new rg_refmirror. With the new
-rg_selbias it took more than 3 minutes, whether the bit cell was drawn or schematic. rg_selbias is
-back to its earlier form, and only SU stays. powerup then reads 22 / 22 at tt, 21 / 22 at ss_cold
-(missed), 21 / 21 at ss_hot and 22 / 22 at ff_hot (`signoff sim signoff/rastergray.toml powerup
---corner C -j 1`, extracted cell). The rest of this section describes the withdrawn revision.
+**A cost of the VSN comparator: DC convergence at ss, 1.32 V, -20 C.** With the comparator in
+rg_selbias, DC operating points near full scale at ss, 1.32 V, -20 C fail dynamic gmin, true gmin
+and source stepping alike, and fall back to ngspice's transient operating point, about 45 s a
+point. The bench fullscale's search there does not end within its 10 minutes (clean-clone CI run
+at commit 0b95569). The same search, in a script run by hand on that run's files, took 15 s with
+the earlier rg_selbias, and more than 3 minutes with this one, whether the bit cell was drawn or
+schematic. The comparator was withdrawn once (commit a87e21d). Without it, powerup read 21 / 22 at
+ss_cold (missed), and the ramp at tt needed gmin stepping at 3 points (4.653 uA twice and 7.964
+uA). codes_tt then failed (clean-clone CI run at commit a87e21d). With it, the ramp at tt needs
+none, and codes_tt is met. So it stays, and the fullscale point at ss, 1.32 V, -20 C is pending.
 
 **Result.** After VDD settles at 10 us (probe, same scripts):
 

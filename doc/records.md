@@ -1,0 +1,59 @@
+# Records outside CI
+
+Long runs that the design review asks to be recorded, with their results, failures included. Each
+is a make target on the drawn bit cell (extracted, `make layout`), with the corner headers of
+`rastergray/deck.py` (typical passives), one ngspice thread a run.
+
+## Transient ramp and its rate-halving run (R1): `make tramp`
+
+The photocurrent ramps from 29.5 to 34.5 LSB and back at tt, across the MSB's fold, where a
+comparator decides on the least overdrive. It runs at 0.2 LSB/us, then at 0.1 LSB/us, after the
+production trim (word 17). The transitions read off the transient's word are compared, each
+direction with itself. R1's test is that halving the rate moves no transition by more than
+0.03 LSB.
+
+| run | result |
+|---|---|
+| `make tramp` (tt, 0.2 and 0.1 LSB/us, word 17), 2026-12-25 | **fails**: halving the rate moves the up transitions T30..T34 by +0.065 to +0.098 LSB, and the down ones by -0.089 to -0.167 LSB, against 0.03 |
+
+- **Cause.** The run took about 6 minutes. In one run the up and down transitions lie 0.3 to 0.5
+  LSB apart: T32 reads 32.12 LSB up and 31.71 LSB down at 0.2 LSB/us, and 32.04 and 31.83 LSB
+  at 0.1 LSB/us. That is R1's point: a comparator deciding on a slope S trips about sqrt(2Q/S) late, 1.6 us at 0.2 LSB/us (31 nA/us) for Q = 39 fC. That lag scales with the square
+  root of the rate, so halving the rate moves each transition by about 0.3 of the lag.
+- **What would pass.** Meeting 0.03 LSB needs about 0.02 LSB/us: 250 us per direction, about 100
+  minutes of simulation. That has not been run.
+- **The static transfer.** It comes from the DC sweeps of the bench ramp. Their hysteresis is 0 at
+  tt.
+
+## Step from 10 uA at the word below the chosen one (R4): `make steplow`
+
+The production trim at the corner's process, 1.2 V and 27 C, chooses word 17 at every corner. The
+centre of code 32 is found at that word, at the corner's supply and temperature. The word is then
+set one lower (16), where full scale sits lowest and 10 uA lies furthest over range, and the
+photocurrent steps from 10 uA to that centre. The settling time is read as the bench step reads
+it; the limit is 1000 ns.
+
+| corner | centre of code 32 (LSB) | settle from 10 uA at word 16 (ns) | result |
+|---|---|---|---|
+| tt | 32.547 | 466.9 | passed |
+| ss_cold | 32.234 | 877.3 | passed |
+| ss_hot | 32.578 | 553.6 | passed |
+| ff_hot | 32.859 | 562.1 | passed |
+
+Run: `make steplow`, 2026-12-25, on the extracted bit cell.
+
+- **A first run that failed, and why.** It read 3200 ns (the whole window) at tt. The record's
+  trim had left the converter at the last word that the bisection visited, not at the chosen one,
+  so code 32's centre was found at another word. After the fix (the record sets the chosen word
+  before its search), the run above passed.
+- **The tramp table above** was run after the same fix.
+
+## Transition 63 against the trim word: `make trimcurve`
+
+T63 at each of the 32 words at tt, 1.2 V, 27 C, on the extracted cell, read by static sweeps. It
+runs from 51.95 LSB at word 0 to 72.22 LSB at word 31, and reads 62.42 LSB at word 16 and 63.06
+LSB at word 17. The step is 0.64 to 0.67 LSB near the target (62.42 - 61.75 at word 15,
+63.70 - 63.06 at word 18).
+
+The production trim chose word 17 after visiting 5 words (10 forced currents, 10 reads). The plot
+is `doc/ds_trim.png` (`make plots`).
