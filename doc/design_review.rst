@@ -8,10 +8,13 @@ architecture and budgets".
 
 - Severity: *high* where the plan as reviewed fails a locked row or lets a run pass falsely;
   *medium* where it fails only in part of the cases, or breaks CI's time.
-- "CI 849b1f0" is the last clean-clone CI run (2026-12-25, commit 849b1f0, schematic, ngspice).
+- "CI 849b1f0" is an earlier clean-clone CI run (2026-12-25, commit 849b1f0, schematic, ngspice).
 - "pending: NAME" is item NAME of the project's list of open items, which CI prints (a row's
   item by the row's name).
-- "run W": the whole signoff run of 2026-12-25 at commit 394f5fb (figures in the README).
+- "run W": the whole signoff run of 2026-12-25 at commit 394f5fb (schematic).
+- "run Z": the clean-clone CI run of 2026-12-25 at commit dd1ac14: the bit cell drawn and
+  extracted in all six positions, the production trim with two forced currents, the model
+  (figures in the README and the datasheet).
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +32,17 @@ architecture and budgets".
      - bench ``ramp``: one two-way DC sweep in 1/32-LSB steps in one ngspice process, each point
        continuing from the last, a stepped point voiding the run;
        ``tests/test_measure.py::test_known_hysteresis_read_back``
-     - test met; every ramp of run W (signoff run, commit 394f5fb) void (1 to 10 stepped points),
-       see R14; pending: transient-ramp
+     - test met; the ramp at tt has no stepped point at run Z; ss_cold, ss_hot, ff_hot void (see
+       R14). ``make tramp`` is built: its rate-halving test fails (0.17 LSB against 0.03 at
+       0.2 LSB/us, ``doc/records.md``); pending: transient-ramp
    * - R2
      - Trim arithmetic: IDAC summed into the diode that feeds the unit is a positive feedback;
        span_pct was undefined, so a one-sided DAC could pass.
      - high
      - bench ``trim`` (span_pct = min(-low, high) against the ideal 10 uA at the current cell 1
        draws), every corner; ``tests/test_span.py::test_one_sided_span_fails``
-     - met at run W (signoff run, commit 394f5fb): trim_span 12.68 % worst (ss_cold); crossings
-       12.54 % (ss_cold_bcs, ``doc/crossings.md``)
+     - met at run Z: trim_span 12.68 % worst (ss_cold); crossings 12.54 % (ss_cold_bcs,
+       ``doc/crossings.md``)
    * - R3
      - Reference polarity: the cell's input sinks, so RA and RB need sinks, not PMOS sources
        and two more NMOS mirrors per cell.
@@ -53,15 +57,17 @@ architecture and budgets".
      - high
      - bench ``ramp`` sweeps to 11.02 uA; bench ``step`` starts from 10 uA; bench ``cell`` sweeps r
        to 11 uA
-     - built: past full scale Q clamps and MISO keeps 0.5 uA in the next cell; settling from full
-       scale 344 to 441 ns at run W (signoff run, commit 394f5fb); pending: step-low-word
+     - built: past full scale Q clamps and MISO keeps 0.5 uA in the next cell. ``make steplow``
+       (word 16, one below the chosen 17) settles from 10 uA in 467 to 877 ns over the four
+       corners (``doc/records.md``)
    * - R5
      - Searches that end without finding a transition print passing numbers.
      - high
-     - ``tests/test_measure.py``: test_missing_code, test_trim_at_range_end_fails,
-       test_code_63_seen_one_way_only, test_trim_wrong_final_word_fails,
-       test_settle_wrong_final_word_gives_window
-     - met at CI 849b1f0 (``make test``)
+     - ``tests/test_measure.py``: test_missing_code, test_code_63_seen_one_way_only,
+       test_settle_wrong_final_word_gives_window; ``tests/test_trim.py``: the production trim on
+       converters with a known transition 63 (a broken DAC step, a transition never found, a word
+       at each end of the range)
+     - met at run Z (``make test``)
    * - R6
      - The switch from trim conditions (1.2 V, 27 C) to the corner is never checked.
      - high
@@ -75,35 +81,35 @@ architecture and budgets".
      - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
        slow-cold operating points in each block header
      - open: the cell's matched ratios estimate 1.6 % below the fold and 3.4 % past it (rg_bitcell
-       header) against 0.9 %; mismatch_yield void at run W (signoff run, commit 394f5fb);
-       pending: mismatch_yield, mismatch-100, bitcell-stack-cold
+       header) against 0.9 %; every sample void at run Z; the drawn cell is 27,613 um2 against
+       10,000; pending: mismatch_yield, mismatch-100, bitcell-stack-cold, bitcell-area
    * - R8
      - Speed against accuracy and power: matched nodes are slow at small currents, a node cut
        off at zero is slower still; power under-budgeted.
      - high
      - rows settling (bench ``step``) and power (bench ``power``); node tables in the block
        headers; ``benches/blocks/mirror_tau.sp``
-     - power met at CI 849b1f0 (0.364 mW at tt); settling open (pending: settling)
+     - met at run Z: power 0.450 mW at tt; settling 630 to 854 ns (extracted cell)
    * - R9
      - CI cost counted without the trims inside each heavy run, the faults' re-runs and the
        extracted cell.
      - medium
      - CI's own time (``.ci/run``); "Bench times of one whole run"
-     - the CI time of this release is in ``doc/bench-times.md`` (clean-clone run)
+     - run Z took 1972 s, over the 30 minutes aimed at (``doc/bench-times.md``; pending:
+       ci-time)
    * - R10
      - model_match can fail on the trim quantiser: one word moves transition 63 by 0.52 LSB.
      - medium
-     - row model_match: the model bench, at the transistors' word and at word 16 (comes with
-       the model)
-     - pending: model (release 3)
+     - row model_match: the model bench, at the transistors' word and at word 16
+     - met at run Z: 0.0215 LSB at tt (model/rastergray.va, ``doc/model.md``)
    * - C1
      - The whole residue chain must settle precisely (r1 > 62, r2 < 4, r3 < 8, r4 < 16,
        r5 < 32 LSB), not only cell 1.
      - high
      - row settling (bench ``step``, the final word of the whole chain), every corner; node
        table in the ``rg_bitcell`` header
-     - met at run W: the word of the whole chain holds 110000 after 357 to 619 ns over the
-       corners (bench ``step``)
+     - met at run Z: the word of the whole chain holds 110000 after 630 to 854 ns over the
+       corners (bench ``step``, extracted cell)
    * - C2
      - Cell 1's 130 ns tau used PMOS matching for an NMOS doubling mirror; 0.25 % and 450 ns do
        not both close.
@@ -118,10 +124,11 @@ architecture and budgets".
      - The fold does not track: the selector leaks before the fold when hot; VSEL came from a
        replica of the cascodes, not of the selector.
      - high
-     - bench ``cell`` at every corner (row cell_residue_sch); ``make crossings``
+     - bench ``cell`` at every corner (the drawn cell's row cell_residue, signoff/rg_bitcell.toml);
+       ``make crossings``
      - fold from one replica built; flip within 0.05 to 0.26 % of the fold over eight corners
        (``doc/crossings.md``); residue 0.70 to 0.96 % at tt, ss_cold, ss_hot, 1.51 % at
-       ff_hot; pending: cell_residue_sch
+       ff_hot, the same on the extracted cell; pending: rg_bitcell:spec:cell_residue
    * - R12
      - Headroom at ss_cold: the stack of diode X, selector, cascode and mirror loses
        saturation; the macro reads code 63 at zero input.
@@ -137,45 +144,50 @@ architecture and budgets".
      - high
      - row settling (bench ``step``) at every corner, from zero and from full scale; node
        table per cell
-     - open: ff_hot 3200 ns (the window), other corners void at CI 849b1f0 (pending: settling)
+     - met at run Z: from zero 630 to 854 ns, from full scale 438 to 557 ns (extracted cell)
    * - R14
      - The static transfer has more than one DC solution: node A floats between a cut-off
        catch and a cut-off selector.
      - high
      - own rows ``stepped_points`` and ``stepped_points_samples`` (bench ``ramp``)
-     - open: no node floats (hysteresis 0 on the cell bench and the void ramps), but 1 to 10 points
-       a run still need gmin stepping where a comparator flips; pending: stepped_points
+     - open: no node floats (hysteresis 0 on the cell bench and the void ramps). At run Z the ramp
+       at tt needs no stepping, but ss_cold, ss_hot and ff_hot need it at 5, 3 and 2 points where a
+       comparator flips, and each ss_cold sample at 1 to 25; pending: stepped_points
    * - R15
      - The reference mirror's thirteen feedback loops are not shown stable; its operating
        point from zero needs source stepping.
      - high
      - bench ``loops`` (row loops_stability), at RA 0.15 and 0.8 V, every corner; own row
        ``powerup`` (bench ``powerup``)
-     - loops met at run W (signoff run, commit 394f5fb): 69.4 deg worst; crossings 69.4 to 75.1
-       deg; operating point without source stepping; pending: refmirror-op, powerup
+     - loops met at run Z: 69.3 deg worst; crossings 69.4 to 75.1 deg (before the start-up
+       device SU); powerup met at run Z at every corner (SU in the mirror, a start-up comparator
+       on VSN); pending: refmirror-op, and the fullscale point that the comparator stalls
+       (rastergray:spec:fs_error)
    * - R16
      - CI's 7 to 16 minutes hold only because failing corners end early; the planted fault
        re-runs a ramp.
      - medium
-     - planted fault ``tests/faults/doubling_ratio_slip.patch`` aimed at the row cell_residue_sch
-       (bench ``cell``)
-     - open: the row fails without the fault at ff_hot (1.51 %); pending:
-       rastergray:faults:doubling_ratio_slip
+     - planted faults: ``doubling_ratio_slip`` aimed at the drawn cell's row cell_residue (bench
+       ``cell``), ``cell_reference_wired_twice`` at model_match, ``mirror_finger_wrong_drain`` (a
+       layout slip) at LVS
+     - the layout fault and the model fault are caught at run Z; doubling_ratio_slip cannot be,
+       as the row fails without it at ff_hot (1.51 %); pending: rg_bitcell:faults:doubling_ratio_slip
    * - R17
      - The speed budget did not close by its own numbers (18 nodes in cascade, 28 tau), and
        was set at ss_cold only.
      - high
      - bench ``step`` (settle_from_zero_ns, settle_from_full_ns), every corner
-     - met at run W (signoff run, commit 394f5fb): 357 to 619 ns; pending: speed-table (the node
-       table is not written)
+     - met at run Z: 630 to 854 ns on the extracted cell (357 to 619 ns on the schematic, run W);
+       pending: speed-table (the node table is not written)
    * - R18
      - A fixed 10 % floor cannot make matched nodes fast; the doubling mirror's polarity sets
        every block's port direction.
      - high
-     - speed-and-matching table in the ``rg_bitcell`` header; the top's power table (not in
-       the tree yet); rows settling and power
+     - speed-and-matching table in the ``rg_bitcell`` header; the power table (bench
+       ``power_table``, ``doc/datasheet.md``, Power); rows settling and power
      - NMOS polarity kept, k = 1 (``doc/bitcell.md``); floors of 1 uA on every residue node; power
-       0.449 mW at tt at run W (signoff run, commit 394f5fb); matching open (R7)
+       0.450 mW at tt at run Z, 0.418 mW for the macro's blocks alone (power table); matching
+       open (R7)
    * - R19
      - A dead zone of 0.1 V breaks the fold's round-off budget: the residue dips 0.49 % and
        0.84 % of Iref against 0.3 %.
@@ -187,15 +199,15 @@ architecture and budgets".
      - The accuracy budget counted the DNL margin twice: 0.87 LSB at the narrowest code in
        all.
      - high
-     - bench ``cell`` (row cell_residue_sch)
-     - open: 0.70 to 1.51 % against the 0.3 % target; pending: cell_residue_sch
+     - bench ``cell`` (the drawn cell's row cell_residue)
+     - open: 0.70 to 1.51 % against the 0.3 % target; pending: rg_bitcell:spec:cell_residue
    * - R21
      - The cost table did not hold: a ramp took 320 to 351 s under load against 1.5 min; with
        every corner working about 200 thread-minutes.
      - medium
      - ``doc/bench-times.md`` from the clean-clone CI run
-     - the coarse pass was dropped for one 1/32-LSB pass (about 2,260 points a direction, 25 to 35
-       s at tt in a probe); the CI time is in ``doc/bench-times.md``
+     - the coarse pass was dropped for one 1/32-LSB pass (2,262 points a direction); a ramp takes
+       179 to 776 s at run Z on the extracted cell; the CI time is in ``doc/bench-times.md``
 
 Case C1: the residue chain must settle precisely, not only cell 1
 -----------------------------------------------------------------

@@ -51,51 +51,63 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 | layout | `layout/rg_bitcell.py` | the bit cell drawn with gdstk from the kit's PCells (`doc/layout.md`) |
 | model | `model/rastergray.va` | the converter as its equations, for OpenVAF and ngspice (`doc/model.md`) |
 
-## Results (schematic, ngspice, IHP SG13G2 models)
+## Results (ngspice, IHP SG13G2 models)
 
 Each figure names the run that made it:
 
-- **run W**: the whole `signoff run signoff/rastergray.toml` of 2026-12-25 at commit 394f5fb.
-- **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`.
+- **run Z**: the clean-clone CI run of 2026-12-25 at commit dd1ac14. It runs `signoff run` whole on
+  each configuration. The bit cell is drawn and extracted in all six positions; the other blocks
+  are simulated from their schematics.
+- **sim B C**: `signoff sim signoff/rastergray.toml B --corner C -j 1`, extracted cell.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
-(1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C.
+(1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C (word 17 at every
+corner). "extracted" means the bit cell is the drawn one in every position of the bench; the other
+blocks are schematic. The full table, with the untrimmed figures, is in `doc/datasheet.md`.
 
-| row | limit | figure | run | status |
-|---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | void (1 stepped DC point); 64 before voiding | run W | open (pending) |
-| codes | 64 at every corner | void everywhere (1 to 10 stepped points) | run W | open (pending) |
-| dnl | at most 0.8 LSB | void runs read 0.18 tt, 0.11 ss_hot, 0.35 ff_hot, 51.8 ss_cold | run W | open (pending) |
-| mismatch_yield | 18 of 20 samples at ss_cold | all 20 samples void | run W | open (pending) |
-| settling | at most 1000 ns | 436 tt, 357 ss_cold, 579 ss_hot, 619 ff_hot (worse of the two steps) | run W | met |
-| fs_error | within +-1 LSB at 12 points | -0.59 to +0.85 LSB | run W | met |
-| power | at most 1.0 mW | 0.449 mW at tt | run W | met |
-| trim_span | at least 12 % | 12.68 % worst (ss_cold) | run W | met |
-| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | run W | met |
-| loops_stability | at least 45 deg | 69.4 deg worst (ss_cold, the loop of D1) | run W | met |
-| model_match | at most 0.25 LSB | no model yet | - | open (pending) |
-| stepped_points (own) | 0 | tt 1, ss_cold 10, ss_hot 2, ff_hot 5 | run W | open (pending) |
-| cell_residue_sch (own) | at most 1.0 % | 0.75 tt, 0.70 ss_cold, 0.96 ss_hot, 1.51 ff_hot | run W | open (pending) |
-| powerup (own) | word after power-up equals word after a step | see signoff/pending | run W | open (pending) |
+| row | limit | figure | cell | run | status |
+|---|---|---|---|---|---|
+| codes_tt | 64 codes in order at tt | 64, no stepped point | extracted | run Z | met |
+| codes | 64 at every corner | 64 at tt; ss_cold, ss_hot, ff_hot void (5, 3, 2 stepped points) | extracted | run Z | open (pending) |
+| dnl | at most 0.8 LSB | 0.18 tt; void runs read 0.11 ss_hot, 0.35 ff_hot, 60.0 ss_cold | extracted | run Z | open (pending) |
+| mismatch_yield | 18 of 20 samples at ss_cold | 0: every sample void (1 to 25 stepped points) | extracted | run Z | open (pending) |
+| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run Z | met |
+| fs_error | within +-1 LSB at 12 points | -0.42 to +0.86 LSB at 11 points; ss, 1.32 V, -20 C gives no value (search stalls) | extracted | run Z | open (pending) |
+| power | at most 1.0 mW | 0.450 mW at tt | extracted | run Z | met |
+| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run Z | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run Z | met |
+| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run Z | met |
+| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run Z | met |
+| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run Z | met |
+| stepped_points (own) | 0 | 0 tt, 5 ss_cold, 3 ss_hot, 2 ff_hot | extracted | run Z | open (pending) |
+| stepped_points_samples (own) | 0 | 1 to 25 a sample | extracted | run Z | open (pending) |
+| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run Z | met |
+| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run Z | met |
 
-- **INL.** The void runs read 0.26 LSB at tt and 0.17 LSB at ss_hot.
-- **Trim.** The trim chose word 17 at every corner.
-- **Crossings.** The bit cell at ff 1.08 V 85 C and at ss 1.32 V -20 C reads 1.23 % and 1.53 %.
-  Every block bench at every corner and crossing is in `doc/crossings.md`.
-
-The plot below is of the first cut at typical. `make sim` writes it again; this release has not
-rerun it:
-
-![transfer at tt](doc/transfer_tt.png)
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run Z): DRC clean in the
+kit's KLayout deck, LVS matched (45 devices, 11 ports), area 27,613 um2, wiring 1927 fF.
+cell_residue is 0.75 % at tt, 0.70 % at ss_cold, 0.96 % at ss_hot and 1.51 % at ff_hot,
+against 1.0 % (pending). The layout fault is caught by LVS. The circuit fault aimed at the cell
+is not caught, because the row already fails at ff_hot. The circuit fault aimed at the model
+(cell 6's second reference input wired to the first one's sink) is caught by model_match.
 
 ## Commands
 
-- `make sim` — the main job: the two-way DC sweep of the whole converter at typical after trim;
-  prints each code's transitions and widths and writes `build/sim/transfer_tt.png`.
-- `make crossings` — each block's shortest bench at the corners and the crossings (`doc/crossings.md`);
-  `make mismatch100` — the ramp on 100 fixed-seed samples at ss_cold (not run yet).
-- `make check` — builds the gm/ID tables from the kit's models (`make tables`), runs the tests
-  (`make test`) and runs `signoff run` on each configuration in `signoff/`.
+- `make sim` — the main job: the two-way DC sweep of the whole converter at typical after trim, on
+  the drawn (extracted) bit cell; prints each code's transitions and widths and writes
+  `build/sim/transfer_tt.png`.
+- `make layout` — the bit cell's GDS (`layout/rg_bitcell.py`), its extraction by `signoff extract`,
+  and the same netlist with parallel fingers and resistor segments merged (`layout/merge.py`);
+  `make rules` — the project's own LU.b and wide-line spacing check on the GDS
+  (`layout/rules.py`); `make layout-png` — the layout's picture in `doc/`.
+- `make model` — the Verilog-A model compiled by OpenVAF.
+- `make check` — builds the gm/ID tables (`make tables`), the layout and the model, runs the tests
+  (`make test`) and the own layout rules, then `signoff run` on each configuration in `signoff/`,
+  each to its end.
+- Records outside CI (`doc/records.md`): `make tramp` (the transient ramp and its rate-halving
+  run, R1), `make steplow` (the step from 10 uA at the word below the chosen one, R4),
+  `make trimcurve` (T63 against the word), `make plots` (the datasheet's plots from the last
+  signoff run), `make crossings` (`doc/crossings.md`), `make mismatch100` (not run yet).
 
 Other targets: `make tables`, `make test`, and the block benches through
 `python3 -m rastergray.blockrun benches/blocks/NAME.sp --corner tt`.
@@ -105,21 +117,25 @@ Other targets: `make tables`, `make test`, and the block benches through
 The project needs `signoff`, the sign-off command of this machine (`signoff help`). It judges the
 specification's rows on the simulations that the project's benches make; it builds nothing.
 `signoff/rastergray.toml` (kind models) lists the leaf blocks and the benches and includes
-`signoff/rastergray.limits.toml`, an equal copy of the locked limits. The last line of a
+`signoff/rastergray.limits.toml`, an equal copy of the locked limits; `signoff/rg_bitcell.toml`
+(kind analog) holds the drawn bit cell with its own locked row (`signoff/rg_bitcell.limits.toml`). The last line of a
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 `ip/` blocks (hand-written SPICE, sizing reasons beside each device, header tables of stacks,
-matched ratios and nodes); `benches/` the bench-side include, the signoff decks and the block
+matched ratios and nodes); `layout/` the bit cell's gdstk script, the PCell maker, the netlist
+merge, the own rule check; `model/` the Verilog-A model; `benches/` the bench-side include, the signoff decks and the block
 benches; `rastergray/` Python (gm/ID tables, Gray decoding, linearity, the trim procedure, deck
-writing, the command benches, plots); `tests/` (unit tests, `faults/` the planted fault);
+writing, the command benches, plots); `tests/` (unit tests, `cases/` the rule check's cases, `faults/` the planted faults);
 `signoff/` the configuration, the locked limits' copy and `pending`; `doc/` the review table,
-the design-review cases and the design failures.
+the design-review cases, the design failures, the layout, the model, the records and the
+datasheet.
 
 ## CI
 
-`.ci/run` installs what it uses, builds the tables, runs `make check` and prints `signoff/pending`.
-The last CI run (2026-12-25, clean clone, commit 85e248e) took 819 s (14 minutes) on 8 cores and ended
-SIGNOFF OPEN.
+`.ci/run` installs what it uses (Python packages from `requirements.txt`; it checks for ngspice,
+signoff, OpenVAF, the kit and KLayout's Python module), runs `make check` and prints
+`signoff/pending`. Run Z (2026-12-25, clean clone, commit dd1ac14) took 1972 s (33 minutes) on 8
+cores, and both configurations ended SIGNOFF OPEN. Bench by bench times are in `doc/bench-times.md`.

@@ -22,7 +22,7 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
   finger and a Metal1 strap over the bar. The gate's Metal2 strap starts at a pad left of the
   device.
 - **Ports.** Each port is labelled on its trunk (Metal4 pin and text), in the schematic's order.
-- **Size.** The cell is 344 x 80 um (signoff's `rg_bitcell.area_um2`: 27613 um2, run L below).
+- **Size.** The cell is 344 x 80 um (signoff's `rg_bitcell.area_um2`: 27613 um2, run Z below).
 
 ## Matching (the cell header's matched-ratio table)
 
@@ -39,7 +39,7 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 
 ## Rules
 
-- **KLayout.** The kit's deck, run by signoff, finds no violation (run L). Density rules are not
+- **KLayout.** The kit's deck, run by signoff, finds no violation (run Z). Density rules are not
   run on a cell, and antenna rules are not run.
 - **The project's own script.** `layout/rules.py` measures the two rules that the specification
   asks for, on the drawn cell (`make rules`). LU.b's worst distance from an N+ point outside a
@@ -58,17 +58,20 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 ## LVS and extraction
 
 - **LVS.** signoff's LVS (Magic and netgen) matches 45 devices and 11 ports, with the dummies
-  dropped (run L).
+  dropped (run Z).
 - **Extraction.** Magic extracts capacitance only: 1927 fF of wiring (`rg_bitcell.wiring_fF`, run
-  L), with one device per finger, about 200 in all.
+  Z), with one device per finger, about 200 in all.
 - **The converter's netlist.** `layout/merge.py` joins parallel fingers into one device with ng
   fingers, and chains of resistor segments into one resistor. Capacitors on inner nodes of a
-  chain move to its ends. The converter's configuration simulates this netlist (`extracted` in
-  `signoff/rastergray.toml`), with all of Magic's capacitance kept (1924 of 1927 fF: the 3 fF lost
-  lay across parts of one resistor).
+  chain move to its ends, and so do the capacitors of each resistor segment's body, a net that
+  Magic leaves floating. The converter's configuration simulates this netlist (`extracted` in
+  `signoff/rastergray.toml`). It keeps 1838 of Magic's 1927 fF; the 89 fF dropped lay between a
+  segment's body and its own ends, or across parts of one resistor, which the merge joins
+  (`tests/test_merge.py` checks the arithmetic on a small netlist).
   - Without the merge, a two-way ramp at tt did not finish in 12 minutes. The 408 three-terminal
     rhigh segment models of six cells made most of that.
 - **The cell's own row.** The cell's own configuration (`signoff/rg_bitcell.toml`) judges its row
   on Magic's netlist as it is.
 
-Run L: `signoff run signoff/rg_bitcell.toml` on the layout at the commit that adds this file.
+Run Z: the clean-clone CI run of 2026-12-25 at commit dd1ac14, which runs `signoff run` on
+`signoff/rg_bitcell.toml` and `signoff/rastergray.toml`.
