@@ -9,6 +9,8 @@
 * cell 1 -> r1 -> ... -> cell 6 -> r6 into rg_term (a dummy cell input, so that cell 6 sees the same
 * load as the others). Each cell k sinks its reference from RkA and RkB into the reference mirror.
 *
+* The drawn bit cell (344 x 80 um) brings its own wiring with its extraction (signoff's layout
+* key for rg_bitcell); the loads below are the wires between blocks, none of them inside a cell.
 * Wire loads are estimates for a 6-cell column of about 100 um x 600 um (ideal C for wiring only,
 * about 0.2 fF/um on Metal2 to Metal4): residue nets between cells 20 fF (about 100 um each);
 * reference nets RkA, RkB 60 fF (up to 300 um from the mirror); VSEL 120 fF (a 600 um spine);
