@@ -65,11 +65,11 @@ and supply read back from the simulator). A run takes about 25 s a set of condit
 ## The model bench
 
 1. At tt only, the transistors run first. The production trim procedure runs on them
-   (rastergray.trim.trim, 1.2 V, 27 C). Then the ramp bench's two-way static sweep (0 to
+   (rastergray.trim.production_trim, 1.2 V, 27 C: two forced currents a visited word). Then the ramp bench's two-way static sweep (0 to
    11.02 uA and back, 1/32 LSB) runs at the word that the trim chose and at word 16 (R10).
 2. Block benches, as above.
-3. The model is loaded with the trim's parameters. The same trim procedure runs on it, with
-   transition 63 read from a model sweep of 8.5 to 11.5 uA at 1/256 LSB, and chooses the word.
+3. The model is loaded with the trim's parameters. The same trim procedure runs on it, each read
+   a two-point model sweep through the tester's two currents, and chooses the word.
 4. The model is loaded with the corner's parameters. At that word it runs the long two-way
    ramp: 0 to 11.02 uA and back, 1/256 LSB steps, 18,049 points a direction, under a second in
    all. Bits are decided at VDD / 2, transitions and the endpoint INL as in
@@ -85,6 +85,11 @@ its parameters (`model_*.sp`, `model_*.json`), and at tt both sets of transition
 (`model_match.json`).
 
 ## Figures
+
+In run Z (the clean-clone CI run at commit dd1ac14, production trim with two forced currents):
+match_lsb 0.0215 at tt; inl_max_lsb 0.233 (tt), 0.181 (ss_cold), 0.154 (ss_hot), 0.429 (ff_hot);
+the model fault caught (the faults check passed). The table below is the first cut's, made
+before the trim procedure changed; the figures are the same.
 
 Runs of `signoff sim` on a copy of `signoff/rastergray.toml` with the bench entry added
 (`/tmp/rg_model.toml`: the converter's configuration with the extracted rg_bitcell, plus
