@@ -138,4 +138,6 @@ datasheet.
 `.ci/run` installs what it uses (Python packages from `requirements.txt`; it checks for ngspice,
 signoff, OpenVAF, the kit and KLayout's Python module), runs `make check` and prints
 `signoff/pending`. Run Z (2026-12-25, clean clone, commit dd1ac14) took 1972 s (33 minutes) on 8
-cores, and both configurations ended SIGNOFF OPEN. Bench by bench times are in `doc/bench-times.md`.
+cores, and both configurations ended SIGNOFF OPEN. A later clean-clone run at commit 5b3cf56
+(docs, comments and a patch's line numbers changed since) took 1784 s with the same figures. Bench
+by bench times are in `doc/bench-times.md`.

@@ -7,7 +7,8 @@ off a run folder's first and last file times.
 
 - **CI total:** 1972 s (33 minutes), with both configurations ending SIGNOFF OPEN. The converter's
   rows took 1729 s and its planted fault 189 s (bench model at tt on the patched copy); the bit
-  cell's configuration took under a minute.
+  cell's configuration took under a minute. A later clean-clone run at commit 5b3cf56 took 1784 s
+  with the same figures.
 - **Against the aim.** 33 minutes is over the 30 aimed at (`signoff/pending`, ci-time).
   - The ss_cold mismatch samples have 1 to 25 stepped points each, and each stepped point costs
     seconds to minutes of gmin stepping on the extracted cell.
