@@ -10,8 +10,8 @@ import os
 
 from .linearity import LSB, MeasurementError, Sweep, codes_from_voltages, transitions
 from .ngshared import NgSpice, SpiceError
-from .phases import phase_line
-from .trim import I_HI, I_LO, TARGET, UNIT, word_bits
+from .phases import TRIM_TEMP, TRIM_VDD, phase_line
+from .trim import I_HI, I_LO, TARGET, UNIT, production_trim, word_bits
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -206,6 +206,15 @@ class Converter:
         self.set_word(word)
         codes = self._path([I_LO, I_HI], f"trim read at word {word}", locate=True)
         return tuple(codes)
+
+    def trim(self):
+        """The production trim at 1.2 V, 27 C from word 16 (rastergray.trim.production_trim);
+        the converter is left at the chosen word. Returns the ProductionTrim."""
+        self.set_conditions(TRIM_TEMP, TRIM_VDD)
+        self.set_word(16)
+        result = production_trim(self.read_codes)
+        self.set_word(result.word)
+        return result
 
     # --- transients -----------------------------------------------------------------------------
     def _drive_sources(self, t_ramp=None):

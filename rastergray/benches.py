@@ -16,8 +16,8 @@ import sys
 from .adc import FINE, PD_EDGE, Converter
 from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
 from .model import model
-from .phases import TRIM_TEMP, TRIM_VDD, PhaseError, check_phases
-from .trim import TARGET, production_trim
+from .phases import PhaseError, check_phases
+from .trim import TARGET
 
 SWEEP_TOP = 2256 * FINE    # 70.5 LSB, 11.02 uA: 1 uA over range (R4), on the sweep grid
 CODE32 = binary_to_gray(32)
@@ -53,16 +53,13 @@ class Bench:
         """The production trim at 1.2 V, 27 C (rastergray.trim.production_trim): two forced
         currents a visited word, a bisection over the words."""
         c = self.conv
-        c.set_conditions(TRIM_TEMP, TRIM_VDD)
-        c.set_word(16)
-        result = production_trim(c.read_codes)
+        result = c.trim()
         c.report_phase("trim")
         reads = ", ".join(f"{w}: {lo}/{hi}" for w, lo, hi in result.reads)
         self.say(f"trim reads (word: code at I_LO / at I_HI) {reads}; {result.forced_currents} "
                  "forced currents")
         self.say(f"trim {'passed' if result.ok else 'FAILED: ' + result.reason}")
         self.figure("trim_word", result.word, "{:d}")
-        c.set_word(result.word)
         return result
 
     def measure_conditions(self):
@@ -117,9 +114,14 @@ def ramp_figures(res, trim_ok, stepped=0):
     return fig
 
 
+def word_at(cols, vdd, i):
+    """The code that the outputs hold at sample i (MeasurementError where one is no logic level)."""
+    return codes_from_voltages([[c[i]] for c in cols], vdd)[0]
+
+
 def word_at_end(cols, vdd):
     """The code that the outputs hold at the transient's last sample."""
-    return codes_from_voltages([[c[-1]] for c in cols], vdd)[0]
+    return word_at(cols, vdd, -1)
 
 
 def word_trace(time, cols, vdd, t_step, every=2e-9):
@@ -130,7 +132,7 @@ def word_trace(time, cols, vdd, t_step, every=2e-9):
         if t < t_step or (last is not None and t - last < every):
             continue
         try:
-            w = codes_from_voltages([[c[i]] for c in cols], vdd)[0]
+            w = word_at(cols, vdd, i)
         except MeasurementError:
             w = -1
         ts.append(t - t_step)

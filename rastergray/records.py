@@ -23,11 +23,9 @@ import os
 import sys
 
 from .adc import Converter
-from .benches import STEP_AT, WINDOW, settle_time
+from .benches import STEP_AT, WINDOW, settle_time, word_at
 from .deck import CORNERS, EXTRACTED, write_run
-from .linearity import LSB, MeasurementError, codes_from_voltages, transitions
-from .phases import TRIM_TEMP, TRIM_VDD
-from .trim import production_trim
+from .linearity import LSB, MeasurementError, transitions
 
 RATE = 0.2 * LSB / 1e-6      # default rate, 0.2 LSB/us
 SPAN = (29.5 * LSB, 34.5 * LSB)
@@ -43,12 +41,9 @@ def converter(folder, corner):
 
 
 def trimmed(c):
-    c.set_conditions(TRIM_TEMP, TRIM_VDD)
-    c.set_word(16)
-    tr = production_trim(c.read_codes)
+    tr = c.trim()
     if not tr.ok:
         raise MeasurementError("trim failed: " + tr.reason)
-    c.set_word(tr.word)
     return tr.word
 
 
@@ -58,7 +53,7 @@ def transient_transitions(time, cols, vdd, t0, i0, rate):
     out, last = {}, None
     for i, t in enumerate(time):
         try:
-            w = codes_from_voltages([[col[i]] for col in cols], vdd)[0]
+            w = word_at(cols, vdd, i)
         except MeasurementError:
             continue
         if last is not None and w != last:

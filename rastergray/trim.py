@@ -52,16 +52,13 @@ class ProductionTrim:
 def production_trim(read_codes):
     """read_codes(word) -> (code at I_LO, code at I_HI), binary codes read at 1.2 V, 27 C.
     Returns the word whose transition 63 lies within WINDOW of 63 LSB, or a failed ProductionTrim."""
-    reads = {}
+    reads = {}                                   # word -> (code at I_LO, code at I_HI), in visiting order
 
     def visit(w):
         if w not in reads:
-            lo, hi = read_codes(w)
-            reads[w] = (lo, hi)
-            order.append((w, lo, hi))
+            reads[w] = tuple(read_codes(w))
         return reads[w]
 
-    order = []
     lo, hi = WORD_MIN - 1, WORD_MAX + 1          # T63 <= I_HI below lo+1 .. above hi-1: unknown
     while hi - lo > 1:
         mid = (lo + hi) // 2
@@ -69,10 +66,11 @@ def production_trim(read_codes):
             lo = mid
         else:
             hi = mid
+    order = [(w, c_lo, c_hi) for w, (c_lo, c_hi) in reads.items()]
     if lo < WORD_MIN:
         return ProductionTrim(WORD_MIN, False, "no word reads 63 at I_HI: transition 63 was not found "
                           "below 63.35 LSB", order)
-    code_lo, _ = visit(lo)
+    code_lo = reads[lo][0]                       # lo was visited by the bisection
     if code_lo >= 63:
         return ProductionTrim(lo, False, f"no word puts transition 63 within 0.35 LSB of 63 LSB: word {lo} "
                           f"reads 63 at I_LO and word {lo + 1} does not at I_HI (a DAC step wider "

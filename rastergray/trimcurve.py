@@ -14,8 +14,7 @@ import sys
 from .adc import Converter
 from .deck import CORNERS, EXTRACTED, write_run
 from .linearity import LSB
-from .phases import TRIM_TEMP, TRIM_VDD
-from .trim import TARGET, WORD_MAX, WORD_MIN, production_trim
+from .trim import TARGET, WORD_MAX, WORD_MIN
 
 
 def main(argv=None):
@@ -29,9 +28,7 @@ def main(argv=None):
     folder = os.path.abspath(os.path.join(a.out, a.corner))
     env = write_run(folder, a.corner, extracted=EXTRACTED)
     c = Converter(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    c.set_conditions(TRIM_TEMP, TRIM_VDD)
-    c.set_word(16)
-    tr = production_trim(c.read_codes)
+    tr = c.trim()
     t63 = {}
     # from word 16 outwards, so that each reading searches near the one before it
     for w in [16] + list(range(17, WORD_MAX + 1)) + list(range(15, WORD_MIN - 1, -1)):
