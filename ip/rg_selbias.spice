@@ -22,6 +22,8 @@
 *
 * Start-up: VSN has its own start-up comparator (below); VAX, VSP and VSEL are diodes fed by
 *   microamps and settle during the supply's rise (bench powerup, doc/refmirror.md).
+* Open: with the comparator, DC operating points near full scale at ss, 1.32 V, -20 C fail every
+*   stepping (the fullscale search there gives no value; signoff/pending, fs_error).
 *
 .subckt rg_selbias VDD VSS IBS VSEL VSN VSP VAX
 * PD: the IBS diode (1 uA, 2u/4u)
