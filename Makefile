@@ -6,12 +6,12 @@
 #   make model   the converter's Verilog-A model compiled by OpenVAF (build/model/rastergray.osdi)
 #   make check   build (the gm/ID tables, the layout, the model), tests, the own layout rules, then signoff run on
 #                each configuration
-#   make mismatch100, make crossings   longer runs outside CI, recorded in doc/
+#   make mismatch100, make modelyield200, make crossings   longer runs outside CI, recorded in doc/
 PYTHON ?= python3
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 crossings rules tramp steplow trimcurve plots model
+.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve plots model
 
 all: tables layout model
 
@@ -47,9 +47,15 @@ rules: gds
 	$(PYEXE) layout/rules.py build/gds/rg_bitcell.gds
 
 # Outside CI (results recorded in doc/): the ramp on 100 fixed-seed mismatch samples at ss_cold
-# (R7), and each block's shortest bench at the corners and the crossings.
+# (R7), the model's 200-sample yield estimate, and each block's shortest bench at the corners and
+# the crossings.
 mismatch100: layout
 	$(PYTHON) -m rastergray.mc --corner ss_cold --samples 100
+
+# The yield estimate through the model: the bench model on 200 fixed-seed samples at ss_cold, each
+# sample's block benches on its own transistors filling the model (rastergray/mc.py).
+modelyield200: layout model
+	$(PYTHON) -m rastergray.mc --bench model --corner ss_cold --samples 200 --jobs $(or $(JOBS),4)
 
 crossings:
 	$(PYTHON) -m rastergray.crossings

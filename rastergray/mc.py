@@ -1,12 +1,17 @@
-"""A mismatch run of the whole converter outside CI (make mismatch100, R7): the ramp bench, trim
-included, on the extracted bit cell (make layout), on fixed-seed samples at one corner, one process and one run folder a sample, one thread
-an ngspice run.
+"""Mismatch runs outside CI, on fixed-seed samples at one corner, one process and one run folder a
+sample, one thread an ngspice run, on the extracted bit cell (make layout):
 
-    python3 -m rastergray.mc [--corner ss_cold] [--samples 100] [--first 1] [--jobs 8]
+- make mismatch100 (R7): the ramp bench, trim included, on the transistors;
+- make modelyield200: the yield estimate through the model. Each sample runs the bench model at
+  the corner: the block benches on that sample's transistors (the same mismatch draw in every
+  block) fill the model, the production trim runs on the model at 1.2 V, 27 C, and the model's
+  two-way ramp at the corner gives model_no_missing.
+
+    python3 -m rastergray.mc [--bench ramp|model] [--corner ss_cold] [--samples 100] [--first 1] [--jobs 8]
 
 Prints one line a sample and the yield (samples with no missing code, and how many runs failed),
-and writes the same as build/mc/<corner>/summary.md. A run that fails is counted as failed, never
-as a pass.
+and writes the same as build/mc/<bench>_<corner>/summary.md. A run that fails is counted as
+failed, never as a pass.
 """
 import argparse
 import os
@@ -20,12 +25,19 @@ from .deck import ALL_CORNERS, EXTRACTED, write_run
 FIG = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.M)
 
 
-def one(folder, corner, seed, timeout):
+# each bench's figures: the yield's figure, then the columns of the summary
+FIGURES = {
+    "ramp": ("no_missing", ["no_missing", "codes_in_order", "dnl_max_lsb", "stepped_points", "trim_word"]),
+    "model": ("model_no_missing", ["model_no_missing", "model_dnl_max_lsb", "inl_max_lsb", "model_trim_word"]),
+}
+
+
+def one(folder, corner, seed, timeout, bench="ramp"):
     env = dict(os.environ)
     env.update(write_run(folder, corner, seed, extracted=EXTRACTED))
     env["SIGNOFF_SEED"] = str(seed)
     try:
-        p = subprocess.run([sys.executable, "-m", "rastergray", "ramp"], env=env, capture_output=True,
+        p = subprocess.run([sys.executable, "-m", "rastergray", bench], env=env, capture_output=True,
                            text=True, timeout=timeout)
         out, rc = p.stdout + p.stderr, p.returncode
     except subprocess.TimeoutExpired:
@@ -37,7 +49,8 @@ def one(folder, corner, seed, timeout):
 
 
 def main(argv=None):
-    ap = argparse.ArgumentParser(description="fixed-seed mismatch run of the ramp bench")
+    ap = argparse.ArgumentParser(description="fixed-seed mismatch run of a bench")
+    ap.add_argument("--bench", default="ramp", choices=sorted(FIGURES))
     ap.add_argument("--corner", default="ss_cold", choices=sorted(ALL_CORNERS))
     ap.add_argument("--samples", type=int, default=100)
     ap.add_argument("--first", type=int, default=1)
@@ -45,23 +58,23 @@ def main(argv=None):
     ap.add_argument("--timeout", type=int, default=900, help="seconds a sample")
     ap.add_argument("--out", default=os.path.join("build", "mc"))
     a = ap.parse_args(argv)
-    base = os.path.abspath(os.path.join(a.out, a.corner))
+    base = os.path.abspath(os.path.join(a.out, f"{a.bench}_{a.corner}"))
+    key, cols = FIGURES[a.bench]
     seeds = range(a.first, a.first + a.samples)
     with ThreadPoolExecutor(a.jobs) as ex:
-        results = list(ex.map(lambda s: one(os.path.join(base, f"seed{s}"), a.corner, s, a.timeout),
-                              seeds))
-    lines = [f"# Mismatch run of the ramp bench: {a.corner}, seeds {seeds[0]}..{seeds[-1]}", "",
-             "| seed | exit | no_missing | codes_in_order | dnl_max_lsb | stepped_points | trim_word |",
-             "|---|---|---|---|---|---|---|"]
-    good = failed = 0
+        results = list(ex.map(lambda s: one(os.path.join(base, f"seed{s}"), a.corner, s, a.timeout,
+                                              a.bench), seeds))
+    lines = [f"# Mismatch run of the bench {a.bench}: {a.corner}, seeds {seeds[0]}..{seeds[-1]}", "",
+             "| seed | exit | " + " | ".join(cols) + " |", "|---" * (len(cols) + 2) + "|"]
+    good = missing = failed = 0
     for seed, rc, f in results:
-        ok = rc == 0 and f.get("no_missing") == 1
+        ok = rc == 0 and f.get(key) == 1
         good += ok
+        missing += f.get(key) == 0
         failed += rc != 0
-        lines.append(f"| {seed} | {rc} | {f.get('no_missing', '-')} | {f.get('codes_in_order', '-')} | "
-                     f"{f.get('dnl_max_lsb', '-')} | {f.get('stepped_points', '-')} | "
-                     f"{f.get('trim_word', '-')} |")
-    lines += ["", f"samples with no missing code: {good} of {len(results)}; runs that failed: {failed}"]
+        lines.append(f"| {seed} | {rc} | " + " | ".join(str(f.get(c, "-")) for c in cols) + " |")
+    lines += ["", f"samples with no missing code: {good} of {len(results)}; with a missing code "
+              f"({key} = 0): {missing}; runs that failed: {failed}"]
     text = "\n".join(lines) + "\n"
     os.makedirs(base, exist_ok=True)
     with open(os.path.join(base, "summary.md"), "w") as f:

@@ -343,11 +343,14 @@ class Blocks:
         self._phase(phase)
         out = [ng.vector(f"i(vm{k})") for k in range(CELLS + 1)]
         v_iin = ng.vector("v(iin)")
-        g1 = ng.vector(f"v(g{CELLS - 1})")
-        flip = crossing(x, g1, vdd / 2, True)
-        if flip is None:
-            raise MeasurementError("blocks: cell 1 does not flip in the coarse sweep")
-        lo_x, hi_x = flip - FINE_BELOW, flip + FINE_ABOVE
+        flips = [crossing(x, ng.vector(f"v(g{CELLS - k})"), vdd / 2, True) for k in range(1, CELLS + 1)]
+        if None in flips:
+            raise MeasurementError(f"blocks: cell {flips.index(None) + 1} does not flip in the coarse sweep")
+        # the fine window: cell 1's flip less FINE_BELOW (which holds the other cells' stagger) to
+        # its flip plus FINE_ABOVE, widened to FINE_ABOVE beyond every cell's flip where mismatch
+        # moves a flip further than its stagger (a mismatch sample)
+        lo_x = min(flips[0] - FINE_BELOW, min(flips) - FINE_ABOVE)
+        hi_x = max(flips[0] + FINE_ABOVE, max(flips) + FINE_ABOVE)
         xf = self._dc(lo_x, hi_x, FINE_STEP, "blocks: fine sweep up")
         self._phase(phase)
         yf = [ng.vector(f"i(vm{k})") for k in range(1, CELLS + 1)]
@@ -484,6 +487,8 @@ def model(b):
     m.set_word(mt.word)
     up, down = m.two_way(SWEEP_TOP)
     res = analyse(up, down)
+    # as the ramp bench's no_missing (R5): a failed trim prints 0; read by the model's yield run
+    b.figure("model_no_missing", res.no_missing if mt.ok else 0, "{:d}")
     if res.inl_max_lsb is None:
         raise MeasurementError(f"model ramp: {res.note}")
     b.figure("model_trim_word", mt.word, "{:d}")
