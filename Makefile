@@ -11,7 +11,7 @@ PYTHON ?= python3
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve plots model
+.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve nodetable plots model
 
 all: tables layout model
 
@@ -71,6 +71,11 @@ steplow: layout
 
 trimcurve: layout
 	$(PYTHON) -m rastergray.trimcurve
+
+# The bit cell's node table at ss_cold and ss_hot and the chain's settling estimate (architecture,
+# Speed): build/nodetable/nodetable.md and the header's comment lines
+nodetable: layout
+	$(PYTHON) -m rastergray.nodetable --out build/nodetable
 
 plots:
 	$(PYTHON) -m rastergray.plots

@@ -178,7 +178,9 @@ architecture and budgets".
      - high
      - bench ``step`` (settle_from_zero_ns, settle_from_full_ns), every corner
      - met at run Z: 630 to 854 ns on the extracted cell (357 to 619 ns on the schematic, run W);
-       pending: speed-table (the node table is not written)
+       the node table (``make nodetable``, doc/nodetable.md) estimates 1533 to 2058 ns against
+       the 700 ns budget, and the step is set by the last bit's decision (doc/bitcell.md, Speed);
+       pending: speed-budget, floors-over-range
    * - R18
      - A fixed 10 % floor cannot make matched nodes fast; the doubling mirror's polarity sets
        every block's port direction.

@@ -47,8 +47,29 @@
 *   Weighted root-sum 1.6 % below the fold and 3.4 % past it, against the 0.9 % budget
 *   (estimates; the mismatch run is the ramp's 20 samples; doc/bitcell.md).
 *
-* Nodes (C from the operating point; tau = C / gm at the smallest current in the code-32 step):
-*   see doc/bitcell.md, Speed; node A holds SA, CA, MA1c, M2c and the comparator input.
+* Nodes (rastergray.nodetable: schematic operating points at word 17, ss 1.08 V, -20 C / 85 C;
+* C = the devices' capacitance on the node + the drawn cell's wiring; tau = C / g at the
+* smallest current of the step to the centre of code 32, from zero and from full scale).
+*   node          C (fF)  I_min (uA)  tau (ns) -20 C / 85 C
+*   cell 6 IIN      1321       0.50     147 /   58
+*   cell 4 Q         945       0.19     133 /   27
+*   cell 5 Q        1134       0.00     125 /   20  cut off from full: C dV / I
+*   cells 1-6 X     3157       1.01      87 /  121
+*   cell 5 IIN      1347       0.68     112 /   68
+*   cell 1 KB        169       0.00     104 /   81  at its end state
+*   cell 6 Q        1211       0.00      85 /   14  cut off from full: C dV / I
+*   cells 2-3 IIN   1473       1.43      64 /   83
+*   cell 1 IIN      1416       1.58      56 /   80
+*   path: conveyor IIN, D; per cell IIN, N1, then N2, A, X above the fold (cells 1, 2) or
+*   N3 below it, Q, QD, MD; cell 6 to A: 40 poles
+*   from zero: sum of taus 760 / 1061, cascade to 1.6 % 1251 / 1748
+*   from full: sum of taus 1224 / 929, cascade to 1.6 % 2041 / 1558
+*   fold crossing (cell 1 A 373 fF x 118 mV / 156 nA): 282 / 310
+*   estimate (crossing + cascade): from zero 1533 / 2058, from full 2041 / 1558
+*   bench step (extracted): from zero 630 / 854, from full 438 / 547
+*   last bit's path (its upstream taus + crossing + comparator: K slews 133 / 105,
+*   KB falls through RL2 72 / 56): from zero 648 / 689, from full 495 / 538
+*   (whole table: doc/nodetable.md; reading: doc/bitcell.md, Speed)
 *
 * Layout: layout/rg_bitcell.py draws this cell from the kit's PCells, with the sizes read from this
 *   file (doc/layout.md): the doubling mirror's units in one common-centroid row with dummies;

@@ -48,6 +48,47 @@ drain voltage there to be saturated.
 The comparator weighs A against VAX with an NMOS pair. Its flip is the fold's own crossing, and
 it has no hysteresis (the cell bench's `hysteresis_pct` is 0 at every corner).
 
+## Speed
+
+The node table (`make nodetable`, rastergray/nodetable.py; whole table in doc/nodetable.md,
+condensed in the cell's header) gives each node of the residue path its capacitance (devices from
+the kit's PSP operating point, plus the drawn cell's wiring), its smallest current during the step
+to the centre of code 32, and tau = C / g there, at ss_cold and ss_hot, at word 17 on the
+schematic cells. An AC admittance check at three nodes agrees with the device sums within 5 %
+(A), 3 % in g (K: RK's body adds 30 fF that the sums miss) and 30 % in C (cell 3's IIN, where
+M2c's and M3c's gate capacitance is partly bootstrapped).
+
+| ns, ss_cold / ss_hot | from zero | from full |
+|---|---|---|
+| sum of the path's 40 taus | 760 / 1061 | 1224 / 929 |
+| cascade to 1.6 % | 1251 / 1748 | 2041 / 1558 |
+| cell 1's fold crossing (C_A 373 fF x 118 mV / 156 nA) | 282 / 310 | - |
+| the architecture's estimate (crossing + cascade) | 1533 / 2058 | 2041 / 1558 |
+| the last bit's path: its upstream taus + crossing + comparator | 648 / 689 | 495 / 538 |
+| bench step, extracted cell (run Z; signoff sim on the step bench at commit f22d948 read the same) | 630 / 854 | 438 / 547 |
+
+Reading:
+
+- **The architecture's estimate is 2.4 to 4.7 times the measurement.** It takes every tau at the
+  start state's floor current, while the settling tail runs at the end state's currents (the same
+  cascade at end-state currents: 892 / 1208 ns), and it holds all 40 poles to cell 1's 1.6 %,
+  while each cell down the chain tolerates twice the error of the one before.
+- **The step is a serial decision.** The words of the bench's steps show the five lower bits
+  right by 392 / 454 ns from zero; G5 flips last, after cell 1's crossing and its comparator (K
+  slews 133 / 105 ns on its 1 uA tail, KB falls through RL2 in 72 / 56 ns). From full scale only
+  G4 flips. The last bit's path matches the bench within 3 % cold from zero and 2 % hot from full;
+  hot from zero it is 165 ns short, which the table does not explain.
+- **Against the issue's budget.** Crossing plus cascade within 700 ns is missed (1533 to 2058 ns
+  by the estimate, 854 ns measured at ss_hot from zero); node A carries 373 fF (190 fF of it
+  drawn wiring) against 0.2 pF, and its charge across the zone is 44 / 48.5 fC against 40 fC. The
+  locked row (1000 ns) is met. Listed in signoff/pending (speed-budget).
+- **Floors past full scale.** At ss_cold, word 17, 10 uA lies 0.23 LSB over full scale: cell 1's Q
+  carries 0.93 uA, and the shortfall doubles down the chain (inputs of cells 2 to 6: 1.43, 1.32,
+  1.11, 0.68 and 0.50 uA instead of 1.5 uA), so cells 5 and 6 have Q, QD and MD cut off at the
+  start from full scale (they return in 125 and 85 ns). Listed in signoff/pending
+  (floors-over-range).
+- **X** is the slowest node of a cell (3.2 pF at 1 uA: 87 / 121 ns).
+
 ## Floors
 
 | node | floor |
