@@ -22,8 +22,10 @@
 *
 * Start-up: VSN has its own start-up comparator (below); VAX, VSP and VSEL are diodes fed by
 *   microamps and settle during the supply's rise (bench powerup, doc/refmirror.md).
-* Open: with the comparator, DC operating points near full scale at ss, 1.32 V, -20 C fail every
-*   stepping (the fullscale search there gives no value; signoff/pending, fs_error).
+* Convergence: every node has a DC path through a conducting device. The boost was once two PMOS
+*   in series; their middle node, held only by two off devices (0.1 pA at ss, -20 C), made every
+*   DC point of the converter at ss, 1.32 V, -20 C fail all stepping (Design failures and their
+*   fixes, Start-up).
 *
 .subckt rg_selbias VDD VSS IBS VSEL VSN VSP VAX
 * PD: the IBS diode (1 uA, 2u/4u)
@@ -48,9 +50,10 @@ XPR4 PR3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XSN VSN VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
 * --- Start-up of VSN (doc/refmirror.md, Start-up (issue 6)). SN's 100 nA alone charges VSN's
 *     2 pF (SN and the six SA gates) at 50 mV/us, 15 us from zero at ss_cold. A comparator
-*     against a fast replica VSNF sources about 1.5 uA into VSN while VSN lies below the trip
-*     (boost 100 nA at VSN_final - 46 mV ss_cold .. -104 mV ff_hot, 1 nA at -22 .. -73 mV) and is
-*     off once VSN is up (boost at VSN_final: 0.1 pA ss_cold .. 0.34 nA ff_hot, its leakage).
+*     against a fast replica VSNF sources about 2 uA into VSN while VSN lies below the trip
+*     (op with VSN held below its final value: boost 100 nA at VSN_final - 30 mV ss_cold .. -110 mV
+*     ff_hot, 1 nA at -22 .. -87 mV) and is off once VSN is up (boost at VSN_final: 0.1 pA
+*     ss_cold .. 0.39 nA ff_hot, its leakage).
 *     VSN's last millivolts are SN's own settling (tau 0.55..0.8 us).
 * NG1..4: NB's copy like NS1..4 (0.13 uA), mirrored by PFD:PF into the replica SNF
 XNG1 PFD NB NG1 VSS sg13_lv_nmos w=2u l=10u ng=1
@@ -79,10 +82,12 @@ XMC2 E VSNF T VSS sg13_lv_nmos w=10u l=0.5u ng=1
 XMCT T NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XPL1 M1 M1 VDD VDD sg13_lv_pmos w=0.5u l=1u ng=1
 XPL2 E M1 VDD VDD sg13_lv_pmos w=15u l=1u ng=30
-* PB1/PB2: the boost, 1.4..1.9 uA with E low (E sits at T, 0.55..0.93 V); two in series so that
-*     with E at VDD - 10 mV (ff_hot) their leakage into VSN stays 0.34 nA (0.3 % of SN's)
-XPB1 PB1 E VDD VDD sg13_lv_pmos w=2u l=0.5u ng=1
-XPB2 VSN E PB1 VDD sg13_lv_pmos w=2u l=0.5u ng=1
+* PB: the boost, one device: a node between two off PMOS in series carried 0.1 pA at ss, -20 C
+*     and Newton did not settle it (header, Convergence). 2u/1u, the W/L of that pair: 1.8 uA
+*     into VSN held 60 mV low at ss_cold, 3.0 uA at 100 mV low (op). With E at VDD - 10 mV
+*     (ff_hot) its leakage into VSN is 0.39 nA (0.4 % of SN's; VSN 5 uV above the pair's
+*     0.34 nA), 0.1 pA at ss_cold
+XPB VSN E VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 * --- CR (10 x CA, a diode) from VAX to VSP; 100 nA sunk by four 2u/10u in series (NB / 10)
 XCR VSP VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
 XNS1 VSP NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1

@@ -223,8 +223,25 @@ development script around the bench's Converter.power_up (typical passives), unl
   alike.
   - Withdrawing the comparator (commit a87e21d) left powerup missed at ss_cold (21/22). It also
     left the ramp at tt with 3 stepped points, so codes_tt failed (clean-clone CI run at a87e21d).
-  - The comparator is back, and the fullscale point is pending (rastergray:spec:fs_error). The
-    cure is in the comparator's DC behaviour, which is not found yet.
+  - The comparator came back, and the fullscale point stayed pending until the cause was found.
+- **The cause: a node held only by two off devices.** It was not the comparator's output E (in
+  PL2's triode region, 10 to 40 mV under VDD, well defined) but PB1, the node between the two
+  boost PMOS in series (PB1/PB2, 2u/0.5u each). With the comparator off both are off, and PB1 is
+  held by their leakage alone (0.12 pA at ss, 1.32 V, -20 C). Measured on the converter at word
+  16: a 3-point DC sweep from 9.9 to 10.1 uA took 115 s, both later points failed every stepping,
+  and the transient operating point that ngspice fell back to left PB1 at 1.385 V (65 mV above
+  VDD) and the word at 2 for a 10 uA input. The same sweep with one boost device took 12.7 s with
+  no stepping, word 63. On rg_selbias alone (benches/blocks/selbias_op.sp) the pair needed true
+  gmin and source stepping at ss and tt, 1.32 V, -20 C; a 1 GOhm resistor from PB1 to VDD (a
+  diagnostic, not kept) was enough for dynamic gmin alone.
+  - One PMOS at 2u/0.5u converged but leaked into VSN at ff_hot (+30 uV on VSN) with twice the
+    pair's boost.
+  - **Fix:** one PMOS, 2u/1u (the pair's W/L): boost 1.8 uA at 60 mV low and 3.0 uA at 100 mV low
+    (ss_cold), leakage 0.39 nA at ff_hot (VSN +5 uV against the pair; VSP and VAX within 1 uV at
+    every corner and at all twelve fullscale points). Runs (signoff sim on the extracted cell, at
+    commit f22d948 with this change): fullscale at ss, 1.32 V, -20 C -0.578 LSB in 1 min 52 s;
+    powerup 22/22, 22/22, 21/21, 22/22 (tt, ss_cold, ss_hot, ff_hot); ramp at tt 0 stepped
+    points, 64 codes in order, DNL 0.182 LSB.
 - **The extracted cell's first netlist stalled the power-up bench.** The first `signoff sim
   signoff/rastergray.toml powerup --corner ss_cold` on the extracted bit cell did not finish in 6
   minutes: it sat in the step's operating point after the power-up. That run used the merged
