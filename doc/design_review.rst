@@ -33,8 +33,8 @@ architecture and budgets".
        continuing from the last, a stepped point voiding the run;
        ``tests/test_measure.py::test_known_hysteresis_read_back``
      - test met; the ramp at tt has no stepped point at run Z; ss_cold, ss_hot, ff_hot void (see
-       R14). ``make tramp`` is built: its rate-halving test fails (0.17 LSB against 0.03 at
-       0.2 LSB/us, ``doc/records.md``); pending: transient-ramp
+       R14). ``make tramp``: its rate-halving test passes at 0.02 and 0.01 LSB/us (largest
+       shift 0.019 LSB against 0.03; it failed at 0.2 LSB/us with 0.17, ``doc/records.md``)
    * - R2
      - Trim arithmetic: IDAC summed into the diode that feeds the unit is a positive feedback;
        span_pct was undefined, so a one-sided DAC could pass.

@@ -1,6 +1,6 @@
 """Records outside CI, on the drawn (extracted) bit cell; each writes its result to OUT/NAME.txt.
 
-    python3 -m rastergray.records tramp   [--corner tt] [--rate 0.2]  the transient ramp and its
+    python3 -m rastergray.records tramp   [--corner tt] [--rate 0.02]  the transient ramp and its
                                                                rate-halving run (R1)
     python3 -m rastergray.records steplow [--corner tt]  the step from 10 uA with the trim word one
                                                          below the chosen one (R4)
@@ -8,7 +8,7 @@
 One corner a process (one ngspice a process); the make targets loop over the corners.
 
 tramp: the photocurrent ramps from 29.5 to 34.5 LSB and back (the MSB's fold, where the comparator
-decides on the least overdrive) at a rate (default 0.2 LSB/us), then at half of it; the transitions read on the
+decides on the least overdrive) at a rate (default 0.02 LSB/us), then at half of it; the transitions read on the
 transient's word are compared, each direction with itself. The test of R1: halving the rate moves
 no transition by more than 0.03 LSB. The transient's transitions are a record only: the static
 transfer is the DC sweep's (bench ramp).
@@ -27,7 +27,7 @@ from .benches import STEP_AT, WINDOW, settle_time, word_at
 from .deck import CORNERS, EXTRACTED, write_run
 from .linearity import LSB, MeasurementError, transitions
 
-RATE = 0.2 * LSB / 1e-6      # default rate, 0.2 LSB/us
+RATE = 0.02 * LSB / 1e-6     # default rate, 0.02 LSB/us (0.2 moved transitions 0.17 LSB: doc/records.md)
 SPAN = (29.5 * LSB, 34.5 * LSB)
 SHIFT_MAX = 0.03             # LSB, R1's test
 

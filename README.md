@@ -107,7 +107,9 @@ is not caught, because the row already fails at ff_hot. The circuit fault aimed 
 - Records outside CI (`doc/records.md`): `make tramp` (the transient ramp and its rate-halving
   run, R1), `make steplow` (the step from 10 uA at the word below the chosen one, R4),
   `make trimcurve` (T63 against the word), `make plots` (the datasheet's plots from the last
-  signoff run), `make crossings` (`doc/crossings.md`), `make mismatch100` (not run yet).
+  signoff run), `make crossings` (`doc/crossings.md`), `make nodetable` (the bit cell's node
+  table, `doc/nodetable.md`), `make modelyield200` (the yield estimate through the model),
+  `make mismatch100` (not run yet).
 
 Other targets: `make tables`, `make test`, and the block benches through
 `python3 -m rastergray.blockrun benches/blocks/NAME.sp --corner tt`.

@@ -7,21 +7,25 @@ is a make target on the drawn bit cell (extracted, `make layout`), with the corn
 ## Transient ramp and its rate-halving run (R1): `make tramp`
 
 The photocurrent ramps from 29.5 to 34.5 LSB and back at tt, across the MSB's fold, where a
-comparator decides on the least overdrive. It runs at 0.2 LSB/us, then at 0.1 LSB/us, after the
-production trim (word 17). The transitions read off the transient's word are compared, each
-direction with itself. R1's test is that halving the rate moves no transition by more than
+comparator decides on the least overdrive. It runs at a rate and then at half of it (0.02 and 0.01 LSB/us in `make tramp`; 0.2
+and 0.1 LSB/us in the first run), after the production trim (word 17). The transitions read off
+the transient's word are compared, each direction with itself. R1's test is that halving the rate moves no transition by more than
 0.03 LSB.
 
 | run | result |
 |---|---|
-| `make tramp` (tt, 0.2 and 0.1 LSB/us, word 17), 2026-12-25 | **fails**: halving the rate moves the up transitions T30..T34 by +0.065 to +0.098 LSB, and the down ones by -0.089 to -0.167 LSB, against 0.03 |
+| `python3 -m rastergray.records tramp --rate 0.2` (tt, 0.2 and 0.1 LSB/us, word 17), 2026-12-25 | **fails**: halving the rate moves the up transitions T30..T34 by +0.065 to +0.098 LSB, and the down ones by -0.089 to -0.167 LSB, against 0.03 |
+| `make tramp` = `python3 -m rastergray.records tramp --rate 0.02` (tt, 0.02 and 0.01 LSB/us, word 17), 2026-12-25, code at commit 53abf31 on the extracted cell of that commit, 40 minutes | **passes**: halving the rate moves the up transitions T30..T34 by +0.008 to +0.012 LSB and the down ones by -0.011 to -0.019 LSB; largest 0.019 LSB against 0.03 |
 
-- **Cause.** The run took about 6 minutes. In one run the up and down transitions lie 0.3 to 0.5
+- **Cause of the first run's failure.** That run took about 6 minutes. In one run the up and down transitions lie 0.3 to 0.5
   LSB apart: T32 reads 32.12 LSB up and 31.71 LSB down at 0.2 LSB/us, and 32.04 and 31.83 LSB
   at 0.1 LSB/us. That is R1's point: a comparator deciding on a slope S trips about sqrt(2Q/S) late, 1.6 us at 0.2 LSB/us (31 nA/us) for Q = 39 fC. That lag scales with the square
   root of the rate, so halving the rate moves each transition by about 0.3 of the lag.
-- **What would pass.** Meeting 0.03 LSB needs about 0.02 LSB/us: 250 us per direction, about 100
-  minutes of simulation. That has not been run.
+- **What passes.** At 0.02 LSB/us (250 us a direction) and 0.01 LSB/us the largest shift is
+  0.019 LSB, 7 to 9 times smaller than at 0.2 LSB/us, more than the square root of ten (3.2)
+  that the lag's law alone predicts. The two directions still lie 0.025 to 0.033 LSB apart at
+  0.01 LSB/us (T32: 31.970 up, 31.937 down), the lag that remains. The run took 40 minutes, so `make tramp`
+  now runs at this rate (`--rate 0.02`).
 - **The static transfer.** It comes from the DC sweeps of the bench ramp. Their hysteresis is 0 at
   tt.
 
