@@ -46,6 +46,15 @@ Other failures and fixes on the way:
   - Open: with 500 kOhm the pair's gain is too low, and DC points land between the logic levels.
     With 2 MOhm, 1 to 4 points of a 2258-point two-way sweep still need stepping at tt, ss_cold
     and ff_hot (signoff/pending, stepped_points).
+  - **A DC path for the cascode nodes of a clamped Q (issue 8's session).** The selector bias's
+    boost showed that a node held only by off devices stalls Newton (section Start-up). In a cell
+    whose Q the clamp cuts off (past full scale, and in cells 2 to 6 when the input of the cell
+    before lies below zero), QD and MD sit between an off diode and an off cascode. 2 MOhm of
+    rhigh across Qc and across MOc (both ends in one branch, so no copying error) gave them a
+    path. The ramp at ss_cold on the schematic (signoff sim ... ramp --corner ss_cold
+    --schematic --samples 0, commit 68dbc66) went from 5 stepped points (3.237, 3.242, 8.501,
+    9.956 and 3.237 uA on the way back) to 4: the one at 3.242 uA went, the one at 9.956 uA near
+    full scale stayed. Not kept (two resistors of 676 um a cell for one point).
 - **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
   6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
   degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
