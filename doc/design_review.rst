@@ -81,7 +81,9 @@ architecture and budgets".
      - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
        slow-cold operating points in each block header
      - open: the cell's matched ratios estimate 1.6 % below the fold and 3.4 % past it (rg_bitcell
-       header) against 0.9 %; every sample void at run Z; the drawn cell is 27,613 um2 against
+       header) against 0.9 %; every sample void at run Z; the model's 200-sample estimate at
+       ss_cold is 171 of 200 with no missing code (``make modelyield200``, doc/model.md); the
+       drawn cell is 27,613 um2 against
        10,000; pending: mismatch_yield, mismatch-100, bitcell-stack-cold, bitcell-area
    * - R8
      - Speed against accuracy and power: matched nodes are slow at small currents, a node cut

@@ -78,6 +78,7 @@ the extracted bit cell; the other blocks are schematic. "model" is the Verilog-A
 | INL (endpoint; no row) | - | 0.26 | 60.0 (void) | 0.17 (void) | 0.42 (void) | ext. | - |
 | hysteresis (no row) | - | 0.00 | 61.0 (void) | 0.00 | 0.00 | ext. | - |
 | mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 0 of 20: every sample void (1 to 25 stepped points) | - | - | ext. | pending |
+| mismatch yield, estimate through the model (200 samples at ss_cold, `make modelyield200`, doc/model.md) | (the row: 18 of 20) | - | 171 of 200 (85.5 %) with no missing code | - | - | model, from the extracted cell's block benches | estimate |
 | settling, from zero / from full scale | at most 1000 ns | 668 / 462 | 630 / 438 | 854 / 547 | 844 / 557 | ext. | met |
 | full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | -0.27, -0.36, +0.48, +0.42 | -0.42, no value, +0.33, +0.23 | (process ss: see ss_cold) | -0.05, -0.14, +0.86, +0.80 | ext. | pending (one point) |
 | power at 10 uA input | at most 1.0 mW | 0.450 | - | - | - | ext. | met |

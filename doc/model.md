@@ -137,6 +137,40 @@ without the patch, in 199 s; the row's limit is 0.25.
   scaled to word 24 by IREF_eff. The two models' transitions differed by up to 0.05 LSB, near
   T63: a gain-like error, which leaves the endpoint INL alone.
 
+## Yield estimate through the model: `make modelyield200`
+
+The bench model runs on 200 fixed-seed mismatch samples at ss_cold (seeds 1 to 200, one process
+and one run folder a sample, rastergray/mc.py). In each sample the block benches run on that
+sample's transistors (every block of the macro carries the same draw), fill the model at the trim's
+conditions (ss, 1.2 V, 27 C) and at the corner's (1.08 V, -20 C), the production trim runs on the
+model, and the model's two-way ramp at the corner gives `model_no_missing` (0 also where the trim
+fails, as in the ramp bench). The block benches' fine window covers every cell's flip, which
+mismatch moves by more than the 20 nA stagger.
+
+Run: `make modelyield200` with 4 jobs, 2026-12-25, commit f22d948, extracted bit cell, 61 minutes
+(about 55 s a sample); the table is doc/modelyield.md.
+
+| figure | result |
+|---|---|
+| samples with no missing code | **171 of 200 (85.5 %)** |
+| samples with a missing code | 29 (3 of them with no DNL at all: a transition not crossed one way) |
+| model DNL, worse direction | median 0.74 LSB, largest 1.93 LSB; 94 of 197 above 0.8 LSB |
+| model INL (endpoint) | median 1.02 LSB |
+| trim word chosen | 12 to 22 (42 samples at 17) |
+| block points that needed stepping | 0 to a few a sample (printed; they do not void the estimate) |
+
+Reading:
+
+- **Against the row.** mismatch_yield asks for at least 18 of 20 samples with no missing code.
+  At 85.5 % a set of 20 samples meets it with a probability of about 0.43 (binomial). The cell's
+  matched ratios were estimated at 1.6 % below the fold and 3.4 % past it against the 0.9 %
+  budget (rg_bitcell header), and the model confirms the shortfall.
+- **The trim absorbs the reference's spread** (words 12 to 22, 0.9 % a word), but not the cells'
+  own gain and fold errors, which set the DNL.
+- **What the estimate leaves out.** The model is DC: the samples' transistor ramps (the row's own
+  run) are void by R1, so the model's estimate is the only yield figure at ss_cold. It is an
+  estimate: the model's fit residues (a few nA) and the stepped block points enter it.
+
 ## Misses and limits
 
 - **Compared only at tt.** The model meets the transistors only at tt, which is the row. The INL
