@@ -170,10 +170,11 @@ architecture and budgets".
        re-runs a ramp.
      - medium
      - planted faults: ``doubling_ratio_slip`` aimed at the drawn cell's row cell_residue (bench
-       ``cell``), ``cell_reference_wired_twice`` at model_match, ``mirror_finger_wrong_drain`` (a
-       layout slip) at LVS
-     - the layout fault and the model fault are caught at run Z; doubling_ratio_slip cannot be,
-       as the row fails without it at ff_hot (1.51 %); pending: rg_bitcell:faults:doubling_ratio_slip
+       ``cell``) and at codes_tt (``doubling_ratio_slip_codes``), ``cell_reference_wired_twice``
+       at model_match, ``mirror_finger_wrong_drain`` (a layout slip) at LVS
+     - the layout fault and the model fault are caught at run Z; doubling_ratio_slip is caught on
+       codes_tt (a patched copy's ramp at tt: codes_in_order 0); on cell_residue it cannot be, as
+       the row fails without it at ff_hot (1.51 %); pending: rg_bitcell:faults:doubling_ratio_slip
    * - R17
      - The speed budget did not close by its own numbers (18 nodes in cascade, 28 tau), and
        was set at ss_cold only.

@@ -87,9 +87,10 @@ blocks are schematic. The full table, with the untrimmed figures, is in `doc/dat
 The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run Z): DRC clean in the
 kit's KLayout deck, LVS matched (45 devices, 11 ports), area 27,613 um2, wiring 1927 fF.
 cell_residue is 0.75 % at tt, 0.70 % at ss_cold, 0.96 % at ss_hot and 1.51 % at ff_hot,
-against 1.0 % (pending). The layout fault is caught by LVS. The circuit fault aimed at the cell
-is not caught, because the row already fails at ff_hot. The circuit fault aimed at the model
-(cell 6's second reference input wired to the first one's sink) is caught by model_match.
+against 1.0 % (pending). The layout fault is caught by LVS. The doubling mirror's ratio slip
+is not caught on the cell's row, because the row already fails at ff_hot (pending); the same
+patch is aimed at codes_tt in the converter's configuration too. The circuit fault aimed at the
+model (cell 6's second reference input wired to the first one's sink) is caught by model_match.
 
 ## Commands
 

@@ -31,6 +31,42 @@ Each attempt at the cell row (residue error, locked ceiling 1.0 % of Iref), with
    - Longer cascodes (4 um) and longer units (6 um) moved it by under 0.02 uA. The row stays in
      signoff/pending with this figure.
 
+4. **Re-centring by widths, after splitting the error into its ratios (issue 8's session).** A
+   development deck read each device's drain current (PSP's ids) in the cell bench's circuit
+   and split the residue error into its ratios; the split summed to the measured error within
+   about 1 nA. Worst points of the committed cell (nA; 100 nA = 1 % of Iref):
+
+   | corner, r | total | M3/M1 | M2/M1 | MA1/D | MX4/X | MO/Q | FX |
+   |---|---|---|---|---|---|---|---|
+   | ff_hot, 4.6 uA | +151 | +108 | - | - | -40 | +115 | -27 |
+   | ss 1.32 V -20 C, 8.8 uA | -153 | +49 | +2 | +28 | -215 | +2 | -15 |
+   | ss 1.08 V -20 C, 8.4 uA | -70 | -3 | +125 | +25 | -207 | +1 | -6 |
+
+   - M2 and M3 against M1 hot: N2 and N3 ride 10 to 25 mV above N1. About 20 mV is the
+     cascodes' low gain (16 mV of VGS per 0.8 V of VDS at L = 2 um, still 11 mV at L = 8 um, ff,
+     85 C: it hardly improves with length), about 4 mV is M1c, a diode with 2.2 UT of VDS. The
+     units run at VDS = N1, 4 to 9 UT hot, where gds/ID is 0.8 to 1.1 /V.
+   - MO against Q, +1.1 to 1.4 % hot: Qc sits in triode when VSG(Q) is 0.18 to 0.25 V, while VPC
+     comes from a strong-inversion diode whose VSG hardly moves with temperature.
+   - The growth with supply: at 1.08 V, slow, M2c nears triode past the fold and M2 reads
+     -0.33 %, which MX4's extra 1.5 % width cancelled; at 1.32 V A sits 0.24 V higher, M2c is
+     saturated, and MX4's extra width shows (-215 nA).
+   - MA1 against D swings 0.5 % between cold and hot (MA1 keeps 0.17 to 0.34 V less VSD than D).
+   - Re-sized (M2c and M3c 3.5 % and 5.6 % under M1c's density, MX4 1.4 % and MA1 1.3 % wider,
+     MOc 23.6u in 3 fingers, PV 1.13u), schematic: 0.78 / 0.70 / 0.92 / **1.28** (tt, ss_cold,
+     ss_hot, ff_hot), 1.00 at ff 1.08 V 85 C and **1.53** at ss 1.32 V -20 C; fold error worse
+     (-0.41 % ff_hot, -0.73 % at ff 1.08 V), and the ramp at tt on the schematic stepped at 4
+     points against 2 for the committed cell. Other tries on the way: cascodes at L = 4 um (1.36 %
+     ff_hot), Q and MO at 40u/2u (1.93 %), units 12u/6u (1.42 %; 6u/6u and 4u/3u put IIN over
+     0.73 V at ss_cold), Qc and MOc gated from C instead of VPC (MO/Q within 0.2 % everywhere,
+     but the fold error reaches -1.16 % at ff_hot: M2 reads 0.6 to 0.8 % over MA1 at the fold
+     and MA1c is in triode there; 1.26 % at best after re-sizing).
+   - Not kept: it misses the ceiling at two of six points and costs fold error and stepped
+     points. What it shows is the structure that is needed: cascode gates that track the
+     cascoded devices' VSG hot (the Qc/MOc gate from C), a fold whose MA1c keeps saturation at
+     A = VAX, and a doubling mirror whose units keep more than 4 UT of VDS hot. That is a new
+     revision of the cell, with its layout.
+
 Other failures and fixes on the way:
 
 - **Comparator on currents (X's copy against a copy of NF)** flipped 0.05 to 0.3 uA off the fold.
