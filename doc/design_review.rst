@@ -198,8 +198,9 @@ architecture and budgets".
        0.84 % of Iref against 0.3 %.
      - high
      - bench ``cell`` (fold_err_pct, flip_err_pct); ``doc/bitcell.md`` (crossing currents)
-     - crossing current 9 to 20 nA (tt, ss_hot), 35 nA at ff 1.08 V 85 C; fold error -0.05 to -0.67
-       % over eight corners
+     - crossing current about 12 nA (tt), 11 (ss_cold), 15 (ss_hot) and 28 nA (ff_hot) against
+       15 nA (``benches/blocks/bitcell_ratios.sp``); fold error -0.05 to -0.67 % over eight
+       corners; pending: fold-crossing-current
    * - R20
      - The accuracy budget counted the DNL margin twice: 0.87 LSB at the narrowest code in
        all.

@@ -31,16 +31,19 @@ is one finger of X at 20x X's floor density. In a cell, each device of the pair 
 carries I0 = 10 nA when A sits at VAX. The catch stops as the selector starts at every corner,
 so A never floats.
 
-A development deck of one cell, with 0 V meters in SA's and CA's branches, shows the crossing
-current directly, with SA and CA currents equal near r = 5 uA. It ran on an earlier step of this
-revision (Is = 1 uA, X at L = 1 um), with the same fold pair and replica; it was not rerun on the
-final cell, whose bench `cell` has no meters:
+The crossing current, read on the cell bench's circuit by `benches/blocks/bitcell_ratios.sp`
+(schematic; each device's drain current from the sweep, read at the 10 nA step of r nearest the
+crossing, so each figure is within about 10 nA; at commit 92a0f3a):
 
-| corner | I0 |
-|---|---|
-| tt | 9 to 13 nA |
-| ss_hot | 13 to 20 nA |
-| ff 1.08 V 85 C | 35 nA |
+| corner | r at the crossing | SA, CA there |
+|---|---|---|
+| tt | 4.99 uA | 9.5, 16.7 nA |
+| ss_cold | 5.01 uA | 11.9, 10.3 nA |
+| ss_hot | 5.01 uA | 18.3, 13.4 nA |
+| ff_hot | 4.93 uA | 27.6, 27.6 nA |
+
+R19 sets 15 nA at every corner: ff_hot misses it (signoff/pending, fold-crossing-current). An
+earlier deck of this revision (Is = 1 uA, X at L = 1 um) gave 35 nA at ff 1.08 V 85 C.
 
 At ff 1.08 V 85 C the crossing sits 33 mV above VAX: the replica's diode SN has too little
 drain voltage there to be saturated.
