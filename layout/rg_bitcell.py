@@ -21,6 +21,7 @@ import json
 import os
 import subprocess
 import sys
+import tempfile
 
 import gdstk
 
@@ -102,7 +103,12 @@ def make_pcells(devs, gds):
     with open(spec, "w") as f:
         json.dump(pcell_specs(devs), f, indent=1)
     exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
-    subprocess.run([exe, os.path.join(ROOT, "layout", "pcells.py"), spec, gds], check=True)
+    # The kit's PCell library writes and then deletes a preprocessed module of a fixed name in the
+    # temporary folder when it loads, so two builds at once (signoff's faults check rebuilds
+    # patched copies side by side) remove each other's file. Each build gets a folder of its own.
+    with tempfile.TemporaryDirectory(prefix="rg_pcells_") as tmp:
+        subprocess.run([exe, os.path.join(ROOT, "layout", "pcells.py"), spec, gds], check=True,
+                       env=dict(os.environ, TMPDIR=tmp))
     return {c.name: c for c in gdstk.read_gds(gds).cells}
 
 

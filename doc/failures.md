@@ -91,6 +91,12 @@ Other failures and fixes on the way:
     --schematic --samples 0, commit 68dbc66) went from 5 stepped points (3.237, 3.242, 8.501,
     9.956 and 3.237 uA on the way back) to 4: the one at 3.242 uA went, the one at 9.956 uA near
     full scale stayed. Not kept (two resistors of 676 um a cell for one point).
+  - **No floating node at such a point.** On the schematic at ss_cold, word 17, the whole
+    converter was solved at 3.2324 uA (the point before the stepped one at 3.2373 uA) twice:
+    at the end of a sweep from zero, and cold at that point alone. Every node agreed within
+    40 uV (largest at cell 6's A and K), so nothing there is held by history; the step to the
+    next point moves cell 6's input by 156 nA across its fold's dead zone, which is what Newton
+    cannot cross without stepping.
 - **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
   6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
   degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
@@ -237,6 +243,13 @@ Other failures and fixes on the way:
   several minutes. Fix: merge.py moves each such node's capacitors onto the resistor terminals
   that it couples to. The first operating point then took 3.2 s (3.9 s on the schematic; a
   Converter op at tt, word 16, run by hand), and the ramp at tt took 117 s (sim ramp tt).
+- **Two layout builds at once removed each other's file.** The clean-clone CI run at commit
+  3d4f753 failed in signoff's faults check: it rebuilt two patched copies side by side (make
+  layout for doubling_ratio_slip_codes and cell_reference_wired_twice), and the kit's PCell
+  library, which writes a preprocessed module of a fixed name in the temporary folder and
+  deletes it as it loads, lost its file in one of them (FileNotFoundError on
+  via_stack_code_pre.py). Fix: layout/rg_bitcell.py gives each PCell build a temporary folder of
+  its own; nine builds, three at a time, then passed.
 
 ## Start-up (issue 6)
 
