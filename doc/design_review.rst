@@ -15,6 +15,9 @@ architecture and budgets".
 - "run Z": the clean-clone CI run of 2026-12-25 at commit dd1ac14: the bit cell drawn and
   extracted in all six positions, the production trim with two forced currents, the model
   (figures in the README and the datasheet).
+- "run AA": the clean-clone CI run of 2026-12-25 at commit b9f8ee9, the same set-up with the
+  selector bias's one-device boost and the ratio slip aimed at codes_tt too. Its figures equal
+  run Z's except where this table names run AA.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +35,7 @@ architecture and budgets".
      - bench ``ramp``: one two-way DC sweep in 1/32-LSB steps in one ngspice process, each point
        continuing from the last, a stepped point voiding the run;
        ``tests/test_measure.py::test_known_hysteresis_read_back``
-     - test met; the ramp at tt has no stepped point at run Z; ss_cold, ss_hot, ff_hot void (see
+     - test met; the ramp at tt has no stepped point at run AA; ss_cold, ss_hot, ff_hot void (see
        R14). ``make tramp``: its rate-halving test passes at 0.02 and 0.01 LSB/us (largest
        shift 0.019 LSB against 0.03; it failed at 0.2 LSB/us with 0.17, ``doc/records.md``)
    * - R2
@@ -81,7 +84,7 @@ architecture and budgets".
      - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
        slow-cold operating points in each block header
      - open: the cell's matched ratios estimate 1.6 % below the fold and 3.4 % past it (rg_bitcell
-       header) against 0.9 %; every sample void at run Z; the model's 200-sample estimate at
+       header) against 0.9 %; at run AA 19 samples void and one with a missing code; the model's 200-sample estimate at
        ss_cold is 171 of 200 with no missing code (``make modelyield200``, doc/model.md); the
        drawn cell is 27,613 um2 against
        10,000; pending: mismatch_yield, mismatch-100, bitcell-stack-cold, bitcell-area
@@ -97,8 +100,8 @@ architecture and budgets".
        extracted cell.
      - medium
      - CI's own time (``.ci/run``); "Bench times of one whole run"
-     - run Z took 1972 s, over the 30 minutes aimed at (``doc/bench-times.md``; pending:
-       ci-time)
+     - met at run AA: 1295 s (``doc/bench-times.md``); run Z had taken 1972 s, with the
+       fullscale point at ss, 1.32 V, -20 C running to its time-out
    * - R10
      - model_match can fail on the trim quantiser: one word moves transition 63 by 0.52 LSB.
      - medium
@@ -152,9 +155,10 @@ architecture and budgets".
        catch and a cut-off selector.
      - high
      - own rows ``stepped_points`` and ``stepped_points_samples`` (bench ``ramp``)
-     - open: no node floats (hysteresis 0 on the cell bench and the void ramps). At run Z the ramp
-       at tt needs no stepping, but ss_cold, ss_hot and ff_hot need it at 5, 3 and 2 points where a
-       comparator flips, and each ss_cold sample at 1 to 25; pending: stepped_points
+     - open: no node floats at a stepped point (a sweep from zero and a cold point agree within
+       40 uV, ``doc/failures.md``). At run AA the ramp at tt needs no stepping, but ss_cold,
+       ss_hot and ff_hot need it at 5, 5 and 1 points where a comparator flips, and 19 of the 20
+       ss_cold samples at 3 to 20; pending: stepped_points
    * - R15
      - The reference mirror's thirteen feedback loops are not shown stable; its operating
        point from zero needs source stepping.
@@ -163,8 +167,8 @@ architecture and budgets".
        ``powerup`` (bench ``powerup``)
      - loops met at run Z: 69.3 deg worst; crossings 69.4 to 75.1 deg (before the start-up
        device SU); powerup met at run Z at every corner (SU in the mirror, a start-up comparator
-       on VSN); pending: refmirror-op, and the fullscale point that the comparator stalls
-       (rastergray:spec:fs_error)
+       on VSN); the fullscale point that the start-up stalled (a node between two off boost
+       devices) reads -0.58 LSB at run AA with one boost device; pending: refmirror-op
    * - R16
      - CI's 7 to 16 minutes hold only because failing corners end early; the planted fault
        re-runs a ramp.
@@ -172,8 +176,8 @@ architecture and budgets".
      - planted faults: ``doubling_ratio_slip`` aimed at the drawn cell's row cell_residue (bench
        ``cell``) and at codes_tt (``doubling_ratio_slip_codes``), ``cell_reference_wired_twice``
        at model_match, ``mirror_finger_wrong_drain`` (a layout slip) at LVS
-     - the layout fault and the model fault are caught at run Z; doubling_ratio_slip is caught on
-       codes_tt (a patched copy's ramp at tt: codes_in_order 0); on cell_residue it cannot be, as
+     - the layout fault and the model fault are caught at run AA, and doubling_ratio_slip on
+       codes_tt (doubling_ratio_slip_codes: 0 codes at tt); on cell_residue it cannot be, as
        the row fails without it at ff_hot (1.51 %); pending: rg_bitcell:faults:doubling_ratio_slip
    * - R17
      - The speed budget did not close by its own numbers (18 nodes in cascade, 28 tau), and
@@ -213,7 +217,7 @@ architecture and budgets".
      - medium
      - ``doc/bench-times.md`` from the clean-clone CI run
      - the coarse pass was dropped for one 1/32-LSB pass (2,262 points a direction); a ramp takes
-       179 to 776 s at run Z on the extracted cell; the CI time is in ``doc/bench-times.md``
+       114 to 453 s at run AA on the extracted cell; the CI time is in ``doc/bench-times.md``
 
 Case C1: the residue chain must settle precisely, not only cell 1
 -----------------------------------------------------------------

@@ -55,8 +55,8 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run Z**: the clean-clone CI run of 2026-12-25 at commit dd1ac14. It runs `signoff run` whole on
-  each configuration. The bit cell is drawn and extracted in all six positions; the other blocks
+- **run AA**: the clean-clone CI run of 2026-12-25 at commit b9f8ee9 (1295 s). It runs `signoff run`
+  whole on each configuration. The bit cell is drawn and extracted in all six positions; the other blocks
   are simulated from their schematics.
 - **sim B C**: `signoff sim signoff/rastergray.toml B --corner C -j 1`, extracted cell.
 
@@ -67,29 +67,29 @@ blocks are schematic. The full table, with the untrimmed figures, is in `doc/dat
 
 | row | limit | figure | cell | run | status |
 |---|---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | 64, no stepped point | extracted | run Z | met |
-| codes | 64 at every corner | 64 at tt; ss_cold, ss_hot, ff_hot void (5, 3, 2 stepped points) | extracted | run Z | open (pending) |
-| dnl | at most 0.8 LSB | 0.18 tt; void runs read 0.11 ss_hot, 0.35 ff_hot, 60.0 ss_cold | extracted | run Z | open (pending) |
-| mismatch_yield | 18 of 20 samples at ss_cold | 0: every sample void (1 to 25 stepped points) | extracted | run Z | open (pending) |
-| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run Z | met |
-| fs_error | within +-1 LSB at 12 points | -0.42 to +0.86 LSB at 11 points; ss, 1.32 V, -20 C gives no value (search stalls) | extracted | run Z | open (pending) |
-| power | at most 1.0 mW | 0.450 mW at tt | extracted | run Z | met |
-| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run Z | met |
-| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run Z | met |
-| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run Z | met |
-| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run Z | met |
-| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run Z | met |
-| stepped_points (own) | 0 | 0 tt, 5 ss_cold, 3 ss_hot, 2 ff_hot | extracted | run Z | open (pending) |
-| stepped_points_samples (own) | 0 | 1 to 25 a sample | extracted | run Z | open (pending) |
-| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run Z | met |
-| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run Z | met |
+| codes_tt | 64 codes in order at tt | 64, no stepped point | extracted | run AA | met |
+| codes | 64 at every corner | 64 at tt; ss_cold, ss_hot, ff_hot void (5, 5, 1 stepped points) | extracted | run AA | open (pending) |
+| dnl | at most 0.8 LSB | 0.18 tt; void runs read 0.06 ss_cold, 0.35 ff_hot, 41.9 ss_hot | extracted | run AA | open (pending) |
+| mismatch_yield | 18 of 20 samples at ss_cold | 0: 19 samples void (3 to 20 stepped points), one misses a code; the model's estimate on 200 samples: 171 of 200 | extracted; model | run AA; make modelyield200 | open (pending) |
+| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run AA | met |
+| fs_error | within +-1 LSB at 12 points | -0.58 to +0.86 LSB | extracted | run AA | met |
+| power | at most 1.0 mW | 0.450 mW at tt | extracted | run AA | met |
+| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run AA | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AA | met |
+| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run AA | met |
+| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run AA | met |
+| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run AA | met |
+| stepped_points (own) | 0 | 0 tt, 5 ss_cold, 5 ss_hot, 1 ff_hot | extracted | run AA | open (pending) |
+| stepped_points_samples (own) | 0 | 0 to 20 a sample (19 of 20 samples have some) | extracted | run AA | open (pending) |
+| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run AA | met |
+| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run AA | met |
 
-The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run Z): DRC clean in the
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AA): DRC clean in the
 kit's KLayout deck, LVS matched (45 devices, 11 ports), area 27,613 um2, wiring 1927 fF.
 cell_residue is 0.75 % at tt, 0.70 % at ss_cold, 0.96 % at ss_hot and 1.51 % at ff_hot,
 against 1.0 % (pending). The layout fault is caught by LVS. The doubling mirror's ratio slip
 is not caught on the cell's row, because the row already fails at ff_hot (pending); the same
-patch is aimed at codes_tt in the converter's configuration too. The circuit fault aimed at the
+patch, aimed at codes_tt in the converter's configuration, is caught there (run AA). The circuit fault aimed at the
 model (cell 6's second reference input wired to the first one's sink) is caught by model_match.
 
 ## Commands
