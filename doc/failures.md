@@ -97,6 +97,17 @@ Other failures and fixes on the way:
     40 uV (largest at cell 6's A and K), so nothing there is held by history; the step to the
     next point moves cell 6's input by 156 nA across its fold's dead zone, which is what Newton
     cannot cross without stepping.
+  - **Where the stepped points come from (a diagnosis, not a design).** The same two-way sweep
+    (schematic, ss_cold, word 17, 0 to 11.02 uA and back) on copies of the cell netlist:
+    the cell as committed stepped at 3.237, 3.242 and 8.501 uA up and 9.956 and 3.237 uA down.
+    With each comparator (pair, second stage, inverter) replaced by a behavioural tanh of
+    V(A) - V(VAX), a development stand-in only, the up sweep needed no stepping and the down
+    sweep stepped at 9.975, 9.956 and 1.049 uA. With that stand-in and the 2 MOhm paths across
+    Qc and MOc, only 9.956 uA (down) was left. So most points are the comparators' (K, KB and G
+    swing rail to rail in one step, with no voltage limiting in the kit's model), a few are the
+    clamp that cuts Q off near full scale (floors-over-range), and one near full scale is
+    neither. The next cell revision needs a comparator whose nodes move little per step and a
+    DC path for Q's cascode nodes.
 - **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
   6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
   degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
