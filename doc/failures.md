@@ -108,6 +108,12 @@ Other failures and fixes on the way:
     clamp that cuts Q off near full scale (floors-over-range), and one near full scale is
     neither. The next cell revision needs a comparator whose nodes move little per step and a
     DC path for Q's cascode nodes.
+  - **RK at 500 kOhm again (169 um), with the kit cell's input deciding the bit.** Same sweep,
+    schematic, word 17, development copies: ss_cold stepped only at 9.975 and 9.956 uA down
+    (the committed cell: five points); ss_hot at 7.187 uA down; tt at 4.653 and 1.372 uA down;
+    at ff_hot a DC point put the receiving kit cell's output at 0.843 V, no logic level, and the
+    sweep could not be read. Not kept: the pair's gain is too low fast and hot, as it was the
+    first time.
 - **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
   6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
   degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
