@@ -113,7 +113,8 @@ Other failures and fixes on the way:
     (the committed cell: five points); ss_hot at 7.187 uA down; tt at 4.653 and 1.372 uA down;
     at ff_hot a DC point put the receiving kit cell's output at 0.843 V, no logic level, and the
     sweep could not be read. Not kept: the pair's gain is too low fast and hot, as it was the
-    first time.
+    first time. At 1 MOhm (338 um): ss_cold 4 points (6.953, 6.958, 8.980 up; 9.975 down),
+    ff_hot 1 (0.107 uA up): no better than 2 MOhm.
 - **A 1/4-LSB coarse pass** crossed the folds of cells 5 and 6 in one DC step (1.25 uA at cell
   6), and about half of such crossings needed gmin stepping. Loading A with 100 kOhm removed it;
   degenerating SA and CA (5 to 20 kOhm), clamping A, or a 1 to 10 MOhm resistor to VAX did not.
