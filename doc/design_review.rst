@@ -87,7 +87,8 @@ architecture and budgets".
        header) against 0.9 %; at run AA 19 samples void and one with a missing code; the model's 200-sample estimate at
        ss_cold is 171 of 200 with no missing code (``make modelyield200``, doc/model.md); the
        drawn cell is 27,613 um2 against
-       10,000; pending: mismatch_yield, mismatch-100, bitcell-stack-cold, bitcell-area
+       10,000; ``make mismatch100`` read 0 of 100 (99 void by R1, ``doc/records.md``);
+       pending: mismatch_yield, bitcell-stack-cold, bitcell-area
    * - R8
      - Speed against accuracy and power: matched nodes are slow at small currents, a node cut
        off at zero is slower still; power under-budgeted.

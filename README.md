@@ -110,7 +110,7 @@ model (cell 6's second reference input wired to the first one's sink) is caught 
   `make trimcurve` (T63 against the word), `make plots` (the datasheet's plots from the last
   signoff run), `make crossings` (`doc/crossings.md`), `make nodetable` (the bit cell's node
   table, `doc/nodetable.md`), `make modelyield200` (the yield estimate through the model),
-  `make mismatch100` (not run yet).
+  `make mismatch100` (100 samples at ss_cold; `doc/mismatch100.md`).
 
 Other targets: `make tables`, `make test`, and the block benches through
 `python3 -m rastergray.blockrun benches/blocks/NAME.sp --corner tt`.

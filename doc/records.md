@@ -61,3 +61,25 @@ LSB at word 17. The step is 0.64 to 0.67 LSB near the target (62.42 - 61.75 at w
 
 The production trim chose word 17 after visiting 5 words (10 forced currents, 10 reads). The plot
 is `doc/ds_trim.png` (`make plots`).
+
+## Mismatch run of 100 samples at ss_cold (R7): `make mismatch100`
+
+The ramp bench (production trim at ss, 1.2 V, 27 C, then the two-way 1/32-LSB sweep at 1.08 V,
+-20 C) on 100 fixed-seed mismatch samples (seeds 1 to 100 of the project's own headers, which are
+not the draws of signoff's 20 samples), one process a sample, 7 at once, extracted bit cell.
+Run: 2026-12-25, commit 81b7b19, 59 minutes; the table is doc/mismatch100.md.
+
+| figure | result |
+|---|---|
+| samples with no missing code (the row's figure) | **0 of 100** |
+| samples void by R1 (a point that needed stepping) | 99, with 1 to 26 stepped points (median 9.5) |
+| samples with no stepped point | 1 (seed 8), which misses a code (DNL 1.0 LSB) |
+| DNL of the worse direction, void runs included | at most 0.8 LSB in 42 of 98 samples, under 1 LSB in 47; 2 samples gave no DNL (a transition not crossed one way) |
+| trim word chosen | 13 to 22 (23 samples at 17) |
+
+- **Reading.** The row cannot be read from the transistors while the sweeps need stepping: a
+  stepped point can land on a wrong code (the spikes of the void runs), so the DNL column of a
+  void run is no yield figure either, and its 47 of 98 under 1 LSB is not set against the
+  model's estimate of 171 of 200 (doc/model.md). The cause is that of the pending rows
+  stepped_points and mismatch_yield.
+
