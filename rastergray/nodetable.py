@@ -426,9 +426,9 @@ def ac_admittance(c, probe, iin):
 
 
 # --- the table ----------------------------------------------------------------------------------
-def node_rows(res, root):
-    """One row per node: cell, label, net and per op its C (F), g (S), current (A) and voltage."""
-    top = Top(root, wiring(os.path.join(root, "build", "extracted", "rg_bitcell_merged.spice")))
+def node_rows(res, top):
+    """One row per node: cell, label, net and per op its C (F), g (S), current (A) and voltage;
+    top is the converter's devices (Top)."""
     rows = []
     for cell, label, net, g, i in row_specs():
         row = {"cell": cell, "node": label, "net": net, "ops": {}}
@@ -560,9 +560,11 @@ LABEL = {"conv": "conveyor", **{f"xc{k}": f"cell {k}" for k in range(1, 7)}}
 
 
 def markdown(results, root, measured=None):
+    from .deck import EXTRACTED
     measured = measured or {}
     cold, hot = results["ss_cold"], results["ss_hot"]
-    rc, rh = node_rows(cold, root), node_rows(hot, root)
+    top = Top(root, wiring(EXTRACTED))
+    rc, rh = node_rows(cold, top), node_rows(hot, top)
     ec, eh = estimate(cold, rc), estimate(hot, rh)
     pc = {id(r) for r in path(cold, rc)}
     lines = [
@@ -693,7 +695,7 @@ def main(argv=None):
     ap.add_argument("--measured", action="append", default=[], metavar="CORNER=ZERO/FULL",
                     help="the bench step's settle_from_zero_ns / settle_from_full_ns, for the table")
     a = ap.parse_args(argv)
-    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    from .adc import ROOT as root
     os.makedirs(a.out, exist_ok=True)
     if a.corner:
         run_corner(a.corner, a.out, root)
