@@ -7,18 +7,29 @@
 #   make check   build (the gm/ID tables, the layout, the model), tests, the own layout rules, then signoff run on
 #                each configuration
 #   make mismatch100, make modelyield200, make crossings   longer runs outside CI, recorded in doc/
-PYTHON ?= python3
+#   make venv    the project's Python environment (build/venv, from requirements.txt): every target
+#                and signoff's command benches run the project's Python from it
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve nodetable plots model
+.PHONY: all venv tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve nodetable plots model staircase-halving
 
 all: tables layout model
 
-tables:
+# The virtual environment, made with the first python3 on PATH (3.11 or newer: tomllib).
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+tables: venv
 	$(PYTHON) -m rastergray.tables --out build/tables
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 sim: layout
@@ -31,7 +42,7 @@ signoff:
 
 check: tables layout model test rules signoff
 
-gds:
+gds: venv
 	$(PYTHON) layout/rg_bitcell.py build/gds/rg_bitcell.gds
 
 layout: gds
@@ -68,6 +79,14 @@ tramp: layout
 
 steplow: layout
 	@rc=0; for c in tt ss_cold ss_hot ff_hot; do $(PYTHON) -m rastergray.records steplow --corner $$c || rc=1; done; exit $$rc
+
+# R1's test for the transient staircase: every transition read by a forced window at the full and
+# at the halved hold, at tt and ss_hot (four runs at once), then compared (results in doc/records.md).
+staircase-halving: layout
+	@rc=0; for c in tt ss_hot; do for h in full half; do \
+	  $(PYTHON) -m rastergray.records halving --corner $$c --hold $$h > build/halving_$${c}_$${h}.log 2>&1 & \
+	done; done; wait; \
+	for c in tt ss_hot; do $(PYTHON) -m rastergray.records halvingcmp --corner $$c || rc=1; done; exit $$rc
 
 trimcurve: layout
 	$(PYTHON) -m rastergray.trimcurve

@@ -180,7 +180,7 @@ XA0B H0 SNSD T0 VDD sg13_lv_pmos w=8u l=4u ng=1
 *     NG's 34 pF is the loop's dominant pole
 XA0NA NG H0 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
 XA0NB H0 H0 VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-* SU: start-up of NG (doc/refmirror.md, Start-up (issue 6)). A0's tail (0.47 uA) alone slews
+* SU: start-up of NG (doc/refmirror.md, Start-up). A0's tail (0.47 uA) alone slews
 *     NG's 34 pF at 14..34 mV/us: NG settled 2 us (ff_hot) to over 5 us (ss_cold) after VDD
 *     in bench powerup. While MB1 sinks less
 *     than P1 gives, X1 rises and SU, an NMOS diode from X1 into NG, passes the difference

@@ -48,7 +48,7 @@ XPR2 PR1 IBS PR2 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR3 PR2 IBS PR3 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR4 PR3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XSN VSN VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
-* --- Start-up of VSN (doc/refmirror.md, Start-up (issue 6)). SN's 100 nA alone charges VSN's
+* --- Start-up of VSN (doc/refmirror.md, Start-up). SN's 100 nA alone charges VSN's
 *     2 pF (SN and the six SA gates) at 50 mV/us, 15 us from zero at ss_cold. A comparator
 *     against a fast replica VSNF sources about 2 uA into VSN while VSN lies below the trip
 *     (op with VSN held below its final value: boost 100 nA at VSN_final - 30 mV ss_cold .. -110 mV

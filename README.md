@@ -92,28 +92,46 @@ is not caught on the cell's row, because the row already fails at ff_hot (pendin
 patch, aimed at codes_tt in the converter's configuration, is caught there (run AA). The circuit fault aimed at the
 model (cell 6's second reference input wired to the first one's sink) is caught by model_match.
 
+## Set-up
+
+The project's Python runs from a virtual environment under `build/` (Debian's own python3 refuses
+`pip install` outside one). On a Debian machine with python3 3.11 or newer and its venv module
+(`apt-get install python3-venv` where it is missing), from the project's root:
+
+```
+python3 -m venv build/venv
+build/venv/bin/pip install -r requirements.txt
+```
+
+`make` does the same itself (`make venv`) when the environment is missing, and every target and
+signoff's command benches run `build/venv/bin/python`. KLayout's Python stays `$PYTHON_EXE`.
+The machine's tools (`signoff`, ngspice with libngspice, OpenVAF, Magic, Netgen, KLayout and the
+kit under `$PDK_ROOT`) are checked by `.ci/run`, not installed.
+
 ## Commands
 
-- `make sim` — the main job: the two-way DC sweep of the whole converter at typical after trim, on
-  the drawn (extracted) bit cell; prints each code's transitions and widths and writes
-  `build/sim/transfer_tt.png`.
+- `make sim` — the main job: the two-way static sweep of the whole converter at typical after trim,
+  on the drawn (extracted) bit cell (DC continuation, with a window of transient staircase across
+  any point that continuation cannot reach, `rastergray/sweep.py`); prints each code's transitions
+  and widths and writes `build/sim/transfer_tt.png`.
 - `make layout` — the bit cell's GDS (`layout/rg_bitcell.py`), its extraction by `signoff extract`,
   and the same netlist with parallel fingers and resistor segments merged (`layout/merge.py`);
   `make rules` — the project's own LU.b and wide-line spacing check on the GDS
   (`layout/rules.py`); `make layout-png` — the layout's picture in `doc/`.
 - `make model` — the Verilog-A model compiled by OpenVAF.
-- `make check` — builds the gm/ID tables (`make tables`), the layout and the model, runs the tests
+- `make check` — the test command of CI (`.ci/run`): builds the gm/ID tables (`make tables`), the layout and the model, runs the tests
   (`make test`) and the own layout rules, then `signoff run` on each configuration in `signoff/`,
   each to its end.
 - Records outside CI (`doc/records.md`): `make tramp` (the transient ramp and its rate-halving
   run, R1), `make steplow` (the step from 10 uA at the word below the chosen one, R4),
-  `make trimcurve` (T63 against the word), `make plots` (the datasheet's plots from the last
+  `make trimcurve` (T63 against the word), `make staircase-halving` (R1's test for the transient
+  staircase at tt and ss_hot), `make plots` (the datasheet's plots from the last
   signoff run), `make crossings` (`doc/crossings.md`), `make nodetable` (the bit cell's node
   table, `doc/nodetable.md`), `make modelyield200` (the yield estimate through the model),
   `make mismatch100` (100 samples at ss_cold; `doc/mismatch100.md`).
 
 Other targets: `make tables`, `make test`, and the block benches through
-`python3 -m rastergray.blockrun benches/blocks/NAME.sp --corner tt`.
+`build/venv/bin/python -m rastergray.blockrun benches/blocks/NAME.sp --corner tt`.
 
 ## Sign-off
 
@@ -131,14 +149,17 @@ failed is listed in `signoff/pending`, which CI prints.
 matched ratios and nodes); `layout/` the bit cell's gdstk script, the PCell maker, the netlist
 merge, the own rule check; `model/` the Verilog-A model; `benches/` the bench-side include, the signoff decks and the block
 benches; `rastergray/` Python (gm/ID tables, Gray decoding, linearity, the trim procedure, deck
-writing, the command benches, plots); `tests/` (unit tests, `cases/` the rule check's cases, `faults/` the planted faults);
+writing, the static sweep and its transient staircase, the command benches, plots); `tests/` (unit
+tests, `schmitt_bench.py` the staircase's runs on a Schmitt trigger, `cases/` the rule check's
+cases and the Schmitt trigger's deck, `faults/` the planted faults);
 `signoff/` the configuration, the locked limits' copy and `pending`; `doc/` the review table,
 the design-review cases, the design failures, the layout, the model, the records and the
 datasheet.
 
 ## CI
 
-`.ci/run` installs what it uses (Python packages from `requirements.txt`; it checks for ngspice,
+`.ci/run` installs what it uses (make, git, rsync and Python's venv module from Debian where they
+are missing; the Python packages of `requirements.txt` into `build/venv`; it checks for ngspice,
 signoff, OpenVAF, the kit and KLayout's Python module), runs `make check` and prints
 `signoff/pending`. Run Z (2026-12-25, clean clone, commit dd1ac14) took 1972 s (33 minutes) on 8
 cores, and both configurations ended SIGNOFF OPEN. A later clean-clone run at commit 5b3cf56

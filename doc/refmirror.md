@@ -87,7 +87,7 @@ sink's drain-step settling (0.2 us at tt in the first cut) needs a re-run.
   loops, `ra_cell_v`), below the sinks' 0.15 V floor: there the sink's amplifier rails, MC is
   fully on, X falls to 0.127 V and the sink sinks 9.89 uA instead of 9.94 (-0.5 %).
 
-## Start-up (issue 6)
+## Start-up
 
 Row `powerup`: VDD, the trim pins and IREF rise from 0 in 10 us, input 21.5 LSB, word 16; the
 word 5 us after VDD settles must equal the word 5 us after a step from zero with the supply up.
