@@ -9,7 +9,8 @@ sample keeps one draw through its trim and its measurement.
 import os
 
 from .linearity import LSB, MeasurementError, Sweep, codes_from_voltages, transitions
-from .ngshared import NgSpice, SpiceError
+from .ngshared import NgSpice
+from .sweep import ContinuedSweep, Record
 from .phases import TRIM_TEMP, TRIM_VDD, phase_line
 from .trim import I_HI, I_LO, TARGET, UNIT, production_trim, word_bits
 
@@ -20,6 +21,9 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 STDCELL = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 OUTPUTS = ["g5", "g4", "g3", "g2", "g1", "g0"]
 FINE = LSB / 32           # the step of the static sweeps (R1)
+READ_STEPS = round((I_HI - I_LO) / FINE)      # a trim read's steps from I_LO to I_HI (22)
+READ_STEP = (I_HI - I_LO) / READ_STEPS        # 0.0318 LSB
+READ_LEAD = 8                                 # steps of a trim read's approach below I_LO
 PD_EDGE = 10e-9           # photocurrent edges in transients
 
 
@@ -65,12 +69,11 @@ def deck_text(header, netlist):
     return "\n".join(lines) + "\n"
 
 
-def pwl_text(points):
-    return "[ " + " ".join(f"{t:.6e} {v:.6e}" for t, v in points) + " ]"
+class Converter(ContinuedSweep):
+    """The whole converter in one ngspice process; the static sweeps are uniform sweeps of Ipd by DC
+    continuation, crossed by the transient staircase where continuation fails (ContinuedSweep)."""
 
-
-class Converter:
-    """The whole converter in one ngspice process; the static sweeps are uniform DC sweeps of Ipd."""
+    SOURCE = "ipd"
 
     def __init__(self, workdir, header, netlist, log=print):
         self.workdir = workdir
@@ -82,8 +85,7 @@ class Converter:
             self.ng.cmd(cmd)
         # No optran: with it set, every point of a DC sweep went through gmin stepping (62 points
         # at 1/32 LSB took 600 s instead of 8 s, none of them needing stepping without it). A
-        # point that no stepping reaches falls back on ngspice's transient operating point and
-        # still counts as stepped (R1).
+        # point that needs stepping is crossed by the transient staircase (rastergray.sweep).
         text = deck_text(header, netlist)
         with open(os.path.join(workdir, "bench.sp"), "w") as f:
             f.write(text)
@@ -92,15 +94,16 @@ class Converter:
         self.temp = None
         self.word = None
         self.t63_readings = {}
-        self.stepped = []       # (what, input in A) of each point past an analysis' first that
-                                # needed stepping, in the sweeps that read hysteresis (R1)
-        self.points = 0         # DC points solved by the static sweeps
+        self.record = Record()  # DC points, windows and stairs of the static sweeps, and the
+                                # reported points that came from stepping (R1)
 
     # --- conditions -----------------------------------------------------------------------------
     def fresh(self):
         """Throw away the solutions of earlier analyses (ngspice's reset; the mismatch draw stays)
         and set the temperature, supply and trim word again, so that an analysis's cold first
-        point starts from the same place whatever ran before it."""
+        point starts from the same place whatever ran before it. The plots of earlier analyses
+        go too (a run of many windows otherwise held gigabytes: every node is saved)."""
+        self.ng.cmd("destroy all")
         self.ng.cmd("reset")
         if self.vdd is not None:
             self.ng.cmd(f"option temp={self.temp}")
@@ -139,39 +142,29 @@ class Converter:
         ys = [self.ng.vector(f"v(xl{g}.y)") for g in OUTPUTS]
         return codes_from_voltages([[self.vdd - v for v in y] for y in ys], self.vdd)
 
-    def _path(self, inputs, what, locate):
-        """One DC analysis through the given inputs, in order, each point continuing from the one
-        before; the first is found cold. Returns the code at each point. Points past the first
-        that needed stepping are recorded in self.stepped, unless locate (a search that reads a
-        position, not hysteresis, may use cold points)."""
-        self.fresh()
-        n = len(inputs)
-        step = inputs[1] - inputs[0]
-        if any(abs((b - a) - step) > 1e-3 * abs(step) for a, b in zip(inputs, inputs[1:])):
-            raise MeasurementError(f"{what}: a plain DC sweep needs a uniform grid")
-        stepped = self.ng.cmd(f"dc ipd {inputs[0]:.9e} {inputs[-1] + step / 2:.9e} {step:.9e}",
-                              what)
-        got = self.ng.vector("i-sweep")
-        if len(got) != n or abs(got[0] - inputs[0]) > abs(step) / 4:
-            raise MeasurementError(f"{what}: DC sweep returned {len(got)} points, {n} asked for")
-        self.points += n
-        if not locate:
-            self.stepped += [(what, inputs[k]) for k in stepped]
-        return self.codes()
+    def code_at(self, index):
+        """The code at one point of the last analysis (-1: its last), read as codes() reads."""
+        ys = [[self.vdd - self.ng.value(f"v(xl{g}.y)", index)] for g in OUTPUTS]
+        return codes_from_voltages(ys, self.vdd)[0]
 
-    def sweep(self, start, stop, locate=False, fine=FINE):
+    def sweep(self, start, stop, locate=False, fine=FINE, force=()):
         """A static sweep of the photocurrent from start to stop in steps of 1/32 LSB (R1): one DC
-        analysis, each point continuing from the one before, the first found cold. Every code
-        change is therefore met in 1/32-LSB steps from the state before it. (A coarse pass of
-        1/4 LSB was tried first: at that step cells 5 and 6 cross their fold in one DC step and
-        about one crossing in two needs gmin stepping, see doc/bitcell.md.) Returns a Sweep."""
+        analysis, each point continuing from the one before, the first found cold, and a window of
+        transient staircase across each point that continuation cannot reach
+        (rastergray.sweep). Every code change is therefore met in 1/32-LSB steps from the state
+        before it. (A coarse pass of 1/4 LSB was tried first: at that step cells 5 and 6 cross
+        their fold in one DC step and about one crossing in two needs gmin stepping, see
+        doc/bitcell.md.) locate: a search that reads a position, not hysteresis, takes the DC
+        analysis as it is, stepped points included. force: grid indices where a window runs
+        anyway (records). Returns a Sweep."""
         n = int(round(abs(stop - start) / fine))
         if n < 1:
             raise MeasurementError("a sweep needs a range of at least one step")
         s = fine if stop > start else -fine
         grid = [start + i * s for i in range(n + 1)]
-        what = "locating sweep" if locate else "sweep"
-        return Sweep(grid, self._path(grid, what, locate))
+        if locate:
+            return Sweep(grid, self._dc(grid, 0, "locating sweep").codes)
+        return self.record_sweep(grid, "sweep up" if s > 0 else "sweep down", force)
 
     def transition(self, k, lo, hi, locate=False):
         """Transition k on an up sweep from lo to hi; a search that finds nothing fails."""
@@ -200,12 +193,13 @@ class Converter:
 
     def read_codes(self, word):
         """The production tester's read at one word (rastergray.trim.production_trim): the
-        photocurrent forced to I_LO, then to I_HI, the word read at each. One DC analysis of the
-        two points, the first found cold and the second from the first (the tester approaches
-        from below). Returns the two binary codes."""
+        photocurrent forced to I_LO, then to I_HI, the word read at each, approaching from below.
+        A static sweep (rastergray.sweep) from READ_LEAD steps below I_LO to I_HI, in the steps
+        nearest 1/32 LSB that put both on its grid. Returns the two binary codes."""
         self.set_word(word)
-        codes = self._path([I_LO, I_HI], f"trim read at word {word}", locate=True)
-        return tuple(codes)
+        grid = [I_LO + (i - READ_LEAD) * READ_STEP for i in range(READ_LEAD + READ_STEPS + 1)]
+        sw = self.record_sweep(grid, f"trim read at word {word}")
+        return sw.codes[READ_LEAD], sw.codes[-1]
 
     def trim(self):
         """The production trim at 1.2 V, 27 C from word 16 (rastergray.trim.production_trim);
@@ -221,11 +215,11 @@ class Converter:
         """The PWLs of the supply, the trim pins and IREF: constant at their DC values, or rising
         together from 0 over t_ramp (a power-up)."""
         def pwl(v):
-            return pwl_text([(0, v), (1, v)] if t_ramp is None else [(0, 0), (t_ramp, v)])
-        self.ng.cmd(f"alter @vvdd[pwl] = {pwl(self.vdd)}")
+            return [(0, v), (1, v)] if t_ramp is None else [(0, 0), (t_ramp, v)]
+        self.ng.set_pwl("vvdd", pwl(self.vdd))
         for i, b in enumerate(word_bits(self.word)):
-            self.ng.cmd(f"alter @vt{4 - i}[pwl] = {pwl(b * self.vdd)}")
-        self.ng.cmd(f"alter @i.xiref.iref[pwl] = {pwl(10e-6)}")
+            self.ng.set_pwl(f"vt{4 - i}", pwl(b * self.vdd))
+        self.ng.set_pwl("i.xiref.iref", pwl(10e-6))
 
     def _outputs(self):
         """Time and the six output columns of the last transient."""
@@ -235,8 +229,7 @@ class Converter:
         """Photocurrent from i0 to i1 at t_step with a 10 ns edge; returns (time, output columns)."""
         self.fresh()
         self._drive_sources()
-        pwl = pwl_text([(0, i0), (t_step, i0), (t_step + PD_EDGE, i1)])
-        self.ng.cmd(f"alter @ipd[pwl] = {pwl}")
+        self.ng.set_pwl("ipd", [(0, i0), (t_step, i0), (t_step + PD_EDGE, i1)])
         self.ng.cmd(f"alter ipd dc={i0:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", "transient")
         return self._outputs()
@@ -246,7 +239,7 @@ class Converter:
         (a make target's record, never a measurement of the static transfer, R1)."""
         self.fresh()
         self._drive_sources()
-        self.ng.cmd(f"alter @ipd[pwl] = {pwl_text(points)}")
+        self.ng.set_pwl("ipd", points)
         self.ng.cmd(f"alter ipd dc={points[0][1]:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {points[-1][0]:.6e}", "transient ramp")
         return self._outputs()
@@ -256,7 +249,7 @@ class Converter:
         present throughout; returns (time, output columns)."""
         self.fresh()
         self._drive_sources(t_ramp)
-        self.ng.cmd(f"alter @ipd[pwl] = {pwl_text([(0, iph), (1, iph)])}")
+        self.ng.set_pwl("ipd", [(0, iph), (1, iph)])
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e} uic", "power-up transient")
         return self._outputs()
 

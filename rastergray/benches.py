@@ -12,6 +12,7 @@ SIGNOFF_VDD; make targets give the same names from rastergray.deck.
 import json
 import os
 import sys
+from dataclasses import asdict
 
 from .adc import FINE, PD_EDGE, Converter
 from .linearity import LSB, MeasurementError, analyse, binary_to_gray, codes_from_voltages, transitions
@@ -77,25 +78,39 @@ def ramp(b):
     down = b.conv.sweep(SWEEP_TOP, 0.0)
     b.conv.report_phase("measure")
     res = analyse(up, down)
-    stepped = len(b.conv.stepped)
+    rec = b.conv.record
+    stepped = len(rec.stepped)
     with open(os.path.join(b.dir, "transfer.json"), "w") as f:
         json.dump({"up": [up.inputs, up.codes], "down": [down.inputs, down.codes],
-                   "trim_word": tr.word, "stepped": b.conv.stepped}, f)
+                   "trim_word": tr.word, "stepped": rec.stepped,
+                   "windows": [asdict(w) for w in rec.windows]}, f)
     if not tr.ok:
         b.say("failed trim: codes_in_order and no_missing are printed as 0 (R5)")
-    for what, x in b.conv.stepped:
+    say_windows(b)
+    for what, x in rec.stepped:
         b.say(f"stepped point: {what} at {x * 1e6:.5f} uA")
     if stepped:
-        b.say(f"{stepped} points needed gmin or source stepping: the run is void, codes_in_order "
-              "and no_missing are printed as 0 (R1)")
-    b.say(f"DC points solved: {b.conv.points}")
+        b.say(f"{stepped} points of the transfer came from gmin or source stepping: the run is void, "
+              "codes_in_order and no_missing are printed as 0 (R1)")
     for name, value in ramp_figures(res, tr.ok, stepped).items():
         b.figure(name, value, "{:d}" if isinstance(value, int) else "{:.4f}")
+    b.figure("stair_windows", len(rec.windows), "{:d}")
     if res.dnl_max_lsb is None:
         b.say(f"no DNL or INL: {res.note}")
     if res.hysteresis_max_lsb is None:
         b.say("no hysteresis: no transition seen in both directions")
     return res
+
+
+def say_windows(b):
+    """The run's static sweeps: DC points, and each window of the staircase with its stairs."""
+    rec = b.conv.record
+    for w in rec.windows:
+        b.say(f"window: {w.what}, failed at {', '.join(f'{x * 1e6:.5f}' for x in w.failed) or '-'} uA, "
+              f"stairs {w.start * 1e6:.5f} to {w.end * 1e6:.5f} uA: {w.stairs} stairs, {w.holds} holds, "
+              f"{w.seconds:.1f} s" + (", DC resumed from a new analysis" if w.restarted else ""))
+    b.say(f"static sweeps: {rec.points} DC points, {len(rec.windows)} windows, {rec.stairs} stairs, "
+          f"{rec.stair_seconds:.1f} s in windows")
 
 
 def ramp_figures(res, trim_ok, stepped=0):
@@ -248,11 +263,14 @@ def main(argv):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m rastergray BENCH, BENCH one of {', '.join(BENCHES)}", file=sys.stderr)
         return 2
+    b = None
     try:
         b = Bench()
         BENCHES[argv[0]](b)
         b.finish(trimmed=argv[0] != "powerup")
     except (MeasurementError, PhaseError, RuntimeError) as e:
+        if b is not None and b.conv.record.windows:
+            say_windows(b)      # what the static sweeps did before the failure, windows counted
         print(f"bench {argv[0]} failed: {e}", file=sys.stderr, flush=True)
         return 1
     return 0

@@ -448,7 +448,7 @@ def largest_difference(a, b):
 
 
 def model(b):
-    from .benches import SWEEP_TOP
+    from .benches import SWEEP_TOP, say_windows
     t_start = time.time()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -466,8 +466,11 @@ def model(b):
             down = b.conv.sweep(SWEEP_TOP, 0.0)
             b.conv.report_phase("measure")
             trans[w] = (transitions(up), transitions(down))
-        b.say(f"transistor ramps: {b.conv.points} DC points, {len(b.conv.stepped)} needed stepping, "
-              f"{time.time() - t_start:.0f} s")
+        if b.conv.record.stepped:
+            raise MeasurementError(f"transistor ramps: {len(b.conv.record.stepped)} points came from "
+                                   "gmin or source stepping")
+        say_windows(b)
+        b.say(f"transistor ramps: {time.time() - t_start:.0f} s")
     t_blocks = time.time()
     blocks = Blocks(b.conv.ng, b.dir, b.header, b.netlist, log=b.say)
     p_trim = blocks.measure(TRIM_TEMP, TRIM_VDD, "trim")

@@ -4,12 +4,16 @@ once, and each analysis continues in the same simulator.
 
 Only what the project needs: load a circuit, send commands, read real vectors, and keep every line
 that ngspice prints, so that a caller can fail on an error and count the points that needed gmin or
-source stepping. Every analysis runs through one call, NgSpice.cmd.
+source stepping. Every analysis runs through one call, NgSpice.cmd; a transient that pauses at a
+`stop when` and resumes runs through NgSpice.run_until, the one place where ngspice's halt lines
+are a pause and not an error.
 """
 import ctypes
 import ctypes.util
 import os
 import re
+
+import numpy as np
 
 # Lines that fail a command: ngspice reported an error.
 ERROR_PATTERNS = (
@@ -28,6 +32,16 @@ STEPPING_PATTERNS = (
     re.compile(r"gmin stepping", re.I),
     re.compile(r"source stepping", re.I),
 )
+
+
+# What ngspice prints when a transient halts at a `stop when` condition: the condition, then two lines
+# that read like a failure (the first reads 'Too many iterations without convergence' or 'pause
+# requested'). They are a pause only right after a stop that run_until set.
+HALT_CONDITION = re.compile(r"condition met: stop\s+when time > ", re.I)
+HALT_LINES = (re.compile(r"^doAnalyses: (Too many iterations without convergence|pause requested)\s*$", re.I),
+              re.compile(r"^(tran )?simulation interrupted\s*$", re.I))
+SV_VOLTAGE = 3          # ngspice's vector type of a node voltage
+PWL_REL = 1e-12         # a PWL read back differs from what was sent by at most this share
 
 
 class SpiceError(RuntimeError):
@@ -142,6 +156,53 @@ class NgSpice:
         self.check(lines, what or command)
         return sorted({k for k in self.stepped_at if k > 0})
 
+    def run_until(self, command, t_stop, what=None):
+        """Run a transient command (`tran ...` or `resume`) until the first time point past t_stop,
+        where it pauses; the circuit's state is kept for the next `resume`. Earlier stops are
+        deleted first, or each would halt the run again. The halt's lines are accepted only when
+        the condition that this call set is what halted it, and the run reached t_stop; any other
+        error line, or a transient that ended without halting, raises."""
+        what = what or command
+        self.cmd("delete all")
+        self.cmd(f"stop when time > {t_stop:.12e}")
+        self.new_lines()
+        rc = self._lib.ngSpice_Command(command.encode())
+        lines = self.new_lines()
+        if rc != 0 or self.exited:
+            raise SpiceError(f"command failed: {command}")
+        halt = [i for i, ln in enumerate(lines) if HALT_CONDITION.search(ln)]
+        if not halt:
+            self.check(lines, what)
+            raise SpiceError(f"{what}: the transient ended without reaching its stop at {t_stop:.4e} s")
+        i = halt[-1]
+        tail = [ln for ln in lines[i + 1:] if ln.strip()]
+        if len(tail) != len(HALT_LINES) or not all(p.match(ln.strip()) for p, ln in zip(HALT_LINES, tail)):
+            self.check(lines[i + 1:], what)
+            raise SpiceError(f"{what}: unexpected lines after the stop: {tail!r}")
+        self.check(lines[:i], what)
+        t_end = self.value("time", -1)
+        if t_end <= t_stop:
+            raise SpiceError(f"{what}: halted at {t_end:.4e} s, before its stop at {t_stop:.4e} s")
+        return t_end
+
+    def set_pwl(self, source, points):
+        """Give a source's PWL the points [(t, value)], through a vector built one element a
+        command (a PWL typed on one `alter` line is cut near 1,024 characters), and read it back:
+        a PWL that ngspice did not take as sent (to PWL_REL) raises. source: the instance, as 'ipd'."""
+        flat = [float(x) for p in points for x in p]
+        if len(flat) < 4 or len(flat) % 2:
+            raise SpiceError(f"a PWL needs at least two (t, value) points: {points!r}")
+        self.cmd(f"let rg_pwl = vector({len(flat)})")
+        for i, x in enumerate(flat):
+            self.cmd(f"let rg_pwl[{i}] = {x!r}")
+        self.cmd(f"alter @{source}[pwl] = rg_pwl")
+        self.cmd(f"let rg_pwl = @{source}[pwl]")
+        back = self.vector("rg_pwl")
+        self.cmd("unlet rg_pwl")
+        # equal to the last few bits (ngspice's number parser rounds 0.7 to 0.7000000000000001)
+        if len(back) != len(flat) or any(abs(a - b) > PWL_REL * abs(b) for a, b in zip(back, flat)):
+            raise SpiceError(f"the PWL of {source} reads back as {back!r}, not {flat!r}")
+
     def load(self, deck_text):
         """Parse a whole deck (title first, .end last)."""
         lines = [ln.encode() for ln in deck_text.splitlines()] + [None]
@@ -163,6 +224,27 @@ class NgSpice:
             raise SpiceError(f"vector {name} is empty or complex")
         return [v.v_realdata[i] for i in range(v.v_length)]
 
+    def array(self, name):
+        """A real vector as a numpy copy."""
+        info = self._lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.v_realdata or info.contents.v_length <= 0:
+            raise SpiceError(f"no real vector {name}")
+        v = info.contents
+        return np.ctypeslib.as_array(v.v_realdata, (v.v_length,)).copy()
+
+    def voltage_names(self):
+        """The node voltages of the current plot (every saved node)."""
+        out = []
+        for name in self.vectors():
+            info = self._lib.ngGet_Vec_Info(name.encode())
+            if info and info.contents.v_type == SV_VOLTAGE and info.contents.v_realdata:
+                out.append(name)
+        return out
+
+    def state(self, names, index):
+        """The values of the named vectors at one point (index as in Python, -1 the last)."""
+        return np.array([self.value(n, index) for n in names])
+
     def value(self, name, index):
         """One value of a real vector (index as in Python, -1 the last)."""
         info = self._lib.ngGet_Vec_Info(name.encode())
@@ -172,6 +254,10 @@ class NgSpice:
         if not -n <= index < n:
             raise SpiceError(f"vector {name} has {n} points, no point {index}")
         return info.contents.v_realdata[index % n]
+
+    def cur_plot(self):
+        """The name of the current plot (a new analysis makes a new one)."""
+        return self._lib.ngSpice_CurPlot().decode()
 
     def vectors(self):
         plot = self._lib.ngSpice_CurPlot()

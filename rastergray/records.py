@@ -4,8 +4,18 @@
                                                                rate-halving run (R1)
     python3 -m rastergray.records steplow [--corner tt]  the step from 10 uA with the trim word one
                                                          below the chosen one (R4)
+    python3 -m rastergray.records halving [--corner tt] [--hold full|half]  one half of R1's test
+                                                         for the transient staircase
+    python3 -m rastergray.records halvingcmp [--corner tt]  the two halves compared
 
 One corner a process (one ngspice a process); the make targets loop over the corners.
+
+halving: R1's test for the staircase (rastergray.sweep). The production trim, then at the corner a
+locating DC sweep each way finds every code change, and the two-way static sweep runs with a window
+of staircase forced across each of them (about 126 windows), so that every transition is read by
+stairs, at the full hold (--hold full) or with the hold's least time, extension and settling span
+halved (--hold half); each writes its transitions to OUT/halving_CORNER_HOLD.json. halvingcmp
+compares the two: halving the hold may move no transition by more than one stair (1/32 LSB).
 
 tramp: the photocurrent ramps from 29.5 to 34.5 LSB and back (the MSB's fold, where the comparator
 decides on the least overdrive) at a rate (default 0.02 LSB/us), then at half of it; the transitions read on the
@@ -22,10 +32,13 @@ import argparse
 import os
 import sys
 
-from .adc import Converter
-from .benches import STEP_AT, WINDOW, settle_time, word_at
+import json
+
+from .adc import FINE, Converter
+from .benches import SWEEP_TOP, STEP_AT, WINDOW, settle_time, word_at
 from .deck import CORNERS, EXTRACTED, write_run
 from .linearity import LSB, MeasurementError, transitions
+from .sweep import Hold
 
 RATE = 0.02 * LSB / 1e-6     # default rate, 0.02 LSB/us (0.2 moved transitions 0.17 LSB: doc/records.md)
 SPAN = (29.5 * LSB, 34.5 * LSB)
@@ -111,24 +124,88 @@ def steplow(c, temp, vdd):
             f"settle from 10 uA {ns:.1f} ns (limit 1000): {'passed' if ns <= 1000 else 'FAILED'}"], ns <= 1000
 
 
+HALVING_WINDOWS = 200          # windows the forced-window record may run (every code change, both ways)
+
+
+def halving(c, temp, vdd, hold, out):
+    """Every transition read by a forced window of staircase at the given hold; writes the
+    transitions and the windows to out (json)."""
+    word = trimmed(c)
+    c.set_conditions(temp, vdd)
+    c.hold = {"full": Hold(), "half": Hold().halved()}[hold]
+    c.windows_max = HALVING_WINDOWS
+    res = {"word": word, "hold": hold, "corner_temp": temp, "corner_vdd": vdd}
+    for name, (a, b) in (("up", (0.0, SWEEP_TOP)), ("down", (SWEEP_TOP, 0.0))):
+        codes = c.sweep(a, b, locate=True).codes
+        force = [i for i in range(1, len(codes)) if codes[i] != codes[i - 1]]
+        sw = c.sweep(a, b, force=force)
+        res[name] = {str(k): v for k, v in transitions(sw).items()}
+    res["windows"] = len(c.record.windows)
+    res["stairs"] = c.record.stairs
+    res["stair_seconds"] = c.record.stair_seconds
+    with open(out, "w") as f:
+        json.dump(res, f)
+    return [f"word {word}, hold {hold}: {res['windows']} windows, {res['stairs']} stairs, "
+            f"{res['stair_seconds']:.0f} s in windows"], True
+
+
+def halvingcmp(folder, corner):
+    runs = {}
+    for hold in ("full", "half"):
+        path = os.path.join(folder, f"halving_{corner}_{hold}.json")
+        if not os.path.exists(path):
+            raise MeasurementError(f"{path} is missing (records halving --hold {hold})")
+        with open(path) as f:
+            runs[hold] = json.load(f)
+    a, b = runs["full"], runs["half"]
+    if a["word"] != b["word"]:
+        raise MeasurementError(f"the two runs trimmed to different words ({a['word']}, {b['word']})")
+    lines = [f"word {a['word']}; full hold {a['windows']} windows, {a['stairs']} stairs, "
+             f"{a['stair_seconds']:.0f} s; half hold {b['windows']} windows, {b['stairs']} stairs, "
+             f"{b['stair_seconds']:.0f} s"]
+    worst, where = 0.0, "-"
+    for d in ("up", "down"):
+        ks = sorted(set(a[d]) | set(b[d]), key=int)
+        missing = [k for k in ks if k not in a[d] or k not in b[d]]
+        if missing or len(ks) != 63:
+            raise MeasurementError(f"{d}: transitions {missing or ks} not read in both runs")
+        for k in ks:
+            shift = abs(a[d][k] - b[d][k]) / LSB
+            if shift > worst:
+                worst, where = shift, f"{d} T{k}"
+    stair = FINE / LSB
+    ok = worst <= stair + 1e-9
+    lines.append(f"largest shift {worst:.4f} LSB at {where} (R1's test: at most one stair, "
+                 f"{stair:.4f} LSB): {'passed' if ok else 'FAILED'}")
+    return lines, ok
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("record", choices=["tramp", "steplow"])
+    ap.add_argument("record", choices=["tramp", "steplow", "halving", "halvingcmp"])
+    ap.add_argument("--hold", choices=["full", "half"], default="full", help="halving: the hold")
     ap.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     ap.add_argument("--rate", type=float, default=RATE / LSB * 1e-6, help="tramp: LSB/us")
     ap.add_argument("--out", default=os.path.join("build", "records"))
     a = ap.parse_args(argv)
-    c, temp, vdd = converter(os.path.abspath(os.path.join(a.out, a.record, a.corner)), a.corner)
+    name = a.record + (f"_{a.corner}_{a.hold}" if a.record == "halving" else f"_{a.corner}")
     try:
-        if a.record == "tramp":
-            lines, ok = tramp(c, temp, vdd, a.rate * LSB / 1e-6)
+        if a.record == "halvingcmp":
+            lines, ok = halvingcmp(os.path.abspath(a.out), a.corner)
         else:
-            lines, ok = steplow(c, temp, vdd)
+            c, temp, vdd = converter(os.path.abspath(os.path.join(a.out, name)), a.corner)
+            if a.record == "tramp":
+                lines, ok = tramp(c, temp, vdd, a.rate * LSB / 1e-6)
+            elif a.record == "halving":
+                lines, ok = halving(c, temp, vdd, a.hold,
+                                    os.path.join(os.path.abspath(a.out), f"{name}.json"))
+            else:
+                lines, ok = steplow(c, temp, vdd)
     except MeasurementError as e:
         lines, ok = [f"failed: {e}"], False
     text = "\n".join(f"{a.corner}: {ln}" for ln in lines) + "\n"
     print(text, end="")
-    with open(os.path.join(a.out, f"{a.record}_{a.corner}.txt"), "w") as f:
+    with open(os.path.join(a.out, f"{name}.txt"), "w") as f:
         f.write(text)
     return 0 if ok else 1
 

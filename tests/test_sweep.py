@@ -3,8 +3,11 @@ quantiser with known transitions and a known hysteresis stands in for ngspice, s
 known. Also the corner table read from the locked limits."""
 import pytest
 
+import numpy as np
+
 from rastergray import deck
 from rastergray.adc import FINE, Converter
+from rastergray.sweep import Analysis, Record
 from rastergray.benches import SWEEP_TOP, ramp_figures, word_at_end
 from rastergray.linearity import LSB, MeasurementError, analyse, binary_to_gray, transitions
 from rastergray.phases import PhaseError, check_phases, phase_line
@@ -15,17 +18,19 @@ class FakeConverter(Converter):
     hysteresis h LSB lower on the way down; each analysis follows its path from its first point."""
 
     def __init__(self, h=0.0, shift=None):
-        self.stepped, self.points, self.log = [], 0, lambda *_: None
+        self.record, self.log = Record(), lambda *_: None
         self.t = {k: (k + 0.3 + (shift or {}).get(k, 0.0)) * LSB for k in range(1, 64)}
         self.h = h * LSB
         self.calls = []
 
-    def _path(self, inputs, what, locate):
+    def _dc(self, grid, first, what, stop=None):
+        inputs = grid[first:] if stop is None else grid[first:stop + 1]
         self.calls.append((what, len(inputs)))
-        self.points += len(inputs)
+        self.record.points += len(inputs)
         up = inputs[-1] > inputs[0]
-        return [sum(1 for k in range(1, 64) if x >= (self.t[k] if up else self.t[k] - self.h))
-                for x in inputs]
+        codes = [sum(1 for k in range(1, 64) if x >= (self.t[k] if up else self.t[k] - self.h))
+                 for x in inputs]
+        return Analysis(first, codes, set(), ["v"], np.zeros((len(inputs), 1)))
 
 
 def test_transitions_on_the_fine_grid_both_ways():
@@ -39,7 +44,7 @@ def test_transitions_on_the_fine_grid_both_ways():
     assert abs(res.hysteresis_max_lsb - 0.1) <= 1 / 32 + 1e-9
     # one analysis a direction, every point 1/32 LSB from the one before
     assert [n for _, n in c.calls] == [2257, 2257]
-    assert c.points == 2 * 2257
+    assert c.record.points == 2 * 2257 and not c.record.windows
 
 
 def test_the_grid_is_uniform_and_ends_at_stop():
@@ -107,3 +112,22 @@ def test_bad_corner_table_fails(tmp_path, text):
 def test_missing_corner_table_fails(tmp_path):
     with pytest.raises(OSError):
         deck.read_corners(str(tmp_path / "none.toml"))
+
+
+def test_ramp_prints_its_windows():
+    """The ramp's record of the static sweeps: one line a window and a summary with the counts."""
+    from types import SimpleNamespace
+
+    from rastergray.benches import say_windows
+    from rastergray.sweep import Window
+    lines = []
+    rec = Record(points=4669)
+    rec.windows = [Window("sweep up", 3.25e-6, [3.25e-6], 3.23e-6, 3.27e-6, 8, 36, 10.3),
+                   Window("sweep down", 7.03e-6, [7.03e-6, 7.02e-6], 7.05e-6, 7.01e-6, 9, 50, 15.2,
+                          restarted=True)]
+    b = SimpleNamespace(conv=SimpleNamespace(record=rec), say=lines.append)
+    say_windows(b)
+    assert len(lines) == 3
+    assert "failed at 3.25000 uA" in lines[0] and "8 stairs, 36 holds, 10.3 s" in lines[0]
+    assert "7.03000, 7.02000 uA" in lines[1] and "DC resumed from a new analysis" in lines[1]
+    assert lines[2] == "static sweeps: 4669 DC points, 2 windows, 17 stairs, 25.5 s in windows"

@@ -81,7 +81,7 @@ Reading:
   slews 133 / 105 ns on its 1 uA tail, KB falls through RL2 in 72 / 56 ns). From full scale only
   G4 flips. The last bit's path matches the bench within 3 % cold from zero and 2 % hot from full;
   hot from zero it is 165 ns short, which the table does not explain.
-- **Against the issue's budget.** Crossing plus cascade within 700 ns is missed (1533 to 2058 ns
+- **Against the budget.** Crossing plus cascade within 700 ns is missed (1533 to 2058 ns
   by the estimate, 854 ns measured at ss_hot from zero); node A carries 373 fF (190 fF of it
   drawn wiring) against 0.2 pF, and its charge across the zone is 44 / 48.5 fC against 40 fC. The
   locked row (1000 ns) is met. Listed in signoff/pending (speed-budget).
@@ -146,8 +146,17 @@ pair's mirror load gives K a conductance of its own:
 - **2 MOhm:** 1 to 10 points of a 5,400-point ramp still need gmin stepping where cell 5 or 6
   flips (tt 1, ss_cold 10, ss_hot 2, ff_hot 5).
 
-At ss_cold two of them landed on a wrong code, which is what R1 guards against. See
-signoff/pending, row stepped_points.
+At ss_cold two of them landed on a wrong code, which is what R1 guards against.
+
+**The comparator's loads were chosen for the simulator, not for the circuit.** RK (2 MOhm, 676 um
+of rhigh) across the pair's mirror load and RL2 (400 kOhm, 136 um) as the second stage's load
+were sized only so that DC sweeps cross the comparator's flip with less gmin stepping; neither is
+set by the comparator's gain, offset, speed or power. The static sweeps now cross every point
+that DC continuation cannot reach by a window of transient staircase (`rastergray/sweep.py`;
+architecture, Benches and figures), so the sweeps no longer depend on these loads. They stay as
+they are in this revision (the circuit is unchanged while the measurement changes); the next
+revision of the cell may choose both for the circuit again, for example a current-sink load on
+the second stage, and a mirror load without RK.
 
 ## Accuracy (cell bench, residue error against min(2r, 2 Iref - 2r), % of Iref)
 

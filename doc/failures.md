@@ -3,7 +3,7 @@
 Each failure met while designing, with its cause and its fix. Runs are schematic, ngspice, at the
 corner named.
 
-## Bit cell, second revision (issue 6; bench benches/cell.sp unless named)
+## Bit cell, second revision (bench benches/cell.sp unless named)
 
 Each attempt at the cell row (residue error, locked ceiling 1.0 % of Iref), with its figure:
 
@@ -31,7 +31,7 @@ Each attempt at the cell row (residue error, locked ceiling 1.0 % of Iref), with
    - Longer cascodes (4 um) and longer units (6 um) moved it by under 0.02 uA. The row stays in
      signoff/pending with this figure.
 
-4. **Re-centring by widths, after splitting the error into its ratios (issue 8's session).** A
+4. **Re-centring by widths, after splitting the error into its ratios.** A
    development deck read each device's drain current (PSP's ids) in the cell bench's circuit
    and split the residue error into its ratios; the split summed to the measured error within
    about 1 nA. Worst points of the committed cell (nA; 100 nA = 1 % of Iref):
@@ -82,7 +82,7 @@ Other failures and fixes on the way:
   - Open: with 500 kOhm the pair's gain is too low, and DC points land between the logic levels.
     With 2 MOhm, 1 to 4 points of a 2258-point two-way sweep still need stepping at tt, ss_cold
     and ff_hot (signoff/pending, stepped_points).
-  - **A DC path for the cascode nodes of a clamped Q (issue 8's session).** The selector bias's
+  - **A DC path for the cascode nodes of a clamped Q.** The selector bias's
     boost showed that a node held only by off devices stalls Newton (section Start-up). In a cell
     whose Q the clamp cuts off (past full scale, and in cells 2 to 6 when the input of the cell
     before lies below zero), QD and MD sit between an off diode and an off cascode. 2 MOhm of
@@ -224,7 +224,46 @@ Other failures and fixes on the way:
   fold), and ff_hot shows 6.7 LSB of hysteresis: the macro has more than one DC solution there.
   (First cut; the second revision is below.)
 
-## Reference mirror (issue 6)
+### The transient staircase (second revision, extracted cell, word 17)
+
+The static sweeps cross each point that DC continuation cannot reach by a window of transient
+staircase (`rastergray/sweep.py`; architecture, Benches and figures). Met while building it, in
+development runs of one sweep direction at a corner (scripts kept outside the repository):
+
+- **A cold start or the whole DC sweep as the start of a window.** A window needs a transient
+  whose state agrees with the continued sweep at its start. Measured at ss_cold: a transient's
+  cold operating point took 4.4 to 6 s; carrying one transient from the sweep's start to the
+  window (0 to 6.93 uA) took 17.4 s as a 10 LSB/us ramp (1,261 time points) and 6.1 s as a 10 ns
+  jump held until settled (430 points), and both agreed with the DC sweep within 0.16 mV. A
+  transient cannot be kept across a DC analysis: after one, `resume` answered "No job defined".
+  Fix: each window starts from its own cold operating point, checked against the sweep.
+- **Stairs that did not settle within 11 us.** Held until every saved node moved less than
+  0.1 mV in 250 ns, with at most 20 extensions of 0.5 us, stairs failed at ss_cold near full
+  scale (10.01 uA: cell 4's MD and QD still moving 0.1 to 3 mV in 250 ns after 30 us; 9.96 uA
+  down: cell 6's MD 0.14 mV after 50 us) and at ss_hot at 0.74 uA and 7.04 uA. Cause: over
+  range the cells' Q nodes clamp and their output devices carry almost no current, so MD and QD
+  settle in tens of microseconds. Fix: the hold ends on settling or at 200 us of simulated
+  time, its extensions a quarter of the hold so far (the stairs there took up to 35 us).
+- **A window over range that could not end in agreement** (ss_cold, sweep up, failed points at
+  10.020 to 10.029 uA). After 250 us of staircase, cell 3's and cell 4's MD lay 13 mV from the
+  DC solution (from the continued sweep and from a cold start alike), every other node within
+  1 mV: with Q clamped, MD is held only by MO's off current and MOc's subthreshold current, a
+  near-floating node (a circuit fault of this revision over range, listed in `signoff/pending`
+  as over-range-float for the next revision; floors-over-range is the same cause). Fix in the
+  measurement: a window that no end agrees with, within 8 LSB of the sweep's end, carries on to
+  the end, where nothing resumes from a DC solution (the ss_cold ramp: 208 stairs, 72 s).
+- **A cold first point that came back with the trim pins at 0 V** (ss_cold, sample 2, the down
+  sweep's first point at 11.02 uA). Its Newton, gmin and source stepping all failed, and ngspice
+  fell back on its transient operating point, which runs on the sources' PWLs: the trim pins'
+  and the photocurrent's PWLs held 0, so the point was solved at word 0 and no input, and the
+  window after it could not start in agreement (1080 mV at trim0). Fix: before every DC
+  analysis each source's PWL is set to its DC value, and the photocurrent's to the analysis's
+  first input; sample 2 then needed no stepping there at all.
+- **A PWL typed on one `alter` line is cut near 1,024 characters.** Fix: every PWL is sent as a
+  vector built one element a command and read back (`NgSpice.set_pwl`; ngspice's number parser
+  rounds 0.7 to 0.7000000000000001, so the read-back allows 1e-12 of each value).
+
+## Reference mirror
 
 1. **D0 cascode in triode when hot.** A cascoded NMOS diode with its gate at the pin cannot keep
    both devices saturated in this kit: the room VGS - VDSsat(D0) is 0.19 V at tt and 0.12 V at
@@ -242,7 +281,7 @@ Other failures and fixes on the way:
 6. **Open:** a plain operating point from zero still ends with dynamic gmin stepping, for any
    diode fed by a current (the kit's model has no voltage limiting).
 
-## Layout (issue 7; signoff run signoff/rg_bitcell.toml unless named)
+## Layout (signoff run signoff/rg_bitcell.toml unless named)
 
 - **Contacts outside poly.** On I3N and I3P (L = 0.13 um), the last finger's gate contact (0.16 um)
   stood 15 nm past the poly bar, which ended at the finger's edge (KLayout Cnt.g, 2 places). Fix:
@@ -269,9 +308,9 @@ Other failures and fixes on the way:
   via_stack_code_pre.py). Fix: layout/rg_bitcell.py gives each PCell build a temporary folder of
   its own; nine builds, three at a time, then passed.
 
-## Start-up (issue 6)
+## Start-up
 
-Row powerup (doc/refmirror.md, Start-up (issue 6)); node figures from build/pu6/probe.py, a
+Row powerup (doc/refmirror.md, Start-up); node figures from build/pu6/probe.py, a
 development script around the bench's Converter.power_up (typical passives), unless named.
 
 - **NG slewed on A0's tail.** The sinks' gate (34 pF) rose at 14..34 mV/us from A0's 0.47 uA
