@@ -55,7 +55,8 @@ def main(argv=None):
     ap.add_argument("--samples", type=int, default=100)
     ap.add_argument("--first", type=int, default=1)
     ap.add_argument("--jobs", type=int, default=max(1, (os.cpu_count() or 2)))
-    ap.add_argument("--timeout", type=int, default=900, help="seconds a sample")
+    ap.add_argument("--timeout", type=int, default=1500,
+                    help="seconds a sample (the ramp bench's 25 minutes in signoff)")
     ap.add_argument("--out", default=os.path.join("build", "mc"))
     a = ap.parse_args(argv)
     base = os.path.abspath(os.path.join(a.out, f"{a.bench}_{a.corner}"))
