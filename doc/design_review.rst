@@ -2,8 +2,9 @@ Design review: findings and what covers them
 ============================================
 
 One row for each finding of "rastergray: design review of the plan": R1 to R10 (its first
-table), C1 and C2 ("Second reading of the plan"), R11 to R16 ("Review of the first cut") and R17
-to R21 ("Review of the second release's plan"). The fixes themselves are in "rastergray:
+table), C1 and C2 ("Second reading of the plan"), R11 to R16 ("Review of the first cut"), R17
+to R21 ("Review of the second release's plan") and R22 to R30 ("Review of the drawn release" and
+of the third revision's plan). The fixes themselves are in "rastergray:
 architecture and budgets".
 
 - Severity: *high* where the plan as reviewed fails a locked row or lets a run pass falsely;
@@ -219,6 +220,65 @@ architecture and budgets".
      - ``doc/bench-times.md`` from the clean-clone CI run
      - the coarse pass was dropped for one 1/32-LSB pass (2,262 points a direction); a ramp takes
        114 to 453 s at run AA on the extracted cell; the CI time is in ``doc/bench-times.md``
+   * - R22
+     - DC sweeps stepped at 5 / 5 / 1 points (ss_cold, ss_hot, ff_hot) and in 19 of 20 samples, so
+       codes, dnl and mismatch_yield were void; at ss_hot a stepped point landed on a wrong code.
+       The points are Newton failures at a comparator's rail-to-rail flip.
+     - high
+     - bench ``ramp``: DC continuation, a window of transient staircase across each point it
+       cannot reach (``rastergray/sweep.py``), ``stepped_points`` and ``stair_windows`` at every
+       corner and sample; ``tests/test_staircase.py`` (a Schmitt trigger of the kit's devices:
+       the staircase against a slow transient ramp, a start that cannot agree; the window logic
+       on a known circuit); the halving record (R29)
+     - RUN_R22
+   * - R23
+     - Yield: the doubling mirror's ratio sigma 1.43 %, the cell's weighted sigma 1.6 % below the
+       fold and 3.4 % past it against 0.9 %; the model finds 171 of 200 at ss_cold.
+     - high
+     - ``make modelyield200``; row mismatch_yield (20 transistor samples); ``make mismatch100``
+     - RUN_R23
+   * - R24
+     - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
+       1.0 %: the doubling mirror's drains sit at different voltages hot.
+     - high
+     - bench ``cell`` at every corner and crossing; the ratio slip on the cell's row
+     - open: the next revision of the cell (matched drain voltages); pending:
+       rg_bitcell:spec:cell_residue, rg_bitcell:faults:doubling_ratio_slip
+   * - R25
+     - MX4 (10.15 um a finger) and MISO (L = 20 um) lie outside the kit's stated range.
+     - medium
+     - the cell netlist and its drawn copy
+     - open: the next revision of the cell; pending: device-range
+   * - R26
+     - k = 2 with the PMOS polarity cannot reach cell 1 (the conveyor passes its current with no
+       gain), and the trim bench would still pass.
+     - high
+     - the ramp's codes at tt; the trim and node tables at the chosen k
+     - open: this revision keeps k = 1 and the NMOS polarity, where the case does not arise; the
+       next revision chooses k through the conveyor's output gain
+   * - R27
+     - The plan's levers multiply to about 2.8 against the 3 to 4 that each weight-2 term needs.
+     - high
+     - the cell header's matched-ratio, power and stack tables; rows power and mismatch_yield
+     - open: the next revision of the cell sizes from its own matched-ratio table
+   * - R28
+     - 196 of 200 is a 2 % miss rate; an array of 128 copies needs 99.92 % of copies.
+     - medium
+     - ``make modelyield200`` with the per-copy miss probability
+     - open: the next revision reports the per-copy probability; 99.92 % stays the goal beyond
+       the row
+   * - R29
+     - The staircase was not costed, and its halving test was judged finer than one stair.
+     - medium
+     - windows of 1/8 LSB each side, the start moved back up to 1 LSB, more than 40 windows a
+       run failing with the count (``tests/test_staircase.py``); windows, stairs and their time
+       a run in ``doc/bench-times.md``; ``make staircase-halving`` judged at one stair
+     - RUN_R29
+   * - R30
+     - Neither a tracking cascode gate nor a longer cascode matches the mirror's drains hot.
+     - high
+     - bench ``cell`` at ff_hot and the crossings; bench ``loops`` with the new loops
+     - open: the next revision of the cell (regulated drains on M2 and M3)
 
 Case C1: the residue chain must settle precisely, not only cell 1
 -----------------------------------------------------------------

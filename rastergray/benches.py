@@ -41,6 +41,7 @@ class Bench:
         except KeyError as e:
             raise MeasurementError(f"missing environment {e}") from None
         self.lines = []
+        self.figures = []       # 'name = number' lines, printed only when the bench succeeds
         self.conv = Converter(self.dir, self.header, self.netlist, log=self.say)
 
     def say(self, line):
@@ -48,7 +49,7 @@ class Bench:
         print(line, flush=True)
 
     def figure(self, name, value, fmt="{:.4f}"):
-        self.say(f"{name} = {fmt.format(value)}")
+        self.figures.append(f"{name} = {fmt.format(value)}")
 
     def do_trim(self):
         """The production trim at 1.2 V, 27 C (rastergray.trim.production_trim): two forced
@@ -271,6 +272,8 @@ def main(argv):
     except (MeasurementError, PhaseError, RuntimeError) as e:
         if b is not None and b.conv.record.windows:
             say_windows(b)      # what the static sweeps did before the failure, windows counted
-        print(f"bench {argv[0]} failed: {e}", file=sys.stderr, flush=True)
+        print(f"bench {argv[0]} failed, no figure printed: {e}", file=sys.stderr, flush=True)
         return 1
+    for line in b.figures:
+        b.say(line)
     return 0
