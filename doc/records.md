@@ -29,6 +29,35 @@ the transient's word are compared, each direction with itself. R1's test is that
 - **The static transfer.** It comes from the DC sweeps of the bench ramp. Their hysteresis is 0 at
   tt.
 
+## The transient staircase's halving test (R1, R29): `make staircase-halving`
+
+The static sweeps cross each point that DC continuation cannot reach by a window of transient
+staircase (`rastergray/sweep.py`): stairs of 1/32 LSB with 10 ns edges, each held at least 1 us
+and then until no saved node moves more than 0.1 mV in 250 ns. To read every transition through
+the staircase, this record forces a window across each code change that a locating DC sweep finds,
+both ways (126 windows a run, about 1,010 stairs), after the production trim (word 17), at tt and
+at ss_hot, once at the full hold and once with the hold's least time, its extensions and its
+settling span halved (0.5 us, 0.25 us, 125 ns). R1's test for the staircase: halving the hold
+moves no transition by more than one stair (1/32 LSB).
+
+| corner | full hold | half hold | largest shift | result |
+|---|---|---|---|---|
+| tt | 126 windows, 1,008 stairs, 1,816 s in windows | 126 windows, 1,008 stairs, 1,912 s | 0.0000 LSB (all 126 transitions read alike) | **passes** |
+| ss_hot | 126 windows, 1,011 stairs, 1,694 s | 126 windows, 1,011 stairs, 1,784 s | 0.0000 LSB | **passes** |
+
+Run: `make staircase-halving`, 2026-12-25, commit fae503e, extracted bit cell, the four runs at
+once beside `make mismatch100` (so the seconds are under load); 35 minutes.
+
+- **Against the DC sweep.** Every transition that the forced windows read equals, to the grid
+  point, the one that the ramp bench read at the same word at tt and at ss_hot, both ways (runs
+  of `python3 -m rastergray.sim` made the same day before commit bafbedd, word 17; at tt its
+  sweeps had no window, at ss_hot four): where DC continuation succeeds, the staircase and the
+  DC sweep agree.
+- **A first attempt that ran out of memory.** The first start of this record saved every node of
+  every analysis and kept every plot; after about 100 windows a run held 12 GB and three of the
+  four runs were killed. Each analysis now drops the plots before it (`Converter.fresh`): a
+  whole sweep with its windows stays under 300 MB.
+
 ## Step from 10 uA at the word below the chosen one (R4): `make steplow`
 
 The production trim at the corner's process, 1.2 V and 27 C, chooses word 17 at every corner. The
@@ -64,22 +93,39 @@ is `doc/ds_trim.png` (`make plots`).
 
 ## Mismatch run of 100 samples at ss_cold (R7): `make mismatch100`
 
-The ramp bench (production trim at ss, 1.2 V, 27 C, then the two-way 1/32-LSB sweep at 1.08 V,
--20 C) on 100 fixed-seed mismatch samples (seeds 1 to 100 of the project's own headers, which are
-not the draws of signoff's 20 samples), one process a sample, 7 at once, extracted bit cell.
-Run: 2026-12-25, commit 81b7b19, 59 minutes; the table is doc/mismatch100.md.
+The ramp bench (production trim at ss, 1.2 V, 27 C, then the two-way 1/32-LSB static sweep at
+1.08 V, -20 C, each point DC continuation or a stair of a window of transient staircase) on 100
+fixed-seed mismatch samples (seeds 1 to 100 of the project's own headers; seeds 1 to 20 are the
+draws of signoff's 20 samples: each gives the same trim word and figures as signoff's sample of
+that number), one process a sample, 8 at once, extracted bit cell. Run: 2026-12-25,
+started at commit fae503e, 93 minutes (the first 35 beside `make staircase-halving`); the table
+is doc/mismatch100.md.
 
 | figure | result |
 |---|---|
-| samples with no missing code (the row's figure) | **0 of 100** |
-| samples void by R1 (a point that needed stepping) | 99, with 1 to 26 stepped points (median 9.5) |
-| samples with no stepped point | 1 (seed 8), which misses a code (DNL 1.0 LSB) |
-| DNL of the worse direction, void runs included | at most 0.8 LSB in 42 of 98 samples, under 1 LSB in 47; 2 samples gave no DNL (a transition not crossed one way) |
+| samples with no missing code (the row's figure) | **85 of 100** |
+| runs that failed (a window that could not start or end in agreement, a time-out) | 0 |
+| stepped_points | 0 in every sample |
+| windows of staircase a sample | 0 to 16, median 7 (704 in all; none resumed from a new DC analysis) |
+| stairs a sample, and their time | 0 to 413 stairs, median 212; 0 to 421 s, mean 181 s |
+| time a sample | 138 to 989 s, median 382 s (under load) |
+| codes in order | 64 in 85 samples, 63 in 2, 62 in 13 |
+| DNL of the worse direction | at most 0.8 LSB in 61 samples; 2 samples give none (a transition not crossed one way) |
 | trim word chosen | 13 to 22 (23 samples at 17) |
 
-- **Reading.** The row cannot be read from the transistors while the sweeps need stepping: a
-  stepped point can land on a wrong code (the spikes of the void runs), so the DNL column of a
-  void run is no yield figure either, and its 47 of 98 under 1 LSB is not set against the
-  model's estimate of 171 of 200 (doc/model.md). The cause is that of the pending rows
-  stepped_points and mismatch_yield.
-
+- **Two estimates of one yield.** From the transistors, 85 of 100 samples have no missing code
+  (85 %); from the model, 171 of 200 (85.5 %, `make modelyield200`, doc/model.md). The row asks
+  for 18 of 20: at 85 % it holds about 40 times in 100 (binomial), so the row stays pending; the
+  cell's matched ratios (1.6 % below the fold and 3.4 % past it against 0.9 %) are the cause.
+- **Sample by sample.** Both runs use seeds 1 to 100, but their decks are not the same: the
+  model's block benches instantiate the blocks in another order, so a seed draws other device
+  values there. The trim word agrees in 12 of 100 seeds, and the two verdicts agree in 71 of the
+  99 seeds that both read (68 pass in both, 3 miss in both, 16 pass on the transistors only, 12
+  in the model only), which is what two independent draws at 85 % and 81 % give (0.85 x 0.81 +
+  0.15 x 0.19 = 0.72). So only the two yields compare, not the samples.
+- **Where the windows were.** Near every comparator flip where DC continuation failed, and in most
+  samples at and past full scale, where a window carries on until the output node MD of a cell
+  whose Q is clamped agrees with the DC solution again (doc/failures.md, The transient
+  staircase). The carried windows are the long ones (up to about 200 stairs).
+- **The first 100-sample run** (commit 81b7b19, the DC sweep alone) read 0 of 100: 99 samples were
+  void by R1 (1 to 26 stepped points), and the one without stepping missed a code.
