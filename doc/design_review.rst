@@ -19,6 +19,10 @@ architecture and budgets".
 - "run AA": the clean-clone CI run of 2026-12-25 at commit b9f8ee9, the same set-up with the
   selector bias's one-device boost and the ratio slip aimed at codes_tt too. Its figures equal
   run Z's except where this table names run AA.
+- "run AB": the clean-clone CI run named in ``doc/bench-times.md``: the same circuit, its static
+  sweeps crossing each point that DC continuation cannot reach by a window of transient
+  staircase. Its figures equal run AA's except the rows that the ramp reads (codes, dnl,
+  mismatch_yield and the stepped points), which run AA left void.
 
 .. list-table::
    :header-rows: 1
@@ -33,12 +37,13 @@ architecture and budgets".
      - A transient ramp measures comparator delay, not the static transfer (0.7 us late at
        0.5 LSB/us; fakes hysteresis and DNL at codes 31/32).
      - high
-     - bench ``ramp``: one two-way DC sweep in 1/32-LSB steps in one ngspice process, each point
-       continuing from the last, a stepped point voiding the run;
-       ``tests/test_measure.py::test_known_hysteresis_read_back``
-     - test met; the ramp at tt has no stepped point at run AA; ss_cold, ss_hot, ff_hot void (see
-       R14). ``make tramp``: its rate-halving test passes at 0.02 and 0.01 LSB/us (largest
-       shift 0.019 LSB against 0.03; it failed at 0.2 LSB/us with 0.17, ``doc/records.md``)
+     - bench ``ramp``: one two-way static sweep in 1/32-LSB steps in one ngspice process, each
+       point continuing from the last by DC or by a window of transient staircase (R22), a point
+       from stepping voiding the run; ``tests/test_measure.py::test_known_hysteresis_read_back``
+     - test met; no reported point from stepping at any corner or sample at run AB. ``make
+       tramp``: its rate-halving test passes at 0.02 and 0.01 LSB/us (largest shift 0.019 LSB
+       against 0.03; it failed at 0.2 LSB/us with 0.17, ``doc/records.md``); the staircase's
+       halving test passes at tt and ss_hot (no transition moved, ``make staircase-halving``)
    * - R2
      - Trim arithmetic: IDAC summed into the diode that feeds the unit is a positive feedback;
        span_pct was undefined, so a one-sided DAC could pass.
@@ -85,11 +90,10 @@ architecture and budgets".
      - row mismatch_yield (bench ``ramp``, 20 samples, ss_cold); ``make mismatch100``;
        slow-cold operating points in each block header
      - open: the cell's matched ratios estimate 1.6 % below the fold and 3.4 % past it (rg_bitcell
-       header) against 0.9 %; at run AA 19 samples void and one with a missing code; the model's 200-sample estimate at
-       ss_cold is 171 of 200 with no missing code (``make modelyield200``, doc/model.md); the
-       drawn cell is 27,613 um2 against
-       10,000; ``make mismatch100`` read 0 of 100 (99 void by R1, ``doc/records.md``);
-       pending: mismatch_yield, bitcell-stack-cold, bitcell-area
+       header) against 0.9 %; at run AB 17 of 20 samples have no missing code; ``make
+       mismatch100`` reads 85 of 100 and the model 171 of 200 (``make modelyield200``,
+       doc/model.md); the drawn cell is 27,613 um2 against 10,000; pending: mismatch_yield,
+       bitcell-stack-cold, bitcell-area
    * - R8
      - Speed against accuracy and power: matched nodes are slow at small currents, a node cut
        off at zero is slower still; power under-budgeted.
@@ -102,8 +106,9 @@ architecture and budgets".
        extracted cell.
      - medium
      - CI's own time (``.ci/run``); "Bench times of one whole run"
-     - met at run AA: 1295 s (``doc/bench-times.md``); run Z had taken 1972 s, with the
-       fullscale point at ss, 1.32 V, -20 C running to its time-out
+     - met at run AB (``doc/bench-times.md``, with the 2-core estimate); run AA took 1295 s with
+       three ramps void and ending early, run Z 1972 s, with the fullscale point at ss, 1.32 V,
+       -20 C running to its time-out
    * - R10
      - model_match can fail on the trim quantiser: one word moves transition 63 by 0.52 LSB.
      - medium
@@ -157,10 +162,10 @@ architecture and budgets".
        catch and a cut-off selector.
      - high
      - own rows ``stepped_points`` and ``stepped_points_samples`` (bench ``ramp``)
-     - open: no node floats at a stepped point (a sweep from zero and a cold point agree within
-       40 uV, ``doc/failures.md``). At run AA the ramp at tt needs no stepping, but ss_cold,
-       ss_hot and ff_hot need it at 5, 5 and 1 points where a comparator flips, and 19 of the 20
-       ss_cold samples at 3 to 20; pending: stepped_points
+     - met at run AB: no reported point from stepping at any corner or sample (R22); no node
+       floats at a stepped point (a sweep from zero and a cold point agree within 40 uV,
+       ``doc/failures.md``), but over range a clamped cell's output node MD carries only an off
+       current and lags its DC solution in a transient (pending: floors-over-range)
    * - R15
      - The reference mirror's thirteen feedback loops are not shown stable; its operating
        point from zero needs source stepping.
@@ -218,8 +223,9 @@ architecture and budgets".
        every corner working about 200 thread-minutes.
      - medium
      - ``doc/bench-times.md`` from the clean-clone CI run
-     - the coarse pass was dropped for one 1/32-LSB pass (2,262 points a direction); a ramp takes
-       114 to 453 s at run AA on the extracted cell; the CI time is in ``doc/bench-times.md``
+     - the coarse pass was dropped for one 1/32-LSB pass (2,257 points a direction) with windows of
+       staircase where it fails; run AB's ramps, each run's windows and stairs, and the CI time
+       are in ``doc/bench-times.md``
    * - R22
      - DC sweeps stepped at 5 / 5 / 1 points (ss_cold, ss_hot, ff_hot) and in 19 of 20 samples, so
        codes, dnl and mismatch_yield were void; at ss_hot a stepped point landed on a wrong code.
@@ -230,13 +236,18 @@ architecture and budgets".
        corner and sample; ``tests/test_staircase.py`` (a Schmitt trigger of the kit's devices:
        the staircase against a slow transient ramp, a start that cannot agree; the window logic
        on a known circuit); the halving record (R29)
-     - RUN_R22
+     - met at run AB: stepped_points 0 at every corner and in all 20 samples, with 0 / 4 / 4 / 1
+       windows at tt / ss_cold / ss_hot / ff_hot and 0 to 11 a sample; codes 64 and DNL 0.06 to
+       0.35 LSB at every corner. ``make mismatch100``: 100 samples, none void or failed. The
+       halving record passes. Where a clamped cell's output node lags its DC solution, a window
+       carries on until it agrees (pending: floors-over-range)
    * - R23
      - Yield: the doubling mirror's ratio sigma 1.43 %, the cell's weighted sigma 1.6 % below the
        fold and 3.4 % past it against 0.9 %; the model finds 171 of 200 at ss_cold.
      - high
      - ``make modelyield200``; row mismatch_yield (20 transistor samples); ``make mismatch100``
-     - RUN_R23
+     - open: 17 of 20 samples at run AB (every sample complete); ``make mismatch100`` 85 of 100;
+       the model 171 of 200; the next revision of the cell; pending: mismatch_yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
        1.0 %: the doubling mirror's drains sit at different voltages hot.
@@ -273,7 +284,9 @@ architecture and budgets".
      - windows of 1/8 LSB each side, the start moved back up to 1 LSB, more than 40 windows a
        run failing with the count (``tests/test_staircase.py``); windows, stairs and their time
        a run in ``doc/bench-times.md``; ``make staircase-halving`` judged at one stair
-     - RUN_R29
+     - met: windows of 1/8 LSB each side, moved back up to 1 LSB, more than 40 a run failing; run
+       AB's windows, stairs and their time a run in ``doc/bench-times.md``; the halving test
+       passes at tt and ss_hot with no transition moved (``doc/records.md``)
    * - R30
      - Neither a tracking cascode gate nor a longer cascode matches the mirror's drains hot.
      - high

@@ -87,7 +87,6 @@ def ramp(b):
                    "windows": [asdict(w) for w in rec.windows]}, f)
     if not tr.ok:
         b.say("failed trim: codes_in_order and no_missing are printed as 0 (R5)")
-    say_windows(b)
     for what, x in rec.stepped:
         b.say(f"stepped point: {what} at {x * 1e6:.5f} uA")
     if stepped:
@@ -270,10 +269,11 @@ def main(argv):
         BENCHES[argv[0]](b)
         b.finish(trimmed=argv[0] != "powerup")
     except (MeasurementError, PhaseError, RuntimeError) as e:
-        if b is not None and b.conv.record.windows:
+        if b is not None:
             say_windows(b)      # what the static sweeps did before the failure, windows counted
         print(f"bench {argv[0]} failed, no figure printed: {e}", file=sys.stderr, flush=True)
         return 1
+    say_windows(b)              # every bench's static sweeps (the trim's reads too), for the times
     for line in b.figures:
         b.say(line)
     return 0

@@ -448,7 +448,7 @@ def largest_difference(a, b):
 
 
 def model(b):
-    from .benches import SWEEP_TOP, say_windows
+    from .benches import SWEEP_TOP
     t_start = time.time()
     corner = os.environ.get("SIGNOFF_CORNER")
     if not corner:
@@ -469,7 +469,6 @@ def model(b):
         if b.conv.record.stepped:
             raise MeasurementError(f"transistor ramps: {len(b.conv.record.stepped)} points came from "
                                    "gmin or source stepping")
-        say_windows(b)
         b.say(f"transistor ramps: {time.time() - t_start:.0f} s")
     t_blocks = time.time()
     blocks = Blocks(b.conv.ng, b.dir, b.header, b.netlist, log=b.say)

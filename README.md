@@ -55,42 +55,51 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run AA**: the clean-clone CI run of 2026-12-25 at commit b9f8ee9 (1295 s). It runs `signoff run`
-  whole on each configuration. The bit cell is drawn and extracted in all six positions; the other blocks
-  are simulated from their schematics.
+- **run AB**: the clean-clone CI run at the commit named in `doc/bench-times.md`. It runs `signoff
+  run` whole on each configuration. The bit cell is drawn and extracted in all six positions; the
+  other blocks are simulated from their schematics.
 - **sim B C**: `signoff sim signoff/rastergray.toml B --corner C -j 1`, extracted cell.
+- **records**: the make targets of `doc/records.md`, extracted cell.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
 (1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C (word 17 at every
 corner). "extracted" means the bit cell is the drawn one in every position of the bench; the other
-blocks are schematic. The full table, with the untrimmed figures, is in `doc/datasheet.md`.
+blocks are schematic. The static transfer is read by DC continuation in 1/32-LSB steps, with a
+window of transient staircase across each point that continuation cannot reach
+(`rastergray/sweep.py`); no reported point comes from gmin or source stepping. The full table,
+with the untrimmed figures, is in `doc/datasheet.md`.
 
 | row | limit | figure | cell | run | status |
 |---|---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | 64, no stepped point | extracted | run AA | met |
-| codes | 64 at every corner | 64 at tt; ss_cold, ss_hot, ff_hot void (5, 5, 1 stepped points) | extracted | run AA | open (pending) |
-| dnl | at most 0.8 LSB | 0.18 tt; void runs read 0.06 ss_cold, 0.35 ff_hot, 41.9 ss_hot | extracted | run AA | open (pending) |
-| mismatch_yield | 18 of 20 samples at ss_cold | 0: 19 samples void (3 to 20 stepped points), one misses a code; the model's estimate on 200 samples: 171 of 200 | extracted; model | run AA; make modelyield200 | open (pending) |
-| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run AA | met |
-| fs_error | within +-1 LSB at 12 points | -0.58 to +0.86 LSB | extracted | run AA | met |
-| power | at most 1.0 mW | 0.450 mW at tt | extracted | run AA | met |
-| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run AA | met |
-| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AA | met |
-| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run AA | met |
-| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run AA | met |
-| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run AA | met |
-| stepped_points (own) | 0 | 0 tt, 5 ss_cold, 5 ss_hot, 1 ff_hot | extracted | run AA | open (pending) |
-| stepped_points_samples (own) | 0 | 0 to 20 a sample (19 of 20 samples have some) | extracted | run AA | open (pending) |
-| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run AA | met |
-| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run AA | met |
+| codes_tt | 64 codes in order at tt | 64 | extracted | run AB | met |
+| codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AB | met |
+| dnl | at most 0.8 LSB | 0.18 tt, 0.06 ss_cold, 0.11 ss_hot, 0.35 ff_hot | extracted | run AB | met |
+| mismatch_yield | 18 of 20 samples at ss_cold | 17 of 20 (samples 4, 7 and 8 miss a code), every sample complete; 85 of 100 on the transistors (make mismatch100) and 171 of 200 through the model (make modelyield200) | extracted; model | run AB; records | open (pending) |
+| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run AB | met |
+| fs_error | within +-1 LSB at 12 points | -0.58 to +0.86 LSB | extracted | run AB | met |
+| power | at most 1.0 mW | 0.450 mW at tt | extracted | run AB | met |
+| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run AB | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AB | met |
+| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run AB | met |
+| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run AB | met |
+| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run AB | met |
+| stepped_points (own) | 0 | 0 at every corner; windows of staircase 0 tt, 4 ss_cold, 4 ss_hot, 1 ff_hot | extracted | run AB | met |
+| stepped_points_samples (own) | 0 | 0 in every sample (0 to 11 windows a sample) | extracted | run AB | met |
+| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run AB | met |
+| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run AB | met |
 
-The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AA): DRC clean in the
+The staircase itself is checked by R1's halving test: with the hold halved, no transition of 126
+forced windows moved at tt or ss_hot (`make staircase-halving`, doc/records.md), and every
+transition it read equals the DC sweep's.
+
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AB): DRC clean in the
 kit's KLayout deck, LVS matched (45 devices, 11 ports), area 27,613 um2, wiring 1927 fF.
 cell_residue is 0.75 % at tt, 0.70 % at ss_cold, 0.96 % at ss_hot and 1.51 % at ff_hot,
 against 1.0 % (pending). The layout fault is caught by LVS. The doubling mirror's ratio slip
 is not caught on the cell's row, because the row already fails at ff_hot (pending); the same
-patch, aimed at codes_tt in the converter's configuration, is caught there (run AA). The circuit fault aimed at the
-model (cell 6's second reference input wired to the first one's sink) is caught by model_match.
+patch, aimed at codes_tt in the converter's configuration, is caught there (run AB). The circuit
+fault aimed at the model (cell 6's second reference input wired to the first one's sink) is
+caught by model_match.
 
 ## Set-up
 
@@ -161,7 +170,5 @@ datasheet.
 `.ci/run` installs what it uses (make, git, rsync and Python's venv module from Debian where they
 are missing; the Python packages of `requirements.txt` into `build/venv`; it checks for ngspice,
 signoff, OpenVAF, the kit and KLayout's Python module), runs `make check` and prints
-`signoff/pending`. Run Z (2026-12-25, clean clone, commit dd1ac14) took 1972 s (33 minutes) on 8
-cores, and both configurations ended SIGNOFF OPEN. A later clean-clone run at commit 5b3cf56
-(docs, comments and a patch's line numbers changed since) took 1784 s with the same figures. Bench
-by bench times are in `doc/bench-times.md`.
+`signoff/pending`. Run AB's time, bench by bench with each run's windows and stairs, and the
+estimate for 2 cores are in `doc/bench-times.md`.

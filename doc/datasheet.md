@@ -41,8 +41,9 @@ The word is chosen once per part, at 1.2 V and 27 C, and then held over supply a
 2. Transition 63 rises with the word: by 0.64 to 0.67 LSB a word near the target at tt
    (`make trimcurve`; 0.58 LSB from the DAC's unit alone). A bisection over the 32 words finds
    the last word that still reads 63 at I_HI. That takes at most six words, so at most twelve
-   forced currents and twelve reads. At run AA it visited 5 words (10 forced currents) at every
-   corner.
+   forced currents and twelve reads. Each forced current is read at the end of a static sweep
+   that approaches it from 0.25 LSB below I_LO (`Converter.read_codes`). At run AB it visited 5
+   words (10 forced currents) at every corner.
 3. That word is the answer if it reads below 63 at I_LO: transition 63 then lies within 0.35 LSB
    of 63 LSB.
 4. The trim fails, and the part is rejected, in these cases:
@@ -56,28 +57,31 @@ reaches code 63, and a word at each end of the range.
 
 ## Runs
 
-- **run AA:** the clean-clone CI run of 2026-12-25 at commit b9f8ee9 (`.ci/run`, which runs
-  `signoff run` on `signoff/rastergray.toml` and `signoff/rg_bitcell.toml`; 1295 s). The bit cell is drawn
+- **run AB:** the clean-clone CI run named in `doc/bench-times.md` (`.ci/run`, which runs
+  `signoff run` on `signoff/rastergray.toml` and `signoff/rg_bitcell.toml`). The bit cell is drawn
   and extracted (capacitance only) in all six positions of the chain. The other blocks are
-  simulated from their schematics, as the output says where it notes them.
+  simulated from their schematics, as the output says where it notes them. The static transfer
+  is read by DC continuation in 1/32-LSB steps, with a window of transient staircase across each
+  point that continuation cannot reach (`rastergray/sweep.py`).
 - **sim B C:** `signoff sim signoff/rastergray.toml B --corner C -j 1` on the same tree, extracted
   cell.
 - **records:** the make targets of `doc/records.md` (`make steplow`, `make tramp`,
-  `make trimcurve`), extracted cell.
+  `make trimcurve`, `make staircase-halving`, `make mismatch100`), extracted cell.
 
 ## Results after trim
 
 Rows of the specification and the project's own rows, each at every corner where it is judged.
-The trim word is the one that the production trim chose (17 at every corner of run AA). "ext." is
+The trim word is the one that the production trim chose (17 at every corner of run AB). "ext." is
 the extracted bit cell; the other blocks are schematic. "model" is the Verilog-A model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | judged on | status |
 |---|---|---|---|---|---|---|---|
-| codes in order (codes_tt, codes) | 64 | 64 | void (5 stepped points) | void (5) | void (1) | ext. | met at tt; pending elsewhere |
-| DNL | at most 0.8 LSB | 0.18 | 0.06 (void) | 41.9 (void) | 0.35 (void) | ext. | pending |
-| INL (endpoint; no row) | - | 0.26 | 0.17 (void) | 41.9 (void) | 0.42 (void) | ext. | - |
-| hysteresis (no row) | - | 0.00 | 0.00 (void) | 42.3 (void) | 0.00 (void) | ext. | - |
-| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 0 of 20: 19 samples void (3 to 20 stepped points), sample 8 (no stepped point) misses a code | - | - | ext. | pending |
+| codes in order (codes_tt, codes) | 64 | 64 | 64 | 64 | 64 | ext. | met |
+| DNL | at most 0.8 LSB | 0.18 | 0.06 | 0.11 | 0.35 | ext. | met |
+| INL (endpoint; no row) | - | 0.26 | 0.17 | 0.17 | 0.42 | ext. | - |
+| hysteresis (no row) | - | 0.00 | 0.00 | 0.00 | 0.00 | ext. | - |
+| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 17 of 20: samples 4, 7 and 8 each miss a code; every sample read to its end | - | - | ext. | pending |
+| mismatch yield, 100 samples at ss_cold (`make mismatch100`, doc/records.md) | (the row: 18 of 20) | - | 85 of 100 with no missing code | - | - | ext. | record |
 | mismatch yield, estimate through the model (200 samples at ss_cold, `make modelyield200`, doc/model.md) | (the row: 18 of 20) | - | 171 of 200 (85.5 %) with no missing code | - | - | model, from the extracted cell's block benches | estimate |
 | settling, from zero / from full scale | at most 1000 ns | 668 / 462 | 630 / 438 | 854 / 547 | 844 / 557 | ext. | met |
 | full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | -0.27, -0.36, +0.48, +0.42 | -0.42, -0.58, +0.33, +0.23 | (process ss: see ss_cold) | -0.05, -0.14, +0.86, +0.80 | ext. | met |
@@ -87,7 +91,8 @@ the extracted bit cell; the other blocks are schematic. "model" is the Verilog-A
 | the reference mirror's loops, worst phase margin | at least 45 deg | 73.7 | 69.3 | 75.5 | 73.6 | ext. (cell as load) | met |
 | model against transistors (word 17 and word 16) | at most 0.25 LSB | 0.0215 | - | - | - | model, ext. | met |
 | model INL over a long two-way ramp (stretch) | at most 0.5 LSB | 0.23 | 0.18 | 0.15 | 0.43 | model | met |
-| stepped points (own) | 0 | 0 | 5 | 5 | 1 | ext. | pending |
+| stepped points (own) | 0 | 0 | 0 (4 windows) | 0 (4 windows) | 0 (1 window) | ext. | met |
+| stepped points in the 20 samples (own) | 0 | - | 0 in every sample (0 to 11 windows) | - | - | ext. | met |
 | power-up word equals step word (own) | equal | 22/22 | 22/22 | 21/21 | 22/22 | ext. | met |
 | noise, input-referred, 1 Hz..1 MHz (own, estimate) | at most 0.1 LSB rms | 0.0260 | 0.0263 | 0.0262 | 0.0266 | ext. | met |
 | bit cell residue error (the cell's own configuration) | at most 1.0 % | 0.75 | 0.70 | 0.96 | 1.51 | ext. (cell alone) | pending |
@@ -98,14 +103,18 @@ the extracted bit cell; the other blocks are schematic. "model" is the Verilog-A
 - **The point at ss, 1.32 V, -20 C** read no value before this release: a node of the selector
   bias's start-up, held only by two off devices, stalled every DC point there (`doc/failures.md`,
   Start-up). With one boost device it reads -0.58 LSB.
-- **Void runs.** A void run is one with a point that needed gmin or source stepping (R1); its
-  figures are printed, but its codes count as 0. At ss_hot such points on the down sweep landed
-  on wrong codes at 7.03 uA, which is why its DNL reads 41.9 LSB.
+- **Windows of staircase.** Where DC continuation cannot reach a point (a comparator swinging
+  rail to rail in one step), the sweep crosses it by stairs of 1/32 LSB held until every node has
+  settled, from a start that agrees with the continued sweep within 1 mV, to an end where DC
+  continuation resumes from a state that agrees within 1 mV (architecture, Benches and figures).
+  No reported point comes from gmin or source stepping. The release before read the ss_cold,
+  ss_hot and ff_hot ramps as void, and at ss_hot gmin stepping had landed on wrong codes at
+  7.03 uA (DNL 41.9 LSB); the staircase reads one clean code change there.
 
 ## Untrimmed figures (word 16, nominal)
 
 At tt, 1.2 V, 27 C, with the trim word left at 16 (the transistors' two-way ramp that the bench
-model runs at word 16, run AA; `make plots` prints it):
+model runs at word 16, run AB; `make plots` prints it):
 
 | figure | up sweep | down sweep |
 |---|---|---|
@@ -119,10 +128,9 @@ are not run.
 ## Plots
 
 - `doc/ds_linearity.png`: the transfer, DNL and INL against the code at each corner, both sweep
-  directions (run AA, bench ramp; `make plots`). A void run is marked, and its stepped points show
-  as the spikes where a point landed on a wrong code.
+  directions (run AB, bench ramp; `make plots`).
 - `doc/ds_steps.png`: the decoded word after the two steps to the centre of code 32, at each
-  corner (run AA, bench step).
+  corner (run AB, bench step).
 - `doc/ds_trim.png`: transition 63 against the trim word at tt, with the tester's window
   (`make trimcurve`).
 - `doc/rg_bitcell_layout.png`: the bit cell's layout (`make layout-png`; `doc/layout.md`).
@@ -142,11 +150,11 @@ transient). The bench noise runs it on the whole macro at the nominal word, with
 at 5 uA (the MSB's fold, transition 32). It takes the voltage between cell 1's fold node A and
 the comparator's reference VAX, referred to the photocurrent and integrated over 1 Hz to 1 MHz.
 The result is 4.07 nA rms at tt (0.026 LSB rms), and 0.026 to 0.027 LSB rms at the other corners
-(run AA), against 0.1 LSB rms.
+(run AB), against 0.1 LSB rms.
 
 ## Area
 
-The bit cell is 344 x 80 um, 27,613 um2 (signoff's `rg_bitcell.area_um2`, run AA), so the six
+The bit cell is 344 x 80 um, 27,613 um2 (signoff's `rg_bitcell.area_um2`, run AB), so the six
 cells take about 0.166 mm2. The other blocks are not drawn yet. The architecture's budget for a
 cell was 10,000 um2 (R7); the drawn cell is 2.8 times that. Its row-and-channel wiring plan gives the
 Metal3 track channels 26.5 um of the cell's 80 um height, and the Metal4 trunks about 17 um of its
@@ -154,7 +162,7 @@ width (measured on the GDS; `doc/layout.md`). The area is listed in `signoff/pen
 
 ## Power
 
-The row power is judged on the bench power: 0.450 mW at tt, 1.2 V, 10 uA input, after trim (run AA), against 1.0 mW. The table below gives each block's supply
+The row power is judged on the bench power: 0.450 mW at tt, 1.2 V, 10 uA input, after trim (run AB), against 1.0 mW. The table below gives each block's supply
 current at full-scale input (10 uA), nominal word, from one operating point (bench power_table,
 `sim power_table C`, extracted cell). The macro's own power excludes the bench's IREF source and
 the output loads.
@@ -180,5 +188,5 @@ simulated.
 gains, reference, fold round-off and comparator offset), and IREF_eff against the word. The
 bench model measures each parameter from block benches at the corner, in the same run. At tt it
 compares the model with the transistors at the word that the procedure chose, and at word 16
-(`doc/model.md`): 0.0215 LSB at both words, against 0.25 LSB (run AA). The model's INL over its long two-way ramp is 0.23, 0.18, 0.15 and 0.43 LSB at tt, ss_cold, ss_hot and ff_hot.
+(`doc/model.md`): 0.0215 LSB at both words, against 0.25 LSB (run AB). The model's INL over its long two-way ramp is 0.23, 0.18, 0.15 and 0.43 LSB at tt, ss_cold, ss_hot and ff_hot.
 
