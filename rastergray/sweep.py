@@ -142,23 +142,28 @@ class ContinuedSweep:
 
     # --- DC ------------------------------------------------------------------------------------
     def _sweep_vector(self):
-        return ("i-sweep" if self.SOURCE.lower().startswith("i") else "v-sweep")
+        return "i-sweep" if self.SOURCE.lower().startswith("i") else "v-sweep"
+
+    def _prepare(self, x):
+        """A fresh circuit before an analysis whose first point lies at input x, every source's
+        PWL holding its DC value: where a point fails all stepping, ngspice falls back on a
+        transient operating point, which runs on the sources' PWLs, not their DC values (a cold
+        first point at 11 uA once came back with the trim pins at 0 V). In a DC sweep the swept
+        source's PWL holds the first input; a later point solved that way is a failed point,
+        crossed by a window."""
+        self.fresh()
+        self._drive_sources()
+        self.ng.set_pwl(self.SOURCE, [(0.0, x), (1.0, x)])
+        self.ng.cmd(f"alter {self.SOURCE} dc={x:.12e}")
 
     def _dc(self, grid, first, what, stop=None):
         """One DC analysis from grid[first] to grid[stop] (the grid's end), each point continuing
         from the one before and the first found cold. An analysis that stops at a point that no
         stepping reaches keeps its points so far and marks that point failed."""
-        self.fresh()
         xs = grid[first:] if stop is None else grid[first:stop + 1]
         if len(xs) < 2:
             raise MeasurementError(f"{what}: a DC analysis needs two points")
-        # Every source's PWL holds its DC value: where a point fails all stepping, ngspice falls
-        # back on a transient operating point, which runs on the sources' PWLs, not their DC
-        # values (a cold first point at 11 uA once came back with the trim pins at 0 V). The
-        # swept source's PWL holds the analysis's first input; a later point solved that way is
-        # a failed point, crossed by a window.
-        self._drive_sources()
-        self.ng.set_pwl(self.SOURCE, [(0.0, xs[0]), (1.0, xs[0])])
+        self._prepare(xs[0])
         step = xs[1] - xs[0]
         plot = self.ng.cur_plot()
         ended = None
@@ -187,10 +192,7 @@ class ContinuedSweep:
     # --- transient staircase -------------------------------------------------------------------
     def _tran_start(self, x, names):
         """A new transient at input x: its cold operating point, the state there on `names`."""
-        self.fresh()
-        self._drive_sources()
-        self.ng.set_pwl(self.SOURCE, [(0.0, x), (1.0, x)])
-        self.ng.cmd(f"alter {self.SOURCE} dc={x:.12e}")
+        self._prepare(x)
         self._t = self.ng.run_until(f"tran {TSTEP:.3e} {TSTOP:.3e} 0 {TMAX:.3e}", EDGE,
                                     "staircase: operating point")
         have = set(self.ng.voltage_names())
