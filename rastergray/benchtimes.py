@@ -26,16 +26,18 @@ LOGS = ("command.log", "run.log")
 
 def runs(root):
     """(bench, run name, seconds, sweeps or None) for every run folder under root/spec and
-    root/faults (a folder holding a command or deck log)."""
+    root/faults: a folder holding a command or deck log and no such folder below it (a fault's
+    own folder holds its log and, below, the run of the row that it reruns; only that run counts)."""
     out = []
     for top in ("spec", "faults"):
         base = os.path.join(root, top)
         if not os.path.isdir(base):
             continue
-        for dirpath, dirnames, filenames in os.walk(base):
+        found = [(d, fs) for d, _, fs in os.walk(base) if any(f in fs for f in LOGS)]
+        leaves = [(d, fs) for d, fs in found
+                  if not any(o != d and o.startswith(d + os.sep) for o, _ in found)]
+        for dirpath, filenames in leaves:
             logs = [f for f in LOGS if f in filenames]
-            if not logs:
-                continue
             times = [os.path.getmtime(os.path.join(dirpath, f)) for f in filenames]
             rel = os.path.relpath(dirpath, base).split(os.sep)
             bench = rel[0] if top == "spec" else "fault " + rel[0]

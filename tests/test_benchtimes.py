@@ -22,7 +22,9 @@ def test_times_and_sweeps(tmp_path):
            "0.0 s in windows\n")
     folder(tmp_path, "spec/loops/tt", 9, log="run.log", text="phase_margin_deg = 69\n")
     folder(tmp_path, "faults/slip/codes_tt/tt", 60)
+    (tmp_path / "faults/slip/run.log").write_text("the fault's own log, around its rerun\n")
     rows = {(b, n): (round(s), sw) for b, n, s, sw in benchtimes.runs(str(tmp_path))}
+    assert len(rows) == 4 and ("fault slip", "-") not in rows
     assert rows[("ramp", "ss_cold")] == (300, (4669, 4, 232, 102.5))
     assert rows[("ramp", "tt")] == (120, (4669, 0, 0, 0.0))
     assert rows[("loops", "tt")] == (9, None)
