@@ -83,9 +83,11 @@ class Converter(ContinuedSweep):
         for cmd in ["set num_threads=1", "set ngbehavior=hsa"] + [
                 f"osdi {os.path.join(OSDI_DIR, f)}" for f in OSDI]:
             self.ng.cmd(cmd)
-        # No optran: with it set, every point of a DC sweep went through gmin stepping (62 points
-        # at 1/32 LSB took 600 s instead of 8 s, none of them needing stepping without it). A
-        # point that needs stepping is crossed by the transient staircase (rastergray.sweep).
+        # No optran command: with it set, every point of a DC sweep went through gmin stepping (62
+        # points at 1/32 LSB took 600 s instead of 8 s, none of them needing stepping without it).
+        # ngspice's own transient operating point stays its last fallback, so every source's PWL
+        # holds its DC value before an analysis (ContinuedSweep._prepare). A point that needs
+        # stepping is crossed by the transient staircase (rastergray.sweep).
         text = deck_text(header, netlist)
         with open(os.path.join(workdir, "bench.sp"), "w") as f:
             f.write(text)
@@ -227,20 +229,16 @@ class Converter(ContinuedSweep):
 
     def step_response(self, i0, i1, t_step, t_stop, tstep=2e-9):
         """Photocurrent from i0 to i1 at t_step with a 10 ns edge; returns (time, output columns)."""
-        self.fresh()
-        self._drive_sources()
+        self._prepare(i0)
         self.ng.set_pwl("ipd", [(0, i0), (t_step, i0), (t_step + PD_EDGE, i1)])
-        self.ng.cmd(f"alter ipd dc={i0:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {t_stop:.6e}", "transient")
         return self._outputs()
 
     def ramp_response(self, points, tstep=5e-9):
         """Photocurrent along the PWL points [(t, i)], the first held from 0; a transient ramp
         (a make target's record, never a measurement of the static transfer, R1)."""
-        self.fresh()
-        self._drive_sources()
+        self._prepare(points[0][1])
         self.ng.set_pwl("ipd", points)
-        self.ng.cmd(f"alter ipd dc={points[0][1]:.6e}")
         self.ng.cmd(f"tran {tstep:.3e} {points[-1][0]:.6e}", "transient ramp")
         return self._outputs()
 
