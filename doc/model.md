@@ -167,9 +167,11 @@ Reading:
   budget (rg_bitcell header), and the model confirms the shortfall.
 - **The trim absorbs the reference's spread** (words 12 to 22, 0.9 % a word), but not the cells'
   own gain and fold errors, which set the DNL.
-- **What the estimate leaves out.** The model is DC: the samples' transistor ramps (the row's own
-  run) are void by R1, so the model's estimate is the only yield figure at ss_cold. It is an
-  estimate: the model's fit residues (a few nA) and the stepped block points enter it.
+- **What the estimate leaves out.** The model is DC. It is an estimate: the model's fit residues
+  (a few nA) and the stepped block points enter it. Since the static sweeps cross the points that
+  DC continuation cannot reach by the transient staircase, the transistors give their own figure:
+  85 of 100 samples at ss_cold (`make mismatch100`, doc/records.md), and 17 of 20 for the row (run
+  AB); the two estimates agree.
 
 ## Misses and limits
 
@@ -182,12 +184,14 @@ Reading:
 - **Other words by scaling.** The cells are measured at word 16 only, and other words come from
   scaling by IREF_eff. A development check at word 24 put the cost at up to 0.05 LSB near T63
   (see above). The words compared at tt (16 and 17) are one word apart.
-- **Stepped points are counted, not voided.** A point of the transistors' ramps that needed
-  stepping is printed but does not void the comparison; there were 4 of 9,901 at tt.
+- **No point of the transistors' ramps comes from stepping.** They use the ramp bench's static
+  sweep, with a window of transient staircase where DC continuation fails (one window at tt in
+  run AB, named in doc/bench-times.md), and the bench fails if a reported point came from
+  stepping. In the first runs, before the staircase, 4 of 9,901 points needed gmin stepping and
+  were printed, not voided.
 - **Only the larger direction is printed.** match_chosen_lsb and match_w16_lsb are the larger of
   the two sweep directions. At tt the two directions gave the same figure.
 - **The model has no IREF pin, no supply current and no dynamics.** It is DC only, so the
   settling, power and power-up rows stay on the transistors.
-- **Make check and CI do not build the model yet.** `make model` must run before the bench (it
-  fails on a missing or stale OSDI). The bench entry in signoff/rastergray.toml and the fault
-  entry are not added yet.
+- **The model is built by `make model`** (part of `make check`) before the bench, which fails on
+  a missing or stale OSDI; the bench and the model fault are entries of signoff/rastergray.toml.
