@@ -1,26 +1,27 @@
 # Bench times of one whole run
 
-These times come from run AB: the clean-clone CI run of 2026-12-26 at commit d7d1edc (`.ci/run`
+These times come from run AB: the clean-clone CI run of 2026-12-26 at commit 2be923b (`.ci/run`
 with an empty HOME, 8 cores, up to 8 runs at once). It ran `signoff run` whole on
 `signoff/rastergray.toml` and then on `signoff/rg_bitcell.toml`, with the bit cell extracted in all
-six positions. A clean-clone run of the same code less its last two commits (which add the static
-sweeps' line to every command bench and one shared set-up step) at commit 6be79d9 took 1608 s with
-the same figures.
+six positions. Two earlier clean-clone runs of this release gave the same figures: at commit
+6be79d9 (1608 s) and at commit d7d1edc (1574 s). The commits after 6be79d9 make every command
+bench print its static sweeps' line, give sweeps and transients one set-up step, and change docs
+and the bench-time generator.
 
-- **CI total:** 1574 s (26 minutes) from `make check`'s start, against the 30 minutes aimed at,
-  with both configurations ending SIGNOFF OPEN. The converter's rows took 1319 s and its two
-  planted faults 211 s; the bit cell's configuration took under a minute.
-- **Thread time:** the converter's runs took 165.9 thread-minutes (the table below; the shell's
-  user time of the whole CI was 167.5 minutes). The ramps took 132 of them: 20 mismatch samples
-  at ss_cold of 102 to 612 s (mean 366 s) and the four corners' 99 to 245 s.
+- **CI total:** 1534 s (26 minutes) from `make check`'s start, against the 30 minutes aimed at,
+  with both configurations ending SIGNOFF OPEN. The converter's rows took 1289 s and its two
+  planted faults 200 s; the bit cell's configuration took under a minute.
+- **Thread time:** the converter's runs took 162.8 thread-minutes (the table below; the shell's
+  user time of the whole CI was 164.6 minutes). The ramps took 131 of them: 20 mismatch samples
+  at ss_cold of 102 to 632 s (mean 359 s) and the four corners' 105 to 260 s.
 - **The transient staircase:** 146 windows and 3,614 stairs in the 20 samples (0 to 11 windows a
-  sample), 2,901 s in windows, about 48 thread-minutes; at the corners 0, 4, 4 and 1 windows
+  sample), 2,816 s in windows, about 47 thread-minutes; at the corners 0, 4, 4 and 1 windows
   (tt, ss_cold, ss_hot, ff_hot). The long windows are those that carry on over range at ss_cold
   (about 160 to 200 stairs, 60 to 90 s). In the development runs (doc/failures.md) a stair took
   0.2 to 0.5 s at ss_cold and a window's cold start 4 to 6 s.
-- **On 2 cores:** the converter's runs need 83 to 93 minutes (thread time / 2, plus the longest
+- **On 2 cores:** the converter's runs need 81 to 92 minutes (thread time / 2, plus the longest
   run at most), the bit cell's configuration about 1 minute, and build and tests about 1 minute:
-  about 85 to 95 minutes of the 120 allowed. This is an estimate from run AB's thread time; CI
+  about 83 to 94 minutes of the 120 allowed. This is an estimate from run AB's thread time; CI
   was not run on 2 cores.
 - **Against run AA** (1295 s at commit b9f8ee9): the ramps at ss_cold, ss_hot and ff_hot and 19
   of the 20 samples were void there and ended after their sweeps without any window; now each runs
@@ -34,61 +35,61 @@ which have none).
 
 | bench | run | s | DC points | windows | stairs | s in windows |
 |---|---|---|---|---|---|---|
-| fault cell_reference_wired_twice | run/spec/model/tt | 205 | 4669 | 5 | 40 | 42.6 |
-| fault doubling_ratio_slip_codes | run/spec/ramp/tt | 129 | 4669 | 1 | 8 | 10.3 |
-| fullscale | ff_hot_temp_-20_vdd_1.08 | 46 | 284 | 0 | 0 | 0.0 |
-| fullscale | ff_hot_temp_-20_vdd_1.32 | 46 | 284 | 0 | 0 | 0.0 |
-| fullscale | ff_hot_temp_85_vdd_1.08 | 41 | 284 | 0 | 0 | 0.0 |
-| fullscale | ff_hot_temp_85_vdd_1.32 | 43 | 284 | 0 | 0 | 0.0 |
-| fullscale | ss_cold_temp_-20_vdd_1.08 | 90 | 284 | 1 | 32 | 29.4 |
-| fullscale | ss_cold_temp_-20_vdd_1.32 | 54 | 284 | 0 | 0 | 0.0 |
-| fullscale | ss_cold_temp_85_vdd_1.08 | 51 | 284 | 0 | 0 | 0.0 |
-| fullscale | ss_cold_temp_85_vdd_1.32 | 54 | 284 | 0 | 0 | 0.0 |
-| fullscale | tt_temp_-20_vdd_1.08 | 59 | 284 | 0 | 0 | 0.0 |
+| fault cell_reference_wired_twice | run/spec/model/tt | 195 | 4669 | 5 | 40 | 44.0 |
+| fault doubling_ratio_slip_codes | run/spec/ramp/tt | 113 | 4669 | 1 | 8 | 10.1 |
+| fullscale | ff_hot_temp_-20_vdd_1.08 | 45 | 284 | 0 | 0 | 0.0 |
+| fullscale | ff_hot_temp_-20_vdd_1.32 | 44 | 284 | 0 | 0 | 0.0 |
+| fullscale | ff_hot_temp_85_vdd_1.08 | 39 | 284 | 0 | 0 | 0.0 |
+| fullscale | ff_hot_temp_85_vdd_1.32 | 41 | 284 | 0 | 0 | 0.0 |
+| fullscale | ss_cold_temp_-20_vdd_1.08 | 89 | 284 | 1 | 32 | 28.5 |
+| fullscale | ss_cold_temp_-20_vdd_1.32 | 56 | 284 | 0 | 0 | 0.0 |
+| fullscale | ss_cold_temp_85_vdd_1.08 | 54 | 284 | 0 | 0 | 0.0 |
+| fullscale | ss_cold_temp_85_vdd_1.32 | 52 | 284 | 0 | 0 | 0.0 |
+| fullscale | tt_temp_-20_vdd_1.08 | 52 | 284 | 0 | 0 | 0.0 |
 | fullscale | tt_temp_-20_vdd_1.32 | 55 | 284 | 0 | 0 | 0.0 |
-| fullscale | tt_temp_85_vdd_1.08 | 46 | 284 | 0 | 0 | 0.0 |
+| fullscale | tt_temp_85_vdd_1.08 | 48 | 284 | 0 | 0 | 0.0 |
 | fullscale | tt_temp_85_vdd_1.32 | 46 | 284 | 0 | 0 | 0.0 |
 | loops | ff_hot | 7 | - | - | - | - |
 | loops | ss_cold | 10 | - | - | - | - |
 | loops | ss_hot | 8 | - | - | - | - |
-| loops | tt | 12 | - | - | - | - |
-| model | ff_hot | 32 | 0 | 0 | 0 | 0.0 |
+| loops | tt | 11 | - | - | - | - |
+| model | ff_hot | 30 | 0 | 0 | 0 | 0.0 |
 | model | ss_cold | 40 | 0 | 0 | 0 | 0.0 |
-| model | ss_hot | 35 | 0 | 0 | 0 | 0.0 |
-| model | tt | 198 | 9183 | 1 | 8 | 12.9 |
+| model | ss_hot | 34 | 0 | 0 | 0 | 0.0 |
+| model | tt | 181 | 9183 | 1 | 8 | 10.9 |
 | noise | ff_hot | 10 | - | - | - | - |
-| noise | ss_cold | 12 | - | - | - | - |
+| noise | ss_cold | 11 | - | - | - | - |
 | noise | ss_hot | 9 | - | - | - | - |
 | noise | tt | 11 | - | - | - | - |
-| power | tt | 52 | 155 | 0 | 0 | 0.0 |
-| powerup | ff_hot | 48 | 0 | 0 | 0 | 0.0 |
-| powerup | ss_cold | 50 | 0 | 0 | 0 | 0.0 |
-| powerup | ss_hot | 48 | 0 | 0 | 0 | 0.0 |
-| powerup | tt | 51 | 0 | 0 | 0 | 0.0 |
-| ramp | ff_hot | 111 | 4669 | 1 | 8 | 9.8 |
-| ramp | ss_cold | 245 | 4669 | 4 | 189 | 84.9 |
-| ramp | ss_cold_sample_1 | 291 | 4669 | 4 | 191 | 110.2 |
-| ramp | ss_cold_sample_10 | 273 | 4669 | 6 | 66 | 100.5 |
-| ramp | ss_cold_sample_11 | 530 | 4669 | 11 | 275 | 200.8 |
-| ramp | ss_cold_sample_12 | 173 | 4669 | 4 | 31 | 43.5 |
-| ramp | ss_cold_sample_13 | 428 | 4669 | 11 | 272 | 216.6 |
-| ramp | ss_cold_sample_14 | 442 | 4669 | 9 | 333 | 231.4 |
-| ramp | ss_cold_sample_15 | 285 | 4669 | 6 | 80 | 102.0 |
-| ramp | ss_cold_sample_16 | 549 | 4669 | 11 | 281 | 208.4 |
-| ramp | ss_cold_sample_17 | 408 | 4669 | 11 | 114 | 173.5 |
-| ramp | ss_cold_sample_18 | 445 | 4669 | 9 | 300 | 216.3 |
-| ramp | ss_cold_sample_19 | 437 | 4669 | 8 | 249 | 207.8 |
-| ramp | ss_cold_sample_2 | 612 | 4669 | 11 | 267 | 208.0 |
-| ramp | ss_cold_sample_20 | 454 | 4669 | 9 | 270 | 229.4 |
-| ramp | ss_cold_sample_3 | 272 | 4669 | 6 | 119 | 131.7 |
-| ramp | ss_cold_sample_4 | 212 | 4669 | 6 | 48 | 66.1 |
-| ramp | ss_cold_sample_5 | 209 | 4669 | 3 | 188 | 88.5 |
-| ramp | ss_cold_sample_6 | 572 | 4669 | 8 | 95 | 123.0 |
-| ramp | ss_cold_sample_7 | 284 | 4669 | 6 | 197 | 100.3 |
+| power | tt | 50 | 155 | 0 | 0 | 0.0 |
+| powerup | ff_hot | 44 | 0 | 0 | 0 | 0.0 |
+| powerup | ss_cold | 47 | 0 | 0 | 0 | 0.0 |
+| powerup | ss_hot | 43 | 0 | 0 | 0 | 0.0 |
+| powerup | tt | 48 | 0 | 0 | 0 | 0.0 |
+| ramp | ff_hot | 119 | 4669 | 1 | 8 | 10.5 |
+| ramp | ss_cold | 260 | 4669 | 4 | 189 | 89.5 |
+| ramp | ss_cold_sample_1 | 312 | 4669 | 4 | 191 | 120.9 |
+| ramp | ss_cold_sample_10 | 264 | 4669 | 6 | 66 | 96.4 |
+| ramp | ss_cold_sample_11 | 505 | 4669 | 11 | 275 | 188.4 |
+| ramp | ss_cold_sample_12 | 168 | 4669 | 4 | 31 | 41.5 |
+| ramp | ss_cold_sample_13 | 412 | 4669 | 11 | 272 | 207.4 |
+| ramp | ss_cold_sample_14 | 414 | 4669 | 9 | 333 | 211.8 |
+| ramp | ss_cold_sample_15 | 272 | 4669 | 6 | 80 | 94.0 |
+| ramp | ss_cold_sample_16 | 517 | 4669 | 11 | 281 | 196.4 |
+| ramp | ss_cold_sample_17 | 380 | 4669 | 11 | 114 | 160.0 |
+| ramp | ss_cold_sample_18 | 421 | 4669 | 9 | 300 | 206.9 |
+| ramp | ss_cold_sample_19 | 418 | 4669 | 8 | 249 | 196.5 |
+| ramp | ss_cold_sample_2 | 632 | 4669 | 11 | 267 | 218.2 |
+| ramp | ss_cold_sample_20 | 433 | 4669 | 9 | 270 | 213.4 |
+| ramp | ss_cold_sample_3 | 286 | 4669 | 6 | 119 | 135.1 |
+| ramp | ss_cold_sample_4 | 229 | 4669 | 6 | 48 | 74.2 |
+| ramp | ss_cold_sample_5 | 216 | 4669 | 3 | 188 | 88.9 |
+| ramp | ss_cold_sample_6 | 575 | 4669 | 8 | 95 | 118.8 |
+| ramp | ss_cold_sample_7 | 288 | 4669 | 6 | 197 | 102.7 |
 | ramp | ss_cold_sample_8 | 102 | 4669 | 0 | 0 | 0.0 |
-| ramp | ss_cold_sample_9 | 339 | 4669 | 7 | 238 | 143.2 |
-| ramp | ss_hot | 175 | 4669 | 4 | 33 | 35.0 |
-| ramp | tt | 99 | 4669 | 0 | 0 | 0.0 |
+| ramp | ss_cold_sample_9 | 339 | 4669 | 7 | 238 | 144.5 |
+| ramp | ss_hot | 190 | 4669 | 4 | 33 | 39.9 |
+| ramp | tt | 105 | 4669 | 0 | 0 | 0.0 |
 | stability | ff_hot_cpd_1e-11_iph_0 | 0 | - | - | - | - |
 | stability | ff_hot_cpd_1e-11_iph_1e-05 | 0 | - | - | - | - |
 | stability | ff_hot_cpd_1e-12_iph_0 | 0 | - | - | - | - |
@@ -105,15 +106,15 @@ which have none).
 | stability | tt_cpd_1e-11_iph_1e-05 | 0 | - | - | - | - |
 | stability | tt_cpd_1e-12_iph_0 | 0 | - | - | - | - |
 | stability | tt_cpd_1e-12_iph_1e-05 | 0 | - | - | - | - |
-| step | ff_hot | 97 | 1385 | 0 | 0 | 0.0 |
-| step | ss_cold | 97 | 1385 | 0 | 0 | 0.0 |
-| step | ss_hot | 106 | 1385 | 0 | 0 | 0.0 |
-| step | tt | 91 | 1385 | 0 | 0 | 0.0 |
+| step | ff_hot | 92 | 1385 | 0 | 0 | 0.0 |
+| step | ss_cold | 95 | 1385 | 0 | 0 | 0.0 |
+| step | ss_hot | 97 | 1385 | 0 | 0 | 0.0 |
+| step | tt | 87 | 1385 | 0 | 0 | 0.0 |
 | trim | ff_hot | 3 | - | - | - | - |
 | trim | ss_cold | 4 | - | - | - | - |
 | trim | ss_hot | 3 | - | - | - | - |
 | trim | tt | 4 | - | - | - | - |
 
-79 runs, 165.9 thread-minutes; the longest run 612 s.
-On 8 cores the runs take 20.7 to 30.9 minutes (thread time / 8, plus the longest run at most).
-On 2 cores the runs take 83.0 to 93.2 minutes (thread time / 2, plus the longest run at most).
+79 runs, 162.8 thread-minutes; the longest run 632 s.
+On 8 cores the runs take 20.4 to 30.9 minutes (thread time / 8, plus the longest run at most).
+On 2 cores the runs take 81.4 to 91.9 minutes (thread time / 2, plus the longest run at most).
