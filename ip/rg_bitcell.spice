@@ -1,51 +1,90 @@
-* rg_bitcell: one folding bit cell of rastergray (hand-written, sg13_lv only)
+* rg_bitcell: one folding bit cell of rastergray, third revision (hand-written, sg13_lv only)
 *
 * Ports: VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
-*   IIN   input: r + Is flows in (Is = 1.5 uA, the floor that the stage before adds). A cascoded
-*         NMOS diode pair (M1c over M1), 0.52..0.73 V at ss 1.08 V -20 C, 0.12..0.27 V at ff_hot.
+*   IIN   input: r + Is flows in (Is = 1.5 uA, the floor that the stage before adds), into the
+*         plain NMOS diode M1: 0.26..0.36 V at ss 1.08 V -20 C, 0.14..0.27 V at ff_hot.
 *   IOUT  sources r_out + Is into the next cell's IIN (or rg_term); r_out = min(2r, 2Iref - 2r).
-*         Past full scale the diode Q runs out of current (the clamp) and IOUT keeps 0.5 uA.
+*         Past full scale the diode Q runs out of current (the clamp); MISO keeps 0.5 uA in MO's
+*         cascode MOc and so in IOUT.
 *   RA RB the reference mirror sinks Iref_eff (10 uA) out of each.
 *   VSEL  cascode gate of the reference inputs and the floor sinks (rg_selbias).
 *   VSN VSP VAX  the fold pair's gates and its crossing level, from rg_selbias's replica.
 *   G     the Gray bit: high when 2r >= Iref.
 *
-* Function (currents; details and the reasons in doc/bitcell.md):
-*   M1:M2:M3 = 1:2:2, a standard cascode mirror (M1c a diode over M1), so N1 = N2 = N3 at
-*   every current. M2 sinks 2r + 2Is from node A; MA1 (cascoded) sources Iref + 2Is into A.
+* Function (currents; reasons and measurements in doc/bitcell.md):
+*   M1:M2:M3 = 1:2:2. M1 is a plain diode; M2's and M3's drains N2 and N3 are held at IIN (M1's
+*   drain) by two small amplifiers that drive the gates of the cascodes M2c and M3c (regulated
+*   drains), so the three see the same VGS and the same VDS at every current and corner.
+*   M2 sinks 2r + 2Is from node A; MA1 (cascoded) sources Iref + 2Is into A.
 *   Node A is the fold: SA (NMOS, gate VSN) sources the deficit I_X = max(0, 2r - Iref) from
 *   the diode X; the catch CA (PMOS, gate VSP) takes the excess to VSS. The replica in
-*   rg_selbias biases both so that each carries I0 = 10 nA at the crossing: one conducts as
+*   rg_selbias biases both so that each carries I0 = 5 nA at the crossing: one conducts as
 *   the other stops, and A never floats.
 *   Node Q: M3 sinks 2r + 2Is, MX4 sources 2(I_X + Fx), so the diode Q carries
 *   2r - 2I_X + 2Is - 2Fx = r_out + 1 uA (Is = 1.5 uA, Fx = 1 uA); MO copies it to IOUT and MISO
 *   adds the other 0.5 uA of Is. Q and MO are cascoded alike (gate VPC).
-*   Floors (10 % of Iref): X carries I_X + Fx (FX, a copy of NF: 1 uA from D), Q carries
-*   r_out + 1 uA. Past full scale Q clamps at zero and MISO keeps 0.5 uA in the next cell.
+*   Every PMOS ratio of the D family has matched drains: D is a cascoded diode (DC, gate VPC) and
+*   its copies MA1 and MF sit under cascodes of the same density, so each copy's VSD equals D's.
 *   Bit: a comparator weighs A against VAX, the replica's crossing level; a second stage and
 *   the output inverter make G.
 *
-* Stacks at ss, 1.08 V, -20 C (cell bench's circuit, r = 0 / 5 / 10 uA; V):
-*   VDD - X (diode, 160u/2u) - X 0.717/0.717/0.641 - SA - A 0.775/0.615/0.442 - M2c - N2
-*       0.285/0.341/0.367 - M2 - VSS      (M2c keeps 0.08 V at r = 10 uA: under 50 mV of margin,
-*       the tight spot; SA has 0.20 V)
-*   VDD - MA1 - AD - MA1c (gate VPC) - A;  A - CA - VSS
-*   IIN 0.53/0.64/0.70 - M1c (diode) - N1 0.28/0.34/0.38 - M1 (diode) - VSS
-*   VDD - Q - QD - Qc - Q 0.71/0.63/0.71 - M3c - N3 - M3 - VSS; IOUT into rg_term 0.53/0.70/0.53
-*   VDD - D (diode, 20 uA) - C 0.47 - SB, SB2 (gate VSEL) - RA, RB 0.22
+* Scale and polarity (chosen before the blocks were changed): internal scale k = 1 and the NMOS
+*   doubling mirror, so the conveyor, the reference mirror and the trim DAC stay as they are.
+*   Power against k at tt (bench power_table, this cell: 438 uW at k = 1, of which the six cells
+*   296 uA, conveyor 29, reference mirror 27, selector bias 8, DAC 4 uA; everything but the
+*   selector bias and the DAC scales about with k):
+*     k                     1      2      3
+*     macro power (uW)    438    845   1260      (k = 1 measured, 2 and 3 estimated; budget 900)
+*     ratio sigmas        x1     x0.71  x0.58    (at the same tau: twice the current buys twice
+*                                                 the area; tau sigma^2 = N (2/3) Cox (gm/ID) AVT^2 / I)
+*   k = 2 fits the power budget but leaves the past-fold sum near 2.3 %, still 2.5 times the
+*   0.9 % budget (table below), and needs the conveyor's output gain 1:2 and the reference mirror
+*   and trim DAC at twice the current; the mirror image (PMOS doubling mirror) gains about 1.5
+*   on M2/M1 but turns X and Q into NMOS mirrors and reverses every block's port directions.
+*   Neither reaches 0.9 % (R27); this revision spends the speed that the regulated drains free
+*   on the input node (IIN lost 640 um2 of L = 2 um cascode gates) on twice the doubling
+*   mirror's area at the same tau, and the matching budget stays open (signoff/pending).
 *
-* Matched ratios (sigma = gm/ID AVT sqrt(1/A1 + 1/A2); gm/ID from the operating point;
-* estimates; weight = its share of r_out):
-*   ratio      pol.  weight          gm/ID  W*L (um2)      sigma
-*   M2/M1      NMOS  2 (past fold)   18     72 / 36        1.43 %
-*   M3/M1      NMOS  1               18     72 / 36        1.43 %
-*   MA1/D      PMOS  1 (Iref)        10     658 / 1000     0.11 %
-*   MX4/X      PMOS  2 (past fold)   25     650 / 320      0.38 %
-*   MO/Q       PMOS  1               20     80 / 80        0.70 %
-*   FX/NF      NMOS  2 of Fx         15     20 / 20        1.85 % of 1 uA (0.37 % of Iref)
-*   MISO/D     PMOS  1 of 0.5 uA     10     100 / 1000     0.1 % of 0.5 uA
-*   Weighted root-sum 1.6 % below the fold and 3.4 % past it, against the 0.9 % budget
-*   (estimates; the mismatch run is the ramp's 20 samples; doc/bitcell.md).
+* Matched ratios (sigma = gm/ID AVT sqrt(1/A1 + 1/A2), AVT 3.9 / 2.2 mV um for NMOS / PMOS, the
+* beta term (0.5 / 0.33 % um) adds under 0.1 %; gm/ID from the operating point at ss_cold, bench
+* cell's circuit). The weight is the ratio's coefficient in the residue error e (share of Iref)
+* at the branch's worst point: the fold from below (x = r/Iref = 1/2), the fold from above, and
+* full scale (x = 1). Is = 0.15 Iref rides on the mirror's currents, hence 1.3 and 2.3.
+*   ratio        pol.  gm/ID  W*L (um2)    sigma   weight: below / above fold / x = 1
+*   M3/M1        NMOS  18     144.5 / 72.25  1.03 %        1.3  /  1.3  /  2.3
+*   M2/M1        NMOS  18     144.5 / 72.25  1.03 %        -    /  2.6  /  4.6
+*   MA1/D        PMOS  16     650 / 1000     0.18 %        -    /  2.6  /  2.6
+*   RA+RB        NMOS  27     (reference mirror's sinks, 0.40 % each)   0.28 %   - / 2.6 / 2.6
+*   MX4/X        PMOS  25     640 / 320      0.37 %        0.2  /  0.2  /  2.2
+*   MO/Q         PMOS  12     40 / 40        0.58 %        1.1  /  1.1  /  0.1
+*   FX/NF        NMOS  12     20 / 20        1.47 % of Fx  0.2  /  0.2  /  0.2
+*   MF/D         PMOS  16     50 / 1000      0.52 % of Fx  0.2  /  0.2  /  0.2
+*   MISO/D       PMOS  16     100 / 1000     0.37 % of Is/3  0.05 each
+*   amplifiers   PMOS pair 16 / 16 um2: 0.8 mV on N2, N3, under 0.06 % of M2's current
+*   M2/M1 and M3/M1 share M1, so past the fold (e = 2.3 (M3/M1) - 4.6 (M2/M1) at x = 1) the
+*   device errors add as 2.3 sM3 (+) 4.6 sM2 (+) 2.3 sM1, with sM = gm/ID AVT / sqrt(W L):
+*   weighted root-sum   below the fold 1.5 %, above it 2.3 %, at full scale 3.2 %
+*   against the 0.9 % budget (the second revision by the same sums: 2.0, 3.2 and 4.5 %).
+*   What the yield needs most is the fold's neighbourhood (cell 1's flip is the fold's own
+*   crossing, so the residue is continuous there); make modelyield200 and the mismatch_yield
+*   row measure it (doc/bitcell.md, Yield).
+*
+* Stacks at ss, 1.08 V, -20 C, VDS - VDSsat in mV (bench cell's circuit, op at r = 0 and 10 uA):
+*   IIN 0.26 / 0.36 V - M1 (diode) 162 / 221 - VSS
+*   VDD - X (diode) 275 / 339 - X 0.72 / 0.64 - SA (off / 127) - A 0.81 / 0.42 - M2c 453 / -35
+*       - N2 (= IIN) - M2 159 / 216 - VSS. At r = 10 uA M2c sits 35 mV inside triode: A is only
+*       67 mV above N2 (X's VSG plus SA's VGS take the rest of 1.08 V); the amplifier drives
+*       M2c's gate to 0.74 V and holds N2 within 0.4 mV of IIN there (regulated, not saturated).
+*   VDD - D 133 - DD - DC 133 - C 0.58 - SB, SB2 (263) - RA, RB 0.22
+*   VDD - MA1 110 / 134 - AD - MA1c -82 / 291 - A. Below the fold the catch lifts A to 0.81 V and
+*       MA1c leaves saturation; MA1's current is then the catch's and enters no output.
+*   VDD - Q 211 / 208 - QD - Qc 26 / 31 - Q 0.65 / 0.65 - M3c 301 / 198 - N3 - M3 159 / 216
+*   VDD - MO 201 / 199 - MD - MOc 426 / 425 - IOUT (rg_term) 0.26 / 0.26
+*   VDD - MX4 340 / 330 - Q;  VDD - MF 136 - MFc 297 - NFG - NFc 118 - NF1 - NF 29 - VSS
+*   amplifiers: VDD - PT2 147 / 65 - T2 - PA2 130 / 22, PB2 264 / 350 - G2, H2 - NA2, NB2 388 / 578
+*   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 26 / 31 (Q at
+*   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35, PVn 26, PVc 17 mV, strong
+*   inversion at 1 uA): signoff/pending, bitcell-stack-cold.
 *
 * Nodes (rastergray.nodetable: schematic operating points at word 17, ss 1.08 V, -20 C / 85 C;
 * C = the devices' capacitance on the node + the drawn cell's wiring; tau = C / g at the
@@ -73,38 +112,62 @@
 *
 * Layout: layout/rg_bitcell.py draws this cell from the kit's PCells, with the sizes read from this
 *   file (doc/layout.md): the doubling mirror's units in one common-centroid row with dummies;
-*   RK and RL2 as 52 x 13 um and 16 x 8.5 um rhigh segments in series.
+*   the amplifiers' pairs side by side; RK and RL2 as 52 x 13 um and 16 x 8.5 um rhigh segments
+*   in series.
 *
 .subckt rg_bitcell VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
-* --- doubling mirror 1:2:2, units 6u/3u (W/L 2: VGS 0.27..0.38 V and VDS,sat about 0.15 V at
-*     ss_cold over 0.5..5.5 uA a unit, so N stays low enough under node A)
-XM1a N1 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM1b N1 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM2a N2 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM2b N2 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM2d N2 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM2e N2 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM3a N3 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM3b N3 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM3d N3 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-XM3e N3 N1 VSS VSS sg13_lv_nmos w=6u l=3u ng=1
-* cascodes at the same density 1:2:2; M1c is a diode, so its gate (IIN) sets N2 = N3 = N1 at
-* every current and corner (a fixed cascode gate left M1c in triode at low current, hot)
-XM1c IIN IIN N1 VSS sg13_lv_nmos w=64u l=2u ng=8
-XM2c A IIN N2 VSS sg13_lv_nmos w=128u l=2u ng=16
-XM3c Q IIN N3 VSS sg13_lv_nmos w=128u l=2u ng=16
-* --- reference: D carries RA + RB = 2 Iref (1 uA a 5u/10u finger); SB, SB2 (80u/0.5u, weak
-*     inversion) hold RA, RB at 0.22..0.35 V, above the reference sinks' 0.15 V floor
-XD C C VDD VDD sg13_lv_pmos w=100u l=10u ng=20
+* --- doubling mirror 1:2:2, units 8.5u/4.25u (72 um2 at W/L 2: gm/ID 15..27 over 0.75..5.75 uA a
+*     unit at ss_cold, VGS 0.26..0.36 V; twice the second revision's area for 1/sqrt(2) of its
+*     sigma, paid for by the cascode gates that IIN no longer carries). Common centroid, dummies.
+XM1a IIN IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM1b IIN IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM2a N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM2b N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM2d N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM2e N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM3a N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM3b N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM3d N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM3e N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+* --- regulated drains. M2c, M3c: 40u/0.5u (weak inversion up to 25 uA: VGS about 0.35 V at
+*     ss_cold, so their gates stay inside the amplifiers' range; 40 um wide keeps A's share small)
+XM2c A G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+XM3c Q G3 N3 VSS sg13_lv_nmos w=40u l=0.5u ng=4
+* amplifier 2 (and 3 alike): PMOS pair PA (sense, N2) / PB (IIN), tail PT 1 uA (a D finger);
+*   PMOS because its inputs sit at 0.14..0.36 V. PA/PB 4u/4u: 0.8 mV sigma against VDS of M2;
+*   load NA/NB 1u/10u in strong inversion, so H (0.45 V cold) lies inside G's 0.55..0.76 V and
+*   the load's drain difference costs little offset (N2 within 1..6 mV of IIN, all corners).
+*   CC (10u/5u PMOS gate, 0.5 pF at G) is the dominant pole: loops 66..92 deg, 1..5 MHz (bench
+*   loops, pm_c2/pm_c3); without it 33 deg at ss_cold, next to the N2 pole.
+XPT2 T2 C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XPA2 G2 N2 T2 VDD sg13_lv_pmos w=4u l=4u ng=1
+XPB2 H2 IIN T2 VDD sg13_lv_pmos w=4u l=4u ng=1
+XNA2 G2 H2 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XNB2 H2 H2 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XCC2 VDD G2 VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XPT3 T3 C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XPA3 G3 N3 T3 VDD sg13_lv_pmos w=4u l=4u ng=1
+XPB3 H3 IIN T3 VDD sg13_lv_pmos w=4u l=4u ng=1
+XNA3 G3 H3 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XNB3 H3 H3 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XCC3 VDD G3 VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+* --- reference: D carries RA + RB = 2 Iref (1 uA a 10u/5u finger, W/L 2: VSD,sat 0.13..0.15 V,
+*     so that D and MA1 fit above A at ff_hot); DC (gate VPC) cascodes it with D's gate on C,
+*     DC's drain, and every copy of D sits under a cascode of DC's density (4.6 um a uA), so each
+*     copy's VSD is D's. SB, SB2 (80u/0.5u, weak inversion) hold RA, RB at 0.22..0.35 V, above
+*     the reference sinks' 0.15 V floor
+XD DD C VDD VDD sg13_lv_pmos w=200u l=5u ng=20
+XDc C VPC DD VDD sg13_lv_pmos w=92.3u l=1u ng=10
 XSB C VSEL RA VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XSB2 C VSEL RB VSS sg13_lv_nmos w=80u l=0.5u ng=8
-* MA1: Iref + 2 Is = 13 uA into A (13 of D's fingers, 1.2 % wider: its cascode leaves it less VSD
-* than the diode D); MA1c keeps MA1's drain still while A moves 0.4 V
-XMA1 AD C VDD VDD sg13_lv_pmos w=65.78u l=10u ng=13
-XMA1c A VPC AD VDD sg13_lv_pmos w=20u l=1u ng=2
-* --- floors: MF (1 uA, one finger of D) into the NMOS diode NF (cascoded at VSEL); FX, the
-*     comparator tail CT and the VPC bias PVn copy it
-XMF NFG C VDD VDD sg13_lv_pmos w=5u l=10u ng=1
+* MA1: Iref + 2 Is = 13 uA into A, 13 of D's fingers exactly; MA1c (60u/1u, DC's density) keeps
+* MA1's drain at DD's level while A moves 0.4 V (the second revision drew MA1 1.2 % wide instead)
+XMA1 AD C VDD VDD sg13_lv_pmos w=130u l=5u ng=13
+XMA1c A VPC AD VDD sg13_lv_pmos w=60u l=1u ng=6
+* --- floors: MF (1 uA, one finger of D, cascoded like it) into the NMOS diode NF (cascoded at
+*     VSEL); FX, the comparator tail CT and the VPC bias PVn copy it
+XMF MFD C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XMFc NFG VPC MFD VDD sg13_lv_pmos w=4.6u l=1u ng=1
 XNFc NFG VSEL NF1 VSS sg13_lv_nmos w=4u l=2u ng=1
 XNF NF1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 XFXc X VSEL FX1 VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -116,19 +179,24 @@ XSA X VSN A VSS sg13_lv_nmos w=100u l=0.5u ng=10
 XCA VSS VSP A VDD sg13_lv_pmos w=20u l=0.5u ng=2
 * --- X: diode of I_X + Fx, 160u/2u (W/L 80: VSG 0.37..0.45 V at ss_cold, so X stays above A;
 *     L = 2 um halves the drain-voltage error against MX4, whose drain is the Q node);
-*     MX4 = 2 X, 1.5 % wider (it makes up the I_X that M2 loses as A falls), sources 2 (I_X + Fx)
+*     MX4 = 2 X exactly (32 fingers of 10 um), sources 2 (I_X + Fx)
 XX X X VDD VDD sg13_lv_pmos w=160u l=2u ng=16
-XMX4 Q X VDD VDD sg13_lv_pmos w=324.8u l=2u ng=32
-* --- output: the diode Q (cascoded by Qc, gate on Q below the cascode) carries r_out + Is;
-*     MO with MOc copies it 1:1, both drains at VPC + VSG(cascode)
-XQ QD Q VDD VDD sg13_lv_pmos w=80u l=1u ng=8
+XMX4 Q X VDD VDD sg13_lv_pmos w=320u l=2u ng=32
+* --- output: the diode Q (cascoded by Qc, gate on Q below the cascode) carries r_out + 1 uA;
+*     MO with MOc copies it 1:1, both drains at VPC + VSG(cascode). Q, MO 20u/2u (W/L 10, gm/ID
+*     12 at 11 uA): VSG 0.45..0.6 V cold leaves Qc room hot, where a W/L 80 diode (VSG 0.2 V at
+*     1 uA) left Qc in triode and MO 1.4 % off Q at ff_hot; its VSG also sits near X's, so MX4's
+*     drain (Q) stays near X's (MX4/X within 0.7 %)
+XQ QD Q VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 XQc Q VPC QD VDD sg13_lv_pmos w=20u l=1u ng=2
-XMO MD Q VDD VDD sg13_lv_pmos w=80u l=1u ng=8
+XMO MD Q VDD VDD sg13_lv_pmos w=20u l=2u ng=2
 XMOc IOUT VPC MD VDD sg13_lv_pmos w=20u l=1u ng=2
-* MISO: the other 0.5 uA of Is (one D finger at twice its length), the output's keeper
-XMISO IOUT C VDD VDD sg13_lv_pmos w=5u l=20u ng=1
-* VPC: a narrow PMOS diode at 1 uA (VSG 0.8 V), which leaves Q, MO, MA1 about 0.4 V of VSD
-XPV VPC VPC VDD VDD sg13_lv_pmos w=1u l=10u ng=1
+* MISO: the other 0.5 uA of Is (a D finger at twice its length, 10u/10u), the output's keeper.
+* Its drain is MD, so MOc carries at least 0.5 uA and MD never floats when Q clamps over range
+XMISO MD C VDD VDD sg13_lv_pmos w=10u l=10u ng=1
+* VPC: a narrow PMOS diode at 1 uA (1.5u/10u, VSG 0.77 V at ss_cold, 0.6 V at ff_hot), which
+* leaves D, MA1, Q and MO 0.13..0.2 V over VSD,sat and their cascodes room
+XPV VPC VPC VDD VDD sg13_lv_pmos w=1.5u l=10u ng=1
 XPVc VPC VSEL PV1 VSS sg13_lv_nmos w=4u l=2u ng=1
 XPVn PV1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 * --- comparator: NMOS pair, A against VAX (the crossing level), 1 uA tail; K high past the fold

@@ -43,11 +43,20 @@ XNX1 VAX NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XNX2 VAX NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XNX3 VAX NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
 * --- I0m = 100 nA (four 2u/10u in series: PD's density / 10) into SN (10 x SA, a diode)
-XPR1 VSN IBS PR1 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPR1 SD IBS PR1 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR2 PR1 IBS PR2 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR3 PR2 IBS PR3 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR4 PR3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XSN VSN VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
+XSN SD VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
+XRSN SD VSN VSS rhigh w=0.5e-6 l=1000e-6
+XSH1 VSN NB SH1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH2 SH1 NB SH2 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH3 SH2 NB SH3 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH4 SH3 NB SH4 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH5 SH4 NB SH5 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH6 SH5 NB SH6 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH7 SH6 NB SH7 VSS sg13_lv_nmos w=2u l=10u ng=1
+XSH8 SH7 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1
 * --- Start-up of VSN (doc/refmirror.md, Start-up). SN's 100 nA alone charges VSN's
 *     2 pF (SN and the six SA gates) at 50 mV/us, 15 us from zero at ss_cold. A comparator
 *     against a fast replica VSNF sources about 2 uA into VSN while VSN lies below the trip
@@ -89,8 +98,17 @@ XPL2 E M1 VDD VDD sg13_lv_pmos w=15u l=1u ng=30
 *     0.34 nA), 0.1 pA at ss_cold
 XPB VSN E VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 * --- CR (10 x CA, a diode) from VAX to VSP; 100 nA sunk by four 2u/10u in series (NB / 10)
-XCR VSP VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
-XNS1 VSP NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1
+XCR CD VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
+XRCR VSP CD VSS rhigh w=0.5e-6 l=1000e-6
+XPH1 VSP IBS PH1 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH2 PH1 IBS PH2 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH3 PH2 IBS PH3 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH4 PH3 IBS PH4 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH5 PH4 IBS PH5 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH6 PH5 IBS PH6 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH7 PH6 IBS PH7 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPH8 PH7 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XNS1 CD NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS2 NS1 NB NS2 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS3 NS2 NB NS3 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS4 NS3 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1

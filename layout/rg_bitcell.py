@@ -33,12 +33,13 @@ ACTIV, POLY, CONT, PSD, M1, VIA1, M2, VIA2, M3, VIA3, M4, NWELL = (
     (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0))
 M4PIN, M4TEXT = (50, 2), (50, 25)
 
-# Rows, bottom to top. DUM: a dummy unit (6u/3u) with every terminal on VSS.
+# Rows, bottom to top. DUM: a dummy unit (8.5u/4.25u) with every terminal on VSS.
 ROWS = [
     ("nmos", ["DUM1", "XM3a", "XM2a", "XM3b", "XM2b", "XM1a", "XM1b", "XM2d", "XM3d", "XM2e", "XM3e",
-              "DUM2", "XM1c", "XM2c", "XM3c", "XSA", "XSB", "XSB2", "XNF", "XNFc", "XFX", "XFXc",
-              "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
-    ("pmos", ["XD", "XMF", "XPV", "XMISO", "XCA", "XCL1", "XCL2", "XMS2", "XI3P"]),
+              "DUM2", "XM2c", "XM3c", "XNA2", "XNB2", "XNB3", "XNA3", "XSA", "XSB", "XSB2", "XNF", "XNFc",
+              "XFX", "XFXc", "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
+    ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XMS2", "XI3P",
+              "XPT2", "XPA2", "XPB2", "XPB3", "XPA3", "XPT3", "XCC2", "XCC3"]),
     ("pmos", ["XMA1", "XMA1c", "XX", "XMX4", "XQ", "XQc", "XMO", "XMOc"]),
 ]
 RES_SEG = {"XRK": 52, "XRL2": 16}   # rhigh as this many straight segments in series (13 and 8.5 um: on the grid)
@@ -83,7 +84,7 @@ def parse(path):
         par = dict(t.split("=") for t in tok if "=" in t)
         kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh"}[pos[-1]]
         devs[pos[0]] = dict(kind=kind, nets=pos[1:-1], w=um(par["w"]), l=um(par["l"]), ng=int(par.get("ng", 1)))
-    devs["DUM1"] = devs["DUM2"] = dict(kind="nmos", nets=["VSS"] * 4, w=6.0, l=3.0, ng=1)
+    devs["DUM1"] = devs["DUM2"] = dict(kind="nmos", nets=["VSS"] * 4, w=8.5, l=4.25, ng=1)
     return devs, ports
 
 
@@ -190,12 +191,12 @@ def ring(top, row, kind, x0, y0, x1, y1):
     for (a, b, c, d) in sides[:2]:
         n = int((c - a - 0.36) / 0.5)
         for i in range(n + 1):
-            cx = a + 0.18 + (c - a - 0.36) * i / n
+            cx = snap(a + 0.18 + (c - a - 0.36) * i / n)     # centre on the grid: a 0.16 square
             top.rect(CONT, cx - 0.08, (b + d) / 2 - 0.08, cx + 0.08, (b + d) / 2 + 0.08)
     for (a, b, c, d) in sides[2:]:
         n = int((d - b - 0.5) / 0.5)
         for i in range(n + 1):
-            cy = b + 0.25 + 0.08 + (d - b - 0.66) * i / max(n, 1)
+            cy = snap(b + 0.25 + 0.08 + (d - b - 0.66) * i / max(n, 1))
             top.rect(CONT, (a + c) / 2 - 0.08, cy - 0.08, (a + c) / 2 + 0.08, cy + 0.08)
     net = "VSS" if kind == "nmos" else "VDD"
     for xs in (x0 - w / 2, x1 + w / 2):

@@ -271,15 +271,9 @@ def cell_nodes(cell):
     m1 = (D("xm1a"), D("xm1b"))
     m2 = tuple(D(f"xm2{u}") for u in "abde")
 
-    def iin_g(p):          # the diode stack M1c over M1 seen from IIN
-        g1 = _g(p, D("xm1c"), "gm+gds")
-        g2 = sum(_g(p, d, "gm+gds") for d in m1)
-        return 1.0 / (1.0 / g1 + 1.0 / g2)
     ids = lambda d: (lambda p: abs(p[d]["ids"]))
     return [
-        ("IIN", None, iin_g, ids(D("xm1c"))),
-        ("N1", D("n1"), lambda p: _g(p, D("xm1c"), "gm+gmb+gds") + sum(_g(p, d, "gm+gds") for d in m1),
-         ids(D("xm1c"))),
+        ("IIN", None, lambda p: sum(_g(p, d, "gm+gds") for d in m1), lambda p: sum(abs(p[d]["ids"]) for d in m1)),
         ("N2", D("n2"), lambda p: _g(p, D("xm2c"), "gm+gmb+gds") + sum(p[d]["gds"] for d in m2),
          ids(D("xm2c"))),
         ("N3", D("n3"), lambda p: _g(p, D("xm3c"), "gm+gmb+gds")
@@ -298,7 +292,8 @@ def cell_nodes(cell):
          + cascode_out(p, D("xm3c"), sum(p[D(f"xm3{u}")]["gds"] for u in "abde"))
          + p[D("xmx4")]["gds"], ids(D("xq"))),
         ("QD", D("qd"), lambda p: _g(p, D("xqc"), "gm+gmb+gds") + p[D("xq")]["gds"], ids(D("xqc"))),
-        ("MD", D("md"), lambda p: _g(p, D("xmoc"), "gm+gmb+gds") + p[D("xmo")]["gds"], ids(D("xmoc"))),
+        ("MD", D("md"), lambda p: _g(p, D("xmoc"), "gm+gmb+gds") + p[D("xmo")]["gds"] + p[D("xmiso")]["gds"],
+         ids(D("xmoc"))),
     ]
 
 
@@ -466,7 +461,7 @@ def path(res, rows):
     by = {(r["cell"], r["node"]): r for r in rows}
     out = [by[("conv", "IIN")], by[("conv", "D")]]
     for cell in CELLS:
-        names = ["IIN", "N1"]
+        names = ["IIN"]
         if cell == "xc6":
             names += ["N2", "A"]
         else:
@@ -665,7 +660,7 @@ def header_comments(parts, measured=None, slowest=9):
         note = {"cut": "  cut off from full: C dV / I", "end": "  at its end state"}.get(kind, "")
         out.append(f"*   {who:<13} {va['c'] * 1e15:6.0f}  {va['i'] * 1e6:9.2f}"
                    f"   {ta * 1e9:5.0f} / {tb * 1e9:4.0f}{note}")
-    out.append(f"*   path: conveyor IIN, D; per cell IIN, N1, then N2, A, X above the fold (cells 1, 2) or")
+    out.append(f"*   path: conveyor IIN, D; per cell IIN, then N2, A, X above the fold (cells 1, 2) or")
     out.append(f"*   N3 below it, Q, QD, MD; cell 6 to A: {ec['from_zero']['poles']} poles")
     for step, name in (("from_zero", "from zero"), ("from_full", "from full")):
         out.append(f"*   {name}: sum of taus {ns(ec[step]['sum_tau'])} / {ns(eh[step]['sum_tau'])}, "

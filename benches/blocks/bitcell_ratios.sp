@@ -15,8 +15,8 @@ bitcell_ratios: development deck of rg_bitcell, the residue error split into its
 *   eq    MO / Q - 1, the output copy
 *   err   the residue error r_out - min(2r, 2Iref - 2r), % of Iref
 * 'cur' lines: r, eA = MA1 / (0.65 D) - 1 (%), and the currents of SA, CA, FX, MISO (nA);
-* then the node voltages N1 N2 N3 IIN A Q X QD MD VPC IOUT (V) and the VSD of MA1 and of D; then,
-* per device, gm/ID, gds/gm and VDS - VDSsat (mV) of M1a, M2a, M3a, M1c, M2c, M3c, X, MX4, Q, MO.
+* then the node voltages G2 N2 N3 IIN A Q X QD MD VPC IOUT (V) and the VSD of MA1 and of D; then,
+* per device, gm/ID, gds/gm and VDS - VDSsat (mV) of M1a, M2a, M3a, M2c, M3c, X, MX4, Q, MO.
 * bitcell_ratios.dat (wrdata, in the run folder) holds r, the error and every branch current over
 * the sweep, from which the residue splits exactly into its terms: M3 - 2 M1, -2 (M2 - 2 M1),
 * 2 (MA1 - 13 uA), -2 CA, -2 (FX - 1 uA), -(MX4 - 2 X), MO - Q and MISO - 0.5 uA.
@@ -40,7 +40,7 @@ XT VDD 0 T rg_term
 let iref = 10u
 let is = 1.5u
 save all
-foreach d xm1a xm1b xm2a xm2b xm2d xm2e xm3a xm3b xm3d xm3e xm1c xm2c xm3c xsa xfx xnf
+foreach d xm1a xm1b xm2a xm2b xm2d xm2e xm3a xm3b xm3d xm3e xm2c xm3c xsa xfx xnf
   save @n.xc.{$d}.nsg13_lv_nmos[ids] @n.xc.{$d}.nsg13_lv_nmos[gm] @n.xc.{$d}.nsg13_lv_nmos[gds] @n.xc.{$d}.nsg13_lv_nmos[vdss] @n.xc.{$d}.nsg13_lv_nmos[vds]
 end
 foreach d xx xmx4 xq xmo xca xma1 xd xmiso xmf xqc xmoc xma1c
@@ -100,7 +100,7 @@ foreach d xq xqc xmo xmoc xmx4 xma1 xma1c
 end
 let idd_ua = -1e6*mean(i(VDD))
 echo "idd_ua = $&idd_ua"
-echo "  r(uA)  err%   ein%   e21%   e31%   ex4%   eq%    IX(uA) IQ(uA)  N1     N2     N3     IIN    A      Q      X      QD     MD     VPC    IOUT   VSD(MA1) VSD(D)"
+echo "  r(uA)  err%   ein%   e21%   e31%   ex4%   eq%    IX(uA) IQ(uA)  G2     N2     N3     IIN    A      Q      X      QD     MD     VPC    IOUT   VSD(MA1) VSD(D)"
 let vsdma1 = abs(@n.xc.xma1.nsg13_lv_pmos[vds])
 let vsdd = abs(@n.xc.xd.nsg13_lv_pmos[vds])
 let k = 0
@@ -114,7 +114,7 @@ while k le 1000
   let c6 = eq[k]
   let c7 = ix[k]*1e6
   let c8 = iq[k]*1e6
-  let c9 = v(xc.n1)[k]
+  let c9 = v(xc.g2)[k]
   let c10 = v(xc.n2)[k]
   let c11 = v(xc.n3)[k]
   let c12 = v(iin)[k]
@@ -137,7 +137,7 @@ while k le 1000
   let k = k + 50
 end
 echo "  device columns: gm/ID  gds/gm(%)  VDS-VDSsat(mV)"
-foreach d xm1a xm2a xm3a xm1c xm2c xm3c
+foreach d xm1a xm2a xm3a xm2c xm3c
   let gmid = @n.xc.{$d}.nsg13_lv_nmos[gm]/@n.xc.{$d}.nsg13_lv_nmos[ids]
   let gg = 100*@n.xc.{$d}.nsg13_lv_nmos[gds]/@n.xc.{$d}.nsg13_lv_nmos[gm]
   let mg = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
