@@ -2,7 +2,7 @@
 *
 * Ports: VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
 *   IIN   input: r + Is flows in (Is = 1.5 uA, the floor that the stage before adds), into the
-*         plain NMOS diode M1: 0.26..0.36 V at ss 1.08 V -20 C, 0.14..0.27 V at ff_hot.
+*         plain NMOS diode M1: 0.25..0.35 V at ss 1.08 V -20 C, 0.14..0.27 V at ff_hot.
 *   IOUT  sources r_out + Is into the next cell's IIN (or rg_term); r_out = min(2r, 2Iref - 2r).
 *         Past full scale the diode Q runs out of current (the clamp); MISO keeps 0.5 uA in MO's
 *         cascode MOc and so in IOUT.
@@ -18,7 +18,7 @@
 *   M2 sinks 2r + 2Is from node A; MA1 (cascoded) sources Iref + 2Is into A.
 *   Node A is the fold: SA (NMOS, gate VSN) sources the deficit I_X = max(0, 2r - Iref) from
 *   the diode X; the catch CA (PMOS, gate VSP) takes the excess to VSS. The replica in
-*   rg_selbias biases both so that each carries I0 = 5 nA at the crossing: one conducts as
+*   rg_selbias biases both so that each carries I0 = 7 to 14 nA at the crossing: one conducts as
 *   the other stops, and A never floats.
 *   Node Q: M3 sinks 2r + 2Is, MX4 sources 2(I_X + Fx), so the diode Q carries
 *   2r - 2I_X + 2Is - 2Fx = r_out + 1 uA (Is = 1.5 uA, Fx = 1 uA); MO copies it to IOUT and MISO
@@ -42,8 +42,9 @@
 *   and trim DAC at twice the current; the mirror image (PMOS doubling mirror) gains about 1.5
 *   on M2/M1 but turns X and Q into NMOS mirrors and reverses every block's port directions.
 *   Neither reaches 0.9 % (R27); this revision spends the speed that the regulated drains free
-*   on the input node (IIN lost 640 um2 of L = 2 um cascode gates) on twice the doubling
-*   mirror's area at the same tau, and the matching budget stays open (signoff/pending).
+*   on the input node (IIN lost 640 um2 of L = 2 um cascode gates) on three times the doubling
+*   mirror's area (the step at ss_hot still settles in 712 ns; four times took 1178 ns from full
+*   scale), and the matching budget stays open (signoff/pending).
 *
 * Matched ratios (sigma = gm/ID AVT sqrt(1/A1 + 1/A2), AVT 3.9 / 2.2 mV um for NMOS / PMOS, the
 * beta term (0.5 / 0.33 % um) adds under 0.1 %; gm/ID from the operating point at ss_cold, bench
@@ -51,8 +52,8 @@
 * at the branch's worst point: the fold from below (x = r/Iref = 1/2), the fold from above, and
 * full scale (x = 1). Is = 0.15 Iref rides on the mirror's currents, hence 1.3 and 2.3.
 *   ratio        pol.  gm/ID  W*L (um2)    sigma   weight: below / above fold / x = 1
-*   M3/M1        NMOS  18     144.5 / 72.25  1.03 %        1.3  /  1.3  /  2.3
-*   M2/M1        NMOS  18     144.5 / 72.25  1.03 %        -    /  2.6  /  4.6
+*   M3/M1        NMOS  18     216 / 108      0.84 %        1.3  /  1.3  /  2.3
+*   M2/M1        NMOS  18     216 / 108      0.84 %        -    /  2.6  /  4.6
 *   MA1/D        PMOS  16     650 / 1000     0.18 %        -    /  2.6  /  2.6
 *   RA+RB        NMOS  27     (reference mirror's sinks, 0.40 % each)   0.28 %   - / 2.6 / 2.6
 *   MX4/X        PMOS  25     640 / 320      0.37 %        0.2  /  0.2  /  2.2
@@ -63,26 +64,26 @@
 *   amplifiers   PMOS pair 16 / 16 um2: 0.8 mV on N2, N3, under 0.06 % of M2's current
 *   M2/M1 and M3/M1 share M1, so past the fold (e = 2.3 (M3/M1) - 4.6 (M2/M1) at x = 1) the
 *   device errors add as 2.3 sM3 (+) 4.6 sM2 (+) 2.3 sM1, with sM = gm/ID AVT / sqrt(W L):
-*   weighted root-sum   below the fold 1.5 %, above it 2.3 %, at full scale 3.2 %
-*   against the 0.9 % budget (the second revision by the same sums: 2.0, 3.2 and 4.5 %).
+*   weighted root-sum   below the fold 1.3 %, above it 2.0 %, at full scale 2.7 %
+*   against the 0.9 % budget (the second revision by the same sums: 2.0, 3.1 and 4.4 %).
 *   What the yield needs most is the fold's neighbourhood (cell 1's flip is the fold's own
 *   crossing, so the residue is continuous there); make modelyield200 and the mismatch_yield
 *   row measure it (doc/bitcell.md, Yield).
 *
 * Stacks at ss, 1.08 V, -20 C, VDS - VDSsat in mV (bench cell's circuit, op at r = 0 and 10 uA):
-*   IIN 0.26 / 0.36 V - M1 (diode) 162 / 221 - VSS
-*   VDD - X (diode) 275 / 339 - X 0.72 / 0.64 - SA (off / 127) - A 0.81 / 0.42 - M2c 453 / -35
-*       - N2 (= IIN) - M2 159 / 216 - VSS. At r = 10 uA M2c sits 35 mV inside triode: A is only
-*       67 mV above N2 (X's VSG plus SA's VGS take the rest of 1.08 V); the amplifier drives
-*       M2c's gate to 0.74 V and holds N2 within 0.4 mV of IIN there (regulated, not saturated).
+*   IIN 0.25 / 0.35 V - M1 (diode) 152 / 211 - VSS
+*   VDD - X (diode) 275 / 339 - X 0.72 / 0.64 - SA (off / 125) - A 0.77 / 0.42 - M2c 432 / -23
+*       - N2 (= IIN) - M2 150 / 206 - VSS. At r = 10 uA M2c sits 23 mV inside triode: A is only
+*       74 mV above N2 (X's VSG plus SA's VGS take the rest of 1.08 V); the amplifier drives
+*       M2c's gate to 0.73 V and holds N2 within 1 mV of IIN there (regulated, not saturated).
 *   VDD - D 133 - DD - DC 133 - C 0.58 - SB, SB2 (263) - RA, RB 0.22
-*   VDD - MA1 110 / 134 - AD - MA1c -82 / 291 - A. Below the fold the catch lifts A to 0.81 V and
+*   VDD - MA1 122 / 134 - AD - MA1c -58 / 289 - A. Below the fold the catch lifts A to 0.77 V and
 *       MA1c leaves saturation; MA1's current is then the catch's and enters no output.
-*   VDD - Q 211 / 208 - QD - Qc 26 / 31 - Q 0.65 / 0.65 - M3c 301 / 198 - N3 - M3 159 / 216
-*   VDD - MO 201 / 199 - MD - MOc 426 / 425 - IOUT (rg_term) 0.26 / 0.26
+*   VDD - Q 211 / 208 - QD - Qc 26 / 30 - Q 0.65 / 0.65 - M3c 310 / 208 - N3 - M3 149 / 206
+*   VDD - MO 201 / 199 - MD - MOc 436 / 435 - IOUT (rg_term) 0.25 / 0.25
 *   VDD - MX4 340 / 330 - Q;  VDD - MF 136 - MFc 297 - NFG - NFc 118 - NF1 - NF 29 - VSS
-*   amplifiers: VDD - PT2 147 / 65 - T2 - PA2 130 / 22, PB2 264 / 350 - G2, H2 - NA2, NB2 388 / 578
-*   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 26 / 31 (Q at
+*   amplifiers: VDD - PT2 156 / 74 - T2 - PA2 132 / 26, PB2 256 / 341 - G2, H2 - NA2, NB2 377 / 566
+*   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 26 / 30 (Q at
 *   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35, PVn 26, PVc 17 mV, strong
 *   inversion at 1 uA): signoff/pending, bitcell-stack-cold.
 *
@@ -116,19 +117,19 @@
 *   in series.
 *
 .subckt rg_bitcell VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
-* --- doubling mirror 1:2:2, units 8.5u/4.25u (72 um2 at W/L 2: gm/ID 15..27 over 0.75..5.75 uA a
-*     unit at ss_cold, VGS 0.26..0.36 V; twice the second revision's area for 1/sqrt(2) of its
+* --- doubling mirror 1:2:2, units 10.4u/5.2u (54 um2 at W/L 2: gm/ID 15..28 over 0.75..5.75 uA a
+*     unit at ss_cold, VGS 0.25..0.35 V; three times the second revision's area for 0.58 of its
 *     sigma, paid for by the cascode gates that IIN no longer carries). Common centroid, dummies.
-XM1a IIN IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM1b IIN IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM2a N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM2b N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM2d N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM2e N2 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM3a N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM3b N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM3d N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
-XM3e N3 IIN VSS VSS sg13_lv_nmos w=8.5u l=4.25u ng=1
+XM1a IIN IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM1b IIN IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM2a N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM2b N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM2d N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM2e N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM3a N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM3b N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM3d N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM3e N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
 * --- regulated drains. M2c, M3c: 40u/0.5u (weak inversion up to 25 uA: VGS about 0.35 V at
 *     ss_cold, so their gates stay inside the amplifiers' range; 40 um wide keeps A's share small)
 XM2c A G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=4

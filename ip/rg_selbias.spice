@@ -6,18 +6,37 @@
 *   VSN   gate of the cells' selector SA;  VSP  gate of the cells' catch CA (gates only).
 *   VAX   the fold node's crossing level, the comparators' reference (gates only).
 *
-* Function. A replica of the fold pair at 10x the width and 10x the current (I0m = 100 nA):
+* Function. A replica of the fold pair at 10x the width and about 10x the current:
 *   XR, one finger of the cells' X at 20x X's floor density, sets VAX near X minus 1.3 decades
-*   of subthreshold slope; SN (10 x SA, a diode) stacked on VAX gives VSN = VAX + VGS_SA(I0),
-*   CR (10 x CA, a diode) hung from VAX gives VSP = VAX - VSG_CA(I0). In a cell, SA and CA
-*   then each carry I0 = 10 nA when node A sits at VAX: the catch stops as the selector
-*   starts, at every corner, and A never floats. The VSEL leg (PC into Q2 over Q1) is the
-*   first cut's, kept for the cascodes of the reference inputs and the floors.
-* Current: 8.4 uA (IBS 1, VSEL leg 2, NB 1, XR 2.5, replica legs 0.1 (PR) and 0.13 (NS); the
-*   start-up comparator 1.4: tail 1.1, PFD and SNF 0.13 each).
+*   of subthreshold slope; SN (10 x SA) stacked on VAX gives VSN = VAX + VGS_SA(I0), CR (10 x CA)
+*   hung from VAX gives VSP = VAX - VSG_CA(I0). In a cell, SA and CA then carry about a tenth of
+*   SN's and CR's currents when node A sits at VAX: the catch stops as the selector starts, at
+*   every corner, and A never floats.
+*   SN is not a plain diode: it is diode-connected through a resistor that carries a current of
+*   its own (PX in at its drain SD, SH out at its gate VSN, SH a mirror of a third copy PY), so
+*   its drain sits 0.11..0.23 V above its gate. In the cells SA has hundreds of mV of drain; a
+*   plain diode SN had only its VGS of drain, which at ff_hot is below zero (SA passes I0 at
+*   VGS = -0.06 V there), so it set a higher VGS than a saturated SA needs and the cells'
+*   crossing rose to 28 nA at ff_hot. CR stays a plain diode (its VSG is 0.11 V at ff_hot, above
+*   3 UT). Measured (op of this block at IBS = 1 uA; SN, CR in nA): ss_cold 63, 135; tt 93, 127;
+*   ss_hot 95, 128; ff_hot 95, 122 (SN's shift 0.23 V cold, 0.11 V hot); the start-up boost
+*   then leaks 2 nA at ss_cold and 6 nA at ss 1.32 V -20 C into VSN (0.02 to 0.66 nA elsewhere).
+*   The cells' crossing current (bench cell's circuit): 7.7 (ss_cold), 11.2 (tt), 11.7 (ss_hot),
+*   13.4 (ff_hot), 14.1 (ff 1.08 V 85 C), 7.1 nA (ss 1.32 V -20 C), within R19's 15 nA.
+*   Two earlier cuts of the shift failed (doc/failures.md, Bit cell, third revision): with the
+*   replica at half the current (crossing 5 nA) node A's conductance at the fold was so small
+*   that the converter's DC sweep took four times as long a point; with the shift's current
+*   taken out by a sink of another family, SN carried the difference of two currents (13 nA at
+*   ss_cold), the start-up boost held VSN in its place, and an operating point of the converter
+*   needed source stepping.
+*   The VSEL leg (PC into Q2 over Q1) is the first cut's, kept for the cascodes of the reference
+*   inputs and the floors.
+* Current: 8.3 (ss_cold) .. 8.9 uA (ff_hot) (op): IBS 1, VSEL leg 2, NB 1, XR 2.5, the replica
+*   legs (PR, PX, PY, NS) about 0.4; the start-up comparator 1.4: tail 1.1, PFD and SNF 0.13 each.
 *
-* Stacks at ss, 1.08 V, -20 C: VDD - XR (diode) - VAX - SN (diode) ... VSN;
-*   VAX - CR (diode) - VSP - NS1..4 (100 nA) - VSS;  VDD - PC - VSEL - Q2 - S1 - Q1 - VSS;
+* Stacks at ss, 1.08 V, -20 C: VDD - XR (diode) - VAX; VDD - PR1..4 - SD - SN - VAX, SN's drain
+*   SD 0.23 V above its gate VSN;
+*   VAX - CR (diode) - VSP - NS1..4 (0.1 uA) - VSS;  VDD - PC - VSEL - Q2 - S1 - Q1 - VSS;
 *   start-up: VDD - PF (0.19 V) - VSNF 0.89 - SNF - VAX;  VDD - PL2 - E - MC2 - T 0.56 - MCT - VSS.
 *
 * Start-up: VSN has its own start-up comparator (below); VAX, VSP and VSEL are diodes fed by
@@ -42,22 +61,31 @@ XXR VAX VAX VDD VDD sg13_lv_pmos w=10u l=1u ng=1
 XNX1 VAX NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XNX2 VAX NB VSS VSS sg13_lv_nmos w=2u l=4u ng=1
 XNX3 VAX NB VSS VSS sg13_lv_nmos w=1u l=4u ng=1
-* --- I0m = 100 nA (four 2u/10u in series: PD's density / 10) into SN (10 x SA, a diode)
+* --- SN's leg. PR1..4 (four 2u/10u in series: PD's density / 10, about 0.1 uA) into SD, SN's
+*     drain; SN (10 x SA) from SD to VAX, gate VSN. The shift: PX1..4 (a second copy of PR) also
+*     feeds SD, and that current leaves through RSN (1.5 MOhm of rhigh) to VSN and out by SH,
+*     an NMOS mirror of PY1..4 (a third copy of PR) through the diode NY, both cascoded at VSEL
+*     so that SH's drain sits where NY's does. SN thus carries PR's
+*     current, less PX - SH (the NY:SH mirror's error), with its drain RSN x I_PX above its gate
 XPR1 SD IBS PR1 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR2 PR1 IBS PR2 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR3 PR2 IBS PR3 VDD sg13_lv_pmos w=2u l=10u ng=1
 XPR4 PR3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPX1 SD IBS PX1 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPX2 PX1 IBS PX2 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPX3 PX2 IBS PX3 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPX4 PX3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPY1 NY IBS PY1 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPY2 PY1 IBS PY2 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPY3 PY2 IBS PY3 VDD sg13_lv_pmos w=2u l=10u ng=1
+XPY4 PY3 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XNYc NY VSEL NY1 VSS sg13_lv_nmos w=1u l=1u ng=1
+XNY NY1 NY VSS VSS sg13_lv_nmos w=1u l=10u ng=1
+XSHc VSN VSEL SH1 VSS sg13_lv_nmos w=1u l=1u ng=1
+XSH SH1 NY VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 XSN SD VSN VAX VSS sg13_lv_nmos w=1000u l=0.5u ng=100
-XRSN SD VSN VSS rhigh w=0.5e-6 l=1000e-6
-XSH1 VSN NB SH1 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH2 SH1 NB SH2 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH3 SH2 NB SH3 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH4 SH3 NB SH4 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH5 SH4 NB SH5 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH6 SH5 NB SH6 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH7 SH6 NB SH7 VSS sg13_lv_nmos w=2u l=10u ng=1
-XSH8 SH7 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1
-* --- Start-up of VSN (doc/refmirror.md, Start-up). SN's 100 nA alone charges VSN's
+XRSN SD VSN VSS rhigh w=0.5e-6 l=500e-6
+* --- Start-up of VSN (doc/refmirror.md, Start-up). The replica leg's current alone (about 0.1 uA) charges VSN's
 *     2 pF (SN and the six SA gates) at 50 mV/us, 15 us from zero at ss_cold. A comparator
 *     against a fast replica VSNF sources about 2 uA into VSN while VSN lies below the trip
 *     (op with VSN held below its final value: boost 100 nA at VSN_final - 30 mV ss_cold .. -110 mV
@@ -97,18 +125,11 @@ XPL2 E M1 VDD VDD sg13_lv_pmos w=15u l=1u ng=30
 *     (ff_hot) its leakage into VSN is 0.39 nA (0.4 % of SN's; VSN 5 uV above the pair's
 *     0.34 nA), 0.1 pA at ss_cold
 XPB VSN E VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-* --- CR (10 x CA, a diode) from VAX to VSP; 100 nA sunk by four 2u/10u in series (NB / 10)
-XCR CD VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
-XRCR VSP CD VSS rhigh w=0.5e-6 l=1000e-6
-XPH1 VSP IBS PH1 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH2 PH1 IBS PH2 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH3 PH2 IBS PH3 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH4 PH3 IBS PH4 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH5 PH4 IBS PH5 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH6 PH5 IBS PH6 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH7 PH6 IBS PH7 VDD sg13_lv_pmos w=2u l=10u ng=1
-XPH8 PH7 IBS VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XNS1 CD NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1
+* --- CR (10 x CA, a diode) from VAX to VSP; about 0.1 uA sunk by four 2u/10u in series (NB / 10).
+*     Its drain is its gate; hot its VSG (0.11 V at ff_hot) is still above 3 UT, so it stays a
+*     plain diode (a shifted drain as SN's left CR's sink 0.04 V of drain at ss_cold)
+XCR VSP VSP VAX VDD sg13_lv_pmos w=200u l=0.5u ng=20
+XNS1 VSP NB NS1 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS2 NS1 NB NS2 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS3 NS2 NB NS3 VSS sg13_lv_nmos w=2u l=10u ng=1
 XNS4 NS3 NB VSS VSS sg13_lv_nmos w=2u l=10u ng=1

@@ -3,6 +3,87 @@
 Each failure met while designing, with its cause and its fix. Runs are schematic, ngspice, at the
 corner named.
 
+## Bit cell, third revision (bench benches/cell.sp, schematic, unless named)
+
+The revision's circuit choices are in the cell's header; these are the attempts on the way, each
+with its figure.
+
+### The residue error hot (cell_residue: locked ceiling 1.0 % of Iref, design target 0.3 %)
+
+1. **Regulated drains on M2 and M3, M1 a plain diode, the PMOS side as in the second revision.**
+   N2 and N3 held within 0.1 mV of IIN at ss_cold and ff_hot, M2/M1 and M3/M1 within 0.2 %,
+   but the residue 0.92 to 1.51 %.
+   - Cause: the second revision's widths that had been re-centred against its drain errors
+     (MX4 1.5 % wide, MA1 1.2 % wide) were now errors of their own; and at ff_hot the cascoded
+     diode Q (80u/1u, VSG 0.18 V at 1 uA) left no room for its cascode: QD sat 93 to 390 mV off
+     MD and MO read 1.1 to 1.4 % over Q.
+   - Fix: MX4 exactly 2 X (32 fingers of 10 um, which also brings its finger inside the kit's
+     range); Q and MO at W/L 5 (20u/4u), which put QD within 0.6 to 2 mV of MD cold and 5 to
+     25 mV hot (MO/Q within 0.3 %). Residue 0.60 to 1.50 %.
+2. **MA1 at exactly 13 of D's fingers.** Residue 2.7 to 3.6 %, fold error -2.2 to -2.9 %.
+   - Cause: MA1 (L = 10 um, VSD,sat 0.19 to 0.23 V) kept 0.27 V of VSD under its cascode
+     against D's 0.61 V, and at 0.3 V an L = 10 um PMOS still carries 2 % less than at 0.6 V
+     (scratch deck: 0.97 to 1.0 of its current from 0.28 to 0.58 V): MA1 read 12.86 uA for 13.
+     A wider cascode (60u/1u) gained 0.05 V and 0.3 %.
+   - Fix: D cascoded like its copies (DC, gate VPC, D's gate on DC's drain), every copy of D
+     under a cascode of DC's density, so each copy's VSD equals D's: MA1 13.00 uA at ss_cold.
+     Hot, DC then had no room (D's VSG 0.49 V at ff_hot): the D family went to W/L 2 fingers
+     (10u/5u, VSD,sat 0.13 to 0.15 V). Residue 0.89 to 1.55 %.
+3. **The fold's round-off.** The residue's dip at the fold was 1.2 to 1.4 % at ff_hot: SA and CA
+   crossed at 19 to 25 nA hot (R19: 15 nA).
+   - Cause: the replica's SN and CR were diodes, whose drain hot (VGS under 4 UT) left them
+     unsaturated, so they set a higher VGS than a saturated SA needs.
+   - Fix: the replica's SN diode-connected through a resistor that carries a current of its
+     own, its drain 0.11 to 0.23 V above its gate (rg_selbias; the two failed cuts of it in the
+     next section). Crossing 5 to 8 nA at first,
+     residue 0.75 to 1.13 %; MF and MISO then under cascodes of DC's density (MF was 1.8 % over
+     D's share: its VSD was 0.83 V) gave 0.62 to 0.91 %; Q and MO at W/L 10 (20u/2u, near X's
+     VSG, so MX4's drain Q sits near X's) and VPC from a 1.5u/10u diode gave 0.48 to 0.67 %.
+4. **Stable amplifiers.** Without compensation the two loops had 33 to 55 deg at ss_cold
+   (unity gain 12 to 17 MHz, next to the N2 pole); a 0.5 pF PMOS gate at G2 and G3 made them
+   66 to 92 deg at 1 to 5 MHz. A 2u/4u load instead of 1u/10u halved the loop gain's offset
+   margin: N2 sat 10 mV below IIN and the residue rose to 1.06 to 1.25 %; the 1u/10u load keeps
+   N2 within 1 to 6 mV. Final: 0.51 (tt) to 0.66 % (ss_cold, ff_hot) on the schematic, at the
+   four corners and both crossings.
+   Not reached: the 0.3 % design target. What is left: MX4's drain (Q) against X's (up to
+   0.7 % of 2 I_X past the fold), the amplifiers' offset (0.1 to 0.3 % of M2's current, both
+   alike) and the floor copies FX/NF.
+
+### The crossing current and the converter's DC sweep
+
+1. **The replica at half the current** (crossing 5 to 8 nA at every corner). The converter's DC
+   sweep at tt took 25 s for 205 points at 1/32 LSB against 7 s with the second revision,
+   needed source stepping at 0.55 uA, and the ramp at tt read 12 windows of staircase (297 s)
+   against none. Neither the new cell with the old selector bias (8 s) nor the old cell with the
+   new bias (9 s) was slow.
+   - Cause: node A, which the regulated M2c no longer loads, had only 2 I0 / (n UT) = 0.3 uS at
+     the fold, so one 1/32 LSB step moved it 17 mV in cell 1 and across the whole zone in cells
+     5 and 6.
+   - Fix: the replica back at about 0.1 uA (crossing about 10 nA).
+2. **The shift's current taken out by a sink of another family** (SH from NB, the NMOS bias,
+   against PR from IBS). Crossing 5.6 to 13.6 nA, but an operating point of the converter at
+   ss_hot near full scale failed dynamic and true gmin stepping and needed source stepping (the
+   step bench failed there when source stepping failed too, extracted cell).
+   - Cause: SN carried PR - SH, the difference of two currents of different families: 13 nA at
+     ss_cold. The start-up boost made up the rest (39 nA into VSN), so VSN sat at the boost's
+     trip, a high-gain loop that Newton could not start from.
+   - Fix: SH a mirror of a third copy of PR (PY into the diode NY, both cascoded at VSEL) and
+     the shift's source PX a second copy, so SN carries PR's current less the mirror's error
+     (63 to 95 nA; boost 2 nA at ss_cold); CR back to a plain diode. Crossing 7.1 to 14.1 nA
+     over the corners and crossings, operating point with dynamic gmin stepping only, and the
+     sweep 8 s.
+
+### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
+
+1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost
+   640 um2 of L = 2 um cascode gates when M1c went and M2c, M3c took their gates from the
+   amplifiers. Weighted root-sum 1.5 % below the fold, 2.3 % above it, 3.2 % at full scale (the
+   cell header's table). Step at ss_hot (extracted, signoff sim step): 727 ns from zero, 519 ns
+   from full scale (second revision 854 / 547).
+2. **Four times the area** (units 12u/6u): 1.2 / 1.8 / 2.4 % by the same sums, but the step at
+   ss_hot settled from full scale in 1178 ns against the row's 1000 ns (799 ns from zero). Not
+   kept.
+
 ## Bit cell, second revision (bench benches/cell.sp unless named)
 
 Each attempt at the cell row (residue error, locked ceiling 1.0 % of Iref), with its figure:
