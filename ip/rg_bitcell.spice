@@ -166,7 +166,7 @@ XSB2 C VSEL RB VSS sg13_lv_nmos w=80u l=0.5u ng=8
 XMA1 AD C VDD VDD sg13_lv_pmos w=130u l=5u ng=13
 XMA1c A VPC AD VDD sg13_lv_pmos w=60u l=1u ng=6
 * --- floors: MF (1 uA, one finger of D, cascoded like it) into the NMOS diode NF (cascoded at
-*     VSEL); FX, the comparator tail CT and the VPC bias PVn copy it
+*     VSEL); FX and the comparator tail CT copy it
 XMF MFD C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
 XMFc NFG VPC MFD VDD sg13_lv_pmos w=4.6u l=1u ng=1
 XNFc NFG VSEL NF1 VSS sg13_lv_nmos w=4u l=2u ng=1
@@ -198,8 +198,12 @@ XMISO MD C VDD VDD sg13_lv_pmos w=10u l=10u ng=1
 * VPC: a narrow PMOS diode at 1 uA (1.5u/10u, VSG 0.77 V at ss_cold, 0.6 V at ff_hot), which
 * leaves D, MA1, Q and MO 0.13..0.2 V over VSD,sat and their cascodes room
 XPV VPC VPC VDD VDD sg13_lv_pmos w=1.5u l=10u ng=1
+* PV's current (about 1 uA) from two 1.5u/10u in series at gate VSEL, a bias from outside the cell:
+* from NFG (the cell's floor bias) it closed a loop VPC -> DC, MFc -> C, NFG -> PV -> VPC with a
+* zero-current state, and a power-up at ss_cold stayed there (C at 0 V; doc/failures.md, Start-up)
 XPVc VPC VSEL PV1 VSS sg13_lv_nmos w=4u l=2u ng=1
-XPVn PV1 NFG VSS VSS sg13_lv_nmos w=2u l=10u ng=1
+XPVn PV1 VSEL PV2 VSS sg13_lv_nmos w=1.5u l=10u ng=1
+XPVm PV2 VSEL VSS VSS sg13_lv_nmos w=1.5u l=10u ng=1
 * --- comparator: NMOS pair, A against VAX (the crossing level), 1 uA tail; K high past the fold
 XCP1 K A TL VSS sg13_lv_nmos w=2u l=2u ng=1
 XCP2 KL VAX TL VSS sg13_lv_nmos w=2u l=2u ng=1

@@ -37,7 +37,7 @@ M4PIN, M4TEXT = (50, 2), (50, 25)
 ROWS = [
     ("nmos", ["DUM1", "XM3a", "XM2a", "XM3b", "XM2b", "XM1a", "XM1b", "XM2d", "XM3d", "XM2e", "XM3e",
               "DUM2", "XM2c", "XM3c", "XNA2", "XNB2", "XNB3", "XNA3", "XSA", "XSB", "XSB2", "XNF", "XNFc",
-              "XFX", "XFXc", "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
+              "XFX", "XFXc", "XPVm", "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
     ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XMS2", "XI3P",
               "XPT2", "XPA2", "XPB2", "XPB3", "XPA3", "XPT3", "XCC2", "XCC3"]),
     ("pmos", ["XMA1", "XMA1c", "XX", "XMX4", "XQ", "XQc", "XMO", "XMOc"]),

@@ -1,9 +1,9 @@
 * conveyor_dc: block bench of rg_conveyor (DC transfer, headroom, current, step settling)
 * The photodiode is a current source from IIN to ground with 3 pF and 1 GOhm (10 ns edges in
 * the transient); IBC is an ideal 2 uA sink; OUT drives cell 1's input as the macro has it, an
-* rg_term (the bit cell's input: the diode M1 under its diode-connected cascode M1c). VSEL is
-* still an ideal 0.70 V source, now unused by the load (OUT = VGS(M1) + VGS(M1c),
-* 0.52..0.73 V at 1..11 uA slow-cold). IIN and SNS are joined here, as at the level above.
+* rg_term (the bit cell's input: the plain diode M1). VSEL is still an ideal 0.70 V source, now
+* unused by the load (OUT = VGS(M1), 0.25..0.35 V at 1..11 uA slow-cold). IIN and SNS are joined
+* here, as at the level above.
 * Prints: headroom_min_mv (VDS - VDSsat, worst non-diode device, at iph = 0 and at 11 uA; each
 * device's margin on a 'margin IPH DEVICE VALUE' line), diode_min_mv (the same for the diodes
 * PI, NB1, F and X, whose drain is their gate), idd_ua (10 uA), iin_move_mv (0..10 uA),

@@ -73,6 +73,19 @@ with its figure.
      over the corners and crossings, operating point with dynamic gmin stepping only, and the
      sweep 8 s.
 
+### Start-up (bench powerup, ss_cold, extracted cell)
+
+The first cut of this revision read word 42 after power-up against 22 for a step of the same
+input (row powerup).
+- Cause: the D family's cascodes (DC, MFc) take their gate from VPC, and VPC's diode PV took its
+  current from the floor bias NFG, which MF feeds through MFc. With VPC at VDD, DC and MFc are
+  off, NFG and PV carry nothing and VPC stays at VDD: a zero-current state. A transient power-up
+  at ss_cold stayed there, with node C (D's gate) at 45 uV; a DC operating point found the other
+  state.
+- Fix: PV's current from two 1.5u/10u NMOS in series at gate VSEL, a bias that the selector
+  bias makes outside the cell. Power-up then ends on the step's word (22) at ss_cold, node C at
+  0.58 V (schematic transient; signoff sim powerup at ss_cold on the extracted cell: 22 and 22).
+
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
 1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost
