@@ -246,38 +246,49 @@ architecture and budgets".
        fold and 3.4 % past it against 0.9 %; the model finds 171 of 200 at ss_cold.
      - high
      - ``make modelyield200``; row mismatch_yield (20 transistor samples); ``make mismatch100``
-     - open: 17 of 20 samples at run AB (every sample complete); ``make mismatch100`` 85 of 100;
-       the model 171 of 200; the next revision of the cell; pending: mismatch_yield
+     - open: the third revision's table (header of ``ip/rg_bitcell.spice``) sums the device errors
+       with M1 shared between M2/M1 and M3/M1: 1.3 % below the fold, 2.0 % above it, 2.7 % at
+       full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %); the model finds
+       @MODEL@ of 200 at ss_cold with a per-copy miss probability of @PMISS@; the row
+       @MYIELD@ (run AC); pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
        1.0 %: the doubling mirror's drains sit at different voltages hot.
      - high
      - bench ``cell`` at every corner and crossing; the ratio slip on the cell's row
-     - open: the next revision of the cell (matched drain voltages); pending:
-       rg_bitcell:spec:cell_residue, rg_bitcell:faults:doubling_ratio_slip
+     - met against the locked 1.0 %: regulated drains on M2 and M3, the D family cascoded with
+       matched drains, MX4 and MA1 at their exact widths; cell_residue @RESID@ on the extracted
+       cell (run AC), 0.50 to 0.67 % on the schematic at the four corners and four crossings
+       (bitcell_ratios); the ratio slip is caught on the cell's row (run AC). Open: the 0.3 %
+       design target; pending: bitcell-residue-target
    * - R25
      - MX4 (10.15 um a finger) and MISO (L = 20 um) lie outside the kit's stated range.
      - medium
      - the cell netlist and its drawn copy
-     - open: the next revision of the cell; pending: device-range
+     - met: MX4 is 32 fingers of 10 um, MISO 10u/10u; every MOS of ``ip/`` has L from 0.13 to
+       10 um and at most 10 um a finger (read from the netlists at commit @COMMIT@)
    * - R26
      - k = 2 with the PMOS polarity cannot reach cell 1 (the conveyor passes its current with no
        gain), and the trim bench would still pass.
      - high
      - the ramp's codes at tt; the trim and node tables at the chosen k
-     - open: this revision keeps k = 1 and the NMOS polarity, where the case does not arise; the
-       next revision chooses k through the conveyor's output gain
+     - met by the choice: the third revision keeps k = 1 and the NMOS polarity (cell header, Scale
+       and polarity), where the case does not arise; codes 64 at every corner (run AC)
    * - R27
      - The plan's levers multiply to about 2.8 against the 3 to 4 that each weight-2 term needs.
      - high
      - the cell header's matched-ratio, power and stack tables; rows power and mismatch_yield
-     - open: the next revision of the cell sizes from its own matched-ratio table
+     - held: the header's tables (matched ratios with real device types, power against k, the
+       slow-cold stack at r = 0 and 10 uA) show the budget out of reach at k = 1: the revision
+       spends the speed that the regulated drains free on three times the mirror's area (0.58
+       of the sigma), and k = 2 stays the next lever; pending: bitcell-matching-budget
    * - R28
      - 196 of 200 is a 2 % miss rate; an array of 128 copies needs 99.92 % of copies.
      - medium
      - ``make modelyield200`` with the per-copy miss probability
-     - open: the next revision reports the per-copy probability; 99.92 % stays the goal beyond
-       the row
+     - held: ``make modelyield200`` reports the per-copy miss probability from each code width's
+       mean and sigma over the samples (@PMISS@, ``doc/modelyield.md``); 99.92 % stays the goal
+       beyond the row
    * - R29
      - The staircase was not costed, and its halving test was judged finer than one stair.
      - medium
@@ -291,7 +302,11 @@ architecture and budgets".
      - Neither a tracking cascode gate nor a longer cascode matches the mirror's drains hot.
      - high
      - bench ``cell`` at ff_hot and the crossings; bench ``loops`` with the new loops
-     - open: the next revision of the cell (regulated drains on M2 and M3)
+     - met: M2's and M3's drains held at IIN by two PMOS-pair amplifiers; M2/M1 and M3/M1 within
+       0.18 % of 2 over the range at every corner but ff_hot (1.1 % at r = 0 only, where the
+       amplifiers' gain falls, 0.05 % at r = 5 uA); the loops in bench ``loops`` (pm_c2, pm_c3 at
+       r = 0, Iref / 2 and Iref): @LOOPS@ (run AC); the slow-cold stack at 0 and 10 uA in the cell
+       header
 
 Case C1: the residue chain must settle precisely, not only cell 1
 -----------------------------------------------------------------

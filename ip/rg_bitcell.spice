@@ -117,19 +117,19 @@
 *   in series.
 *
 .subckt rg_bitcell VDD VSS IIN IOUT RA RB VSEL VSN VSP VAX G
-* --- doubling mirror 1:2:2, units 10.4u/5.2u (54 um2 at W/L 2: gm/ID 15..28 over 0.75..5.75 uA a
+* --- doubling mirror 1:2:2, units 10u/5.4u (54 um2 at W/L 1.85: gm/ID 15..28 over 0.75..5.75 uA a
 *     unit at ss_cold, VGS 0.25..0.35 V; three times the second revision's area for 0.58 of its
 *     sigma, paid for by the cascode gates that IIN no longer carries). Common centroid, dummies.
-XM1a IIN IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM1b IIN IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM2a N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM2b N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM2d N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM2e N2 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM3a N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM3b N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM3d N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
-XM3e N3 IIN VSS VSS sg13_lv_nmos w=10.4u l=5.2u ng=1
+XM1a IIN IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM1b IIN IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM2a N2 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM2b N2 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM2d N2 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM2e N2 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM3a N3 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM3b N3 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM3d N3 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
+XM3e N3 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
 * --- regulated drains. M2c, M3c: 40u/0.5u (weak inversion up to 25 uA: VGS about 0.35 V at
 *     ss_cold, so their gates stay inside the amplifiers' range; 40 um wide keeps A's share small)
 XM2c A G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=4

@@ -33,7 +33,7 @@ ACTIV, POLY, CONT, PSD, M1, VIA1, M2, VIA2, M3, VIA3, M4, NWELL = (
     (1, 0), (5, 0), (6, 0), (14, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (49, 0), (50, 0), (31, 0))
 M4PIN, M4TEXT = (50, 2), (50, 25)
 
-# Rows, bottom to top. DUM: a dummy unit (10.4u/5.2u) with every terminal on VSS.
+# Rows, bottom to top. DUM: a dummy unit (10u/5.4u) with every terminal on VSS.
 ROWS = [
     ("nmos", ["DUM1", "XM3a", "XM2a", "XM3b", "XM2b", "XM1a", "XM1b", "XM2d", "XM3d", "XM2e", "XM3e",
               "DUM2", "XM2c", "XM3c", "XNA2", "XNB2", "XNB3", "XNA3", "XSA", "XSB", "XSB2", "XNF", "XNFc",
@@ -84,7 +84,7 @@ def parse(path):
         par = dict(t.split("=") for t in tok if "=" in t)
         kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rhigh": "rhigh"}[pos[-1]]
         devs[pos[0]] = dict(kind=kind, nets=pos[1:-1], w=um(par["w"]), l=um(par["l"]), ng=int(par.get("ng", 1)))
-    devs["DUM1"] = devs["DUM2"] = dict(kind="nmos", nets=["VSS"] * 4, w=10.4, l=5.2, ng=1)
+    devs["DUM1"] = devs["DUM2"] = dict(kind="nmos", nets=["VSS"] * 4, w=10.0, l=5.4, ng=1)
     return devs, ports
 
 

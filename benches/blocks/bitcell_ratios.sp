@@ -20,7 +20,8 @@ bitcell_ratios: development deck of rg_bitcell, the residue error split into its
 * bitcell_ratios.dat (wrdata, in the run folder) holds r, the error and every branch current over
 * the sweep, from which the residue splits exactly into its terms: M3 - 2 M1, -2 (M2 - 2 M1),
 * 2 (MA1 - 13 uA), -2 CA, -2 (FX - 1 uA), -(MX4 - 2 X), MO - Q and MISO - 0.5 uA.
-* Prints: e21_max_pct, e31_max_pct (largest |error| over r = 0..10 uA), ex4_max_pct (over
+* Prints: crossing_na and crossing_r_ua (SA's current where SA's and CA's are equal, interpolated,
+* and r there), e21_max_pct, e31_max_pct (largest |error| over r = 0..10 uA), ex4_max_pct (over
 * r = 5.5..10 uA), resid_max_pct (the cell bench's residue_err_pct), iin_max_v (IIN over
 * r = 0..11 uA), m2c_margin_mv and m3c_margin_mv (VDS - VDSsat of the cascodes, least over the
 * sweep; 'margin_mv' lines give the same for the PMOS Q, Qc, MO, MOc, MX4, MA1, MA1c) and idd_ua
@@ -80,6 +81,14 @@ let iid = abs(@n.xc.xd.nsg13_lv_pmos[ids])
 let iin_m = i(VMI)
 let iout_m = i(VM)
 wrdata bitcell_ratios.dat r err iin_m iout_m i1 i2 i3 ix ix4 iq imo ima1 iid isa ica ifx imiso
+* the fold pair's crossing: SA's current where SA and CA carry the same (interpolated), and r there
+let dsc = isa - ica
+meas dc xing_a find isa when dsc=0 cross=1
+meas dc xing_r find r when dsc=0 cross=1
+let crossing_na = 1e9*xing_a
+let crossing_r_ua = 1e6*xing_r
+echo "crossing_na = $&crossing_na"
+echo "crossing_r_ua = $&crossing_r_ua"
 echo "e21_max_pct = $&e21_max_pct"
 echo "e31_max_pct = $&e31_max_pct"
 echo "ex4_max_pct = $&ex4_max_pct"

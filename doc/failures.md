@@ -91,11 +91,19 @@ input (row powerup).
 1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost
    640 um2 of L = 2 um cascode gates when M1c went and M2c, M3c took their gates from the
    amplifiers. Weighted root-sum 1.5 % below the fold, 2.3 % above it, 3.2 % at full scale (the
-   cell header's table). Step at ss_hot (extracted, signoff sim step): 727 ns from zero, 519 ns
+   cell header's table at that size). Step at ss_hot (extracted, signoff sim step, the replica at
+   half its current): 727 ns from zero, 519 ns
    from full scale (second revision 854 / 547).
 2. **Four times the area** (units 12u/6u): 1.2 / 1.8 / 2.4 % by the same sums, but the step at
-   ss_hot settled from full scale in 1178 ns against the row's 1000 ns (799 ns from zero). Not
+   ss_hot (the replica at half its current) settled from full scale in 1178 ns against the row's
+   1000 ns (799 ns from zero). Not
    kept.
+3. **Three times the area** (units 10u/5.4u, kept; measured as 10.4u/5.2u, the same area and nearly the same W/L, whose 10.4 um finger lay outside the kit's range): 1.3 / 2.0 / 2.7 %; the step at ss_hot
+   settled in 712 ns from zero and 562 ns from full scale (extracted, signoff sim step, with the
+   selector bias as kept). The budget stays missed by 1.4 to 3 times: the mirror's share past the
+   fold needs about 4 times less variance again, which at k = 1 costs more tau than the row allows.
+   Standing in signoff/pending (bitcell-matching-budget) with the model's and the transistors'
+   yield figures.
 
 ## Bit cell, second revision (bench benches/cell.sp unless named)
 
