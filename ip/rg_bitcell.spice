@@ -71,21 +71,23 @@
 *   row measure it (doc/bitcell.md, Yield).
 *
 * Stacks at ss, 1.08 V, -20 C, VDS - VDSsat in mV (bench cell's circuit, op at r = 0 and 10 uA):
-*   IIN 0.25 / 0.35 V - M1 (diode) 152 / 211 - VSS
-*   VDD - X (diode) 275 / 339 - X 0.72 / 0.64 - SA (off / 125) - A 0.77 / 0.42 - M2c 432 / -23
-*       - N2 (= IIN) - M2 150 / 206 - VSS. At r = 10 uA M2c sits 23 mV inside triode: A is only
-*       74 mV above N2 (X's VSG plus SA's VGS take the rest of 1.08 V); the amplifier drives
+*   IIN 0.25 / 0.35 V - M1 (diode) 154 / 213 - VSS
+*   VDD - X (diode) 275 / 339 - X 0.72 / 0.64 - SA (off / 125) - A 0.77 / 0.42 - M2c 429 / -28
+*       - N2 (= IIN) - M2 152 / 208 - VSS. At r = 10 uA M2c sits 28 mV inside triode: A is only
+*       69 mV above N2 (X's VSG plus SA's VGS take the rest of 1.08 V); the amplifier drives
 *       M2c's gate to 0.73 V and holds N2 within 1 mV of IIN there (regulated, not saturated).
-*   VDD - D 133 - DD - DC 133 - C 0.58 - SB, SB2 (263) - RA, RB 0.22
-*   VDD - MA1 122 / 134 - AD - MA1c -58 / 289 - A. Below the fold the catch lifts A to 0.77 V and
+*   VDD - D 139 - DD - DC 127 - C 0.58 - SB, SB2 (263) - RA, RB 0.22
+*   VDD - MA1 127 / 140 - AD - MA1c -63 / 283 - A. Below the fold the catch lifts A to 0.77 V and
 *       MA1c leaves saturation; MA1's current is then the catch's and enters no output.
-*   VDD - Q 211 / 208 - QD - Qc 26 / 30 - Q 0.65 / 0.65 - M3c 310 / 208 - N3 - M3 149 / 206
-*   VDD - MO 201 / 199 - MD - MOc 436 / 435 - IOUT (rg_term) 0.25 / 0.25
-*   VDD - MX4 340 / 330 - Q;  VDD - MF 136 - MFc 297 - NFG - NFc 118 - NF1 - NF 29 - VSS
-*   amplifiers: VDD - PT2 156 / 74 - T2 - PA2 132 / 26, PB2 256 / 341 - G2, H2 - NA2, NB2 377 / 566
-*   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 26 / 30 (Q at
-*   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35, PVn 26, PVc 17 mV, strong
-*   inversion at 1 uA): signoff/pending, bitcell-stack-cold.
+*   VDD - Q 217 / 215 - QD - Qc 20 / 24 - Q 0.65 / 0.65 - M3c 308 / 203 - N3 - M3 152 / 208
+*   VDD - MO 207 / 205 - MD - MOc 427 / 426 - IOUT (rg_term) 0.25 / 0.26
+*   VDD - MX4 340 / 329 - Q;  VDD - MF 142 - MFc 291 - NFG - NFc 118 - NF1 - NF 29 - VSS
+*   VDD - PV (diode) - VPC 0.31 - PVc 11 - PVn, PVm (a series pair at gate VSEL, one 20 um long
+*       device; the upper one in triode) - VSS
+*   amplifiers: VDD - PT2 153 / 70 - T2 - PA2 131 / 24, PB2 258 / 345 - G2, H2 - NA2, NB2 381 / 572
+*   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 20 / 24 (Q at
+*   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35 mV, strong inversion at 1 uA) and
+*   PVc (11 mV): signoff/pending, bitcell-stack-cold.
 *
 * Nodes (rastergray.nodetable: schematic operating points at word 17, ss 1.08 V, -20 C / 85 C;
 * C = the devices' capacitance on the node + the drawn cell's wiring; tau = C / g at the

@@ -11,9 +11,15 @@ sample, one thread an ngspice run, on the extracted bit cell (make layout):
 
 Prints one line a sample and the yield (samples with no missing code, and how many runs failed),
 and writes the same as build/mc/<bench>_<corner>/summary.md. A run that fails is counted as
-failed, never as a pass.
+failed, never as a pass. For the model, the summary adds the per-copy probability of a missing
+code (R28): each code's width (T_k+1 - T_k of the up sweep, codes 1 to 62) has a mean and a sigma
+over the samples whose run completed, P_k = Phi(-mean / sigma) is the chance that a copy's code k
+is missing, and the per-copy probability is the sum of P_k. A jumped-over code has width zero in
+its sample (rastergray.linearity.transitions), so the widths are not quite Gaussian near zero.
 """
 import argparse
+import json
+import math
 import os
 import re
 import subprocess
@@ -32,7 +38,35 @@ FIGURES = {
 }
 
 
+TRANSITIONS = "model_transitions.json"     # written by the model bench into its run folder
+
+
+def miss_probability(runs, ncodes=64):
+    """runs: one dict k -> transition (A) a sample (the up sweep). Returns (sum of P_k, rows) with
+    one row (k, mean width, sigma, P_k) a code k = 1 .. ncodes - 2, widths in LSB; a sample lacking
+    a transition fails (it cannot be read as a width)."""
+    lsb = 10e-6 / ncodes
+    widths = {k: [] for k in range(1, ncodes - 1)}
+    for t in runs:
+        for k in widths:
+            if k not in t or k + 1 not in t:
+                raise ValueError(f"a sample lacks transition {k if k not in t else k + 1}")
+            widths[k].append((t[k + 1] - t[k]) / lsb)
+    if len(runs) < 2:
+        raise ValueError("fewer than two samples: no sigma")
+    rows = []
+    for k, w in widths.items():
+        mean = sum(w) / len(w)
+        sigma = math.sqrt(sum((x - mean) ** 2 for x in w) / (len(w) - 1))
+        p = 0.5 * math.erfc(mean / (sigma * math.sqrt(2))) if sigma > 0 else float(mean <= 0)
+        rows.append((k, mean, sigma, p))
+    return sum(r[3] for r in rows), rows
+
+
 def one(folder, corner, seed, timeout, bench="ramp"):
+    stale = os.path.join(folder, TRANSITIONS)
+    if os.path.exists(stale):
+        os.remove(stale)
     env = dict(os.environ)
     env.update(write_run(folder, corner, seed, extracted=EXTRACTED))
     env["SIGNOFF_SEED"] = str(seed)
@@ -76,6 +110,25 @@ def main(argv=None):
         lines.append(f"| {seed} | {rc} | " + " | ".join(str(f.get(c, "-")) for c in cols) + " |")
     lines += ["", f"samples with no missing code: {good} of {len(results)}; with a missing code "
               f"({key} = 0): {missing}; runs that failed: {failed}"]
+    if a.bench == "model":
+        runs, partial = [], 0
+        for seed, rc, f in results:
+            path = os.path.join(base, f"seed{seed}", TRANSITIONS)
+            if rc == 0 and os.path.exists(path):
+                with open(path) as g:
+                    t = {int(k): v for k, v in json.load(g)["up"].items()}
+                if all(k in t for k in range(1, 64)):
+                    runs.append(t)
+                else:
+                    partial += 1
+        total, rows = miss_probability(runs)
+        worst = sorted(rows, key=lambda r: -r[3])[:8]
+        lines += ["", f"per-copy probability of a missing code (the sum over codes 1 to 62 of "
+                  f"Phi(-mean / sigma) of each code's width, over the {len(runs)} samples whose run "
+                  f"completed with all 63 transitions; {partial} completed runs lacked one and are "
+                  f"left out, and the failed runs above too): {total:.4f}", "",
+                  "| code | mean width (LSB) | sigma (LSB) | P(width <= 0) |", "|---|---|---|---|"]
+        lines += [f"| {k} | {m:.3f} | {sd:.3f} | {p:.4f} |" for k, m, sd, p in worst]
     text = "\n".join(lines) + "\n"
     os.makedirs(base, exist_ok=True)
     with open(os.path.join(base, "summary.md"), "w") as f:

@@ -489,6 +489,10 @@ def model(b):
     m.set_word(mt.word)
     up, down = m.two_way(SWEEP_TOP)
     res = analyse(up, down)
+    # the transitions (A) of this run, read by the yield run's per-copy miss probability (mc.py)
+    with open(os.path.join(b.dir, "model_transitions.json"), "w") as f:
+        json.dump({"up": {str(k): v for k, v in res.t_up.items()},
+                   "down": {str(k): v for k, v in res.t_down.items()}}, f)
     # as the ramp bench's no_missing (R5): a failed trim prints 0; read by the model's yield run
     b.figure("model_no_missing", res.no_missing if mt.ok else 0, "{:d}")
     if res.inl_max_lsb is None:
