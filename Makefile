@@ -64,7 +64,8 @@ mismatch100: layout
 	$(PYTHON) -m rastergray.mc --corner ss_cold --samples 100
 
 # The yield estimate through the model: the bench model on 200 fixed-seed samples at ss_cold, each
-# sample's block benches on its own transistors filling the model (rastergray/mc.py).
+# sample's block benches on its own transistors filling the model (rastergray/mc.py), and the
+# per-copy probability of a missing code from each code width's mean and sigma over the samples.
 modelyield200: layout model
 	$(PYTHON) -m rastergray.mc --bench model --corner ss_cold --samples 200 --jobs $(or $(JOBS),4)
 

@@ -369,8 +369,10 @@ def run_corner(corner, out, root):
     res = {"corner": corner, "temp": temp, "vdd": vdd, "word": WORD, "centre": centre,
            "code32_width": lsb, "ops": {}}
     for name, iin in ops.items():
-        c.fresh()
-        c.ng.cmd(f"alter ipd dc={iin:.9e}")
+        # every source's PWL at its DC value first: where a cold point fails all stepping, ngspice
+        # falls back on a transient operating point, which reads the PWLs (at ss_cold the states
+        # at 5 and 10 uA came back at 0 uA while ipd was set by 'alter' alone)
+        c._prepare(iin)
         c.ng.cmd("op", f"operating point at {iin:.4e} A")
         p = {}
         for d in mos:

@@ -11,8 +11,8 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 
 | row (bottom to top) | devices, left to right | well and ring |
 |---|---|---|
-| NMOS | dummy, M3a M2a M3b M2b M1a M1b M2d M3d M2e M3e, dummy; M1c, M2c, M3c; SA; SB, SB2; NF, NFc, FX, FXc, PVn, PVc, CT; CP1, CP2; I3N; RK (52 segments of 13 um), RL2 (16 of 8.5 um) | P+ substrate-tie ring (VSS) |
-| PMOS 1 | D; MF, PV, MISO; CA; CL1, CL2; MS2; I3P | one N-well, N+ well-tie ring (VDD) |
+| NMOS | dummy, M3a M2a M3b M2b M1a M1b M2d M3d M2e M3e, dummy; M2c, M3c; NA2, NB2, NB3, NA3; SA; SB, SB2; NF, NFc, FX, FXc, PVm, PVn, PVc, CT; CP1, CP2; I3N; RK (52 segments of 13 um), RL2 (16 of 8.5 um) | P+ substrate-tie ring (VSS) |
+| PMOS 1 | D, DC; MF, MFc; MISO; PV; CA; CL1, CL2; MS2; I3P; PT2, PA2, PB2, PB3, PA3, PT3; CC2, CC3 | one N-well, N+ well-tie ring (VDD) |
 | PMOS 2 | MA1, MA1c; X, MX4; Q, Qc, MO, MOc | one N-well, N+ well-tie ring (VDD) |
 
 - **Wiring.** Every source/drain strip, every gate bar and each resistor end goes down on a Metal2
@@ -22,17 +22,20 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
   finger and a Metal1 strap over the bar. The gate's Metal2 strap starts at a pad left of the
   device.
 - **Ports.** Each port is labelled on its trunk (Metal4 pin and text), in the schematic's order.
-- **Size.** The cell is 344 x 80 um (signoff's `rg_bitcell.area_um2`: 27613 um2, run Z below).
+- **Size.** The cell is @SIZE@ (signoff's `rg_bitcell.area_um2`: @AREA@ um2, run AC below), against
+  the architecture's 10,000 um2 (signoff/pending, bitcell-area).
 
 ## Matching (the cell header's matched-ratio table)
 
 - **Doubling mirror.** The 1:2:2 mirror is one common-centroid row, M3 M2 M3 M2 M1 | M1 M2 M3 M2
-  M3, with one dummy unit (6u/3u, every terminal on VSS) at each end. Each of M1, M2 and M3 has its
-  centroid at the row's centre.
+  M3, with one dummy unit (10u/5.4u, every terminal on VSS) at each end. Each of M1, M2 and M3 has
+  its centroid at the row's centre.
 - **Pairs side by side.** D and MA1 (the reference and its copy), X and MX4, and Q and MO each
-  stand side by side, with their fingers in one orientation. The mirror's cascodes M1c, M2c and
-  M3c stand side by side.
-- **Floors.** The floor copies (MF into NF; FX, PVn and CT copying NF) stand next to each other.
+  stand side by side, with their fingers in one orientation. The regulated cascodes M2c and M3c
+  stand side by side, and so do the two amplifiers: their loads NA, NB mirrored about the middle
+  in the NMOS row, their pairs PA, PB beside each other in the first PMOS row.
+- **Floors.** The floor copies (MF into NF; FX and CT copying NF) stand next to each other; D and
+  its cascode DC next to MF and its cascode MFc.
 - **Not met: the replica.** The selector SA and the catch CA are not drawn beside their replica.
   The replica (SN, CR) is in `rg_selbias`, a block that this release does not draw. Its ratio to
   SA and CA only sets the crossing current I0, not a matched ratio of the residue.
