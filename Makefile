@@ -14,7 +14,7 @@ PYTHON ?= $(VENV)/bin/python
 PYEXE ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve nodetable plots model staircase-halving
+.PHONY: all venv tables gds layout layout-png test sim signoff check clean mismatch100 modelyield200 crossings rules tramp steplow trimcurve nodetable plots model staircase-halving brk
 
 all: tables layout model
 
@@ -94,6 +94,11 @@ trimcurve: layout
 
 # The bit cell's node table at ss_cold and ss_hot and the chain's settling estimate (architecture,
 # Speed): build/nodetable/nodetable.md and the header's comment lines
+# ip/rg_bitcell_brk.spice (generated, committed): the bit cell with its regulated-drain loops
+# brought out for bench loops; tests/test_brk.py fails when it is stale.
+brk: venv
+	$(PYTHON) -m rastergray.brk
+
 nodetable: layout
 	$(PYTHON) -m rastergray.nodetable --out build/nodetable
 

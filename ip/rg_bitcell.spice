@@ -93,24 +93,25 @@
 * C = the devices' capacitance on the node + the drawn cell's wiring; tau = C / g at the
 * smallest current of the step to the centre of code 32, from zero and from full scale).
 *   node          C (fF)  I_min (uA)  tau (ns) -20 C / 85 C
-*   cell 6 IIN      1321       0.50     147 /   58
-*   cell 4 Q         945       0.19     133 /   27
-*   cell 5 Q        1134       0.00     125 /   20  cut off from full: C dV / I
-*   cells 1-6 X     3157       1.01      87 /  121
-*   cell 5 IIN      1347       0.68     112 /   68
-*   cell 1 KB        169       0.00     104 /   81  at its end state
-*   cell 6 Q        1211       0.00      85 /   14  cut off from full: C dV / I
-*   cells 2-3 IIN   1473       1.43      64 /   83
-*   cell 1 IIN      1416       1.58      56 /   80
-*   path: conveyor IIN, D; per cell IIN, N1, then N2, A, X above the fold (cells 1, 2) or
-*   N3 below it, Q, QD, MD; cell 6 to A: 40 poles
-*   from zero: sum of taus 760 / 1061, cascade to 1.6 % 1251 / 1748
-*   from full: sum of taus 1224 / 929, cascade to 1.6 % 2041 / 1558
-*   fold crossing (cell 1 A 373 fF x 118 mV / 156 nA): 282 / 310
-*   estimate (crossing + cascade): from zero 1533 / 2058, from full 2041 / 1558
-*   bench step (extracted): from zero 630 / 854, from full 438 / 547
-*   last bit's path (its upstream taus + crossing + comparator: K slews 133 / 105,
-*   KB falls through RL2 72 / 56): from zero 648 / 689, from full 495 / 538
+*   cells 1-6 X     3110       1.01      86 /  119
+*   cell 6 Q         608       0.18      96 /   19
+*   cell 1 KB        149       0.00      91 /   72  at its end state
+*   cells 1-4 IIN   2530       1.49      61 /   82
+*   cell 6 IIN      2334       1.10      72 /   65
+*   cell 1 A         301       0.14      47 /   62
+*   cell 5 Q         704       0.59      40 /   24
+*   conveyor D      1231       1.58      31 /   38
+*   cells 1-2 Q      759       0.98      27 /   36
+*   path: conveyor IIN, D; per cell IIN, then N2, A, X above the fold (cells 1, 2) or
+*   N3 below it, Q, QD, MD; cell 6 to A: 34 poles
+*   from zero: sum of taus 713 / 1010, cascade to 1.6 % 1198 / 1693
+*   from full: sum of taus 793 / 930, cascade to 1.6 % 1312 / 1575
+*   fold crossing (cell 1 A 301 fF x 138 mV / 156 nA): 267 / 320
+*   estimate (crossing + cascade): from zero 1465 / 2013, from full 1312 / 1575
+*   last bit's path (its upstream taus + crossing + comparator: K slews 120 / 97,
+*   KB falls through RL2 63 / 50): from zero 601 / 671, from full 460 / 507
+*   bench step (extracted, run AC): from zero @SZ@, from full @SF@ (ss_cold / ss_hot);
+*   second revision: estimate 1533 / 2058 and 2041 / 1558, bench 630 / 854 and 438 / 547
 *   (whole table: doc/nodetable.md; reading: doc/bitcell.md, Speed)
 *
 * Layout: layout/rg_bitcell.py draws this cell from the kit's PCells, with the sizes read from this
@@ -136,24 +137,28 @@ XM3e N3 IIN VSS VSS sg13_lv_nmos w=10u l=5.4u ng=1
 *     ss_cold, so their gates stay inside the amplifiers' range; 40 um wide keeps A's share small)
 XM2c A G2 N2 VSS sg13_lv_nmos w=40u l=0.5u ng=4
 XM3c Q G3 N3 VSS sg13_lv_nmos w=40u l=0.5u ng=4
-* amplifier 2 (and 3 alike): PMOS pair PA (sense, N2) / PB (IIN), tail PT 1 uA (a D finger);
+* amplifier 2 (and 3 alike): PMOS pair PA (sense, N2) / PB (IIN), tail PT 2 uA (two D fingers);
 *   PMOS because its inputs sit at 0.14..0.36 V. PA/PB 4u/4u: 0.8 mV sigma against VDS of M2;
-*   load NA/NB 1u/10u in strong inversion, so H (0.45 V cold) lies inside G's 0.55..0.76 V and
+*   load NA/NB 1u/10u in strong inversion, so H (0.45 V cold) lies inside G's 0.54..0.74 V and
 *   the load's drain difference costs little offset (N2 within 1..6 mV of IIN, all corners).
-*   CC (10u/5u PMOS gate, 0.5 pF at G) is the dominant pole: loops 66..92 deg, 1..5 MHz (bench
-*   loops, pm_c2/pm_c3); without it 33 deg at ss_cold, next to the N2 pole.
-XPT2 T2 C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+*   CC (4u/4u PMOS gate, about 0.15 pF at G) sets the dominant pole: loops 53..87 deg at 3.6 to
+*   11.5 MHz (schematic, ss_cold, ss_hot, ff_hot). The loops must be fast: they settle M2's and
+*   M3's drains after every step, and after the over-range clamp (cells 2..6 start clamped in
+*   the step from full scale) G swings 0.24 V. At 1 uA and 0.5 pF (1.3 to 4.5 MHz) the step from
+*   full scale at ss_hot read 1009 ns: G0 flipped at 907 ns while cell 2's G3 still settled.
+*   Without CC the loops crossed at 12 to 17 MHz next to the N2 pole with 33 to 55 deg.
+XPT2 T2 C VDD VDD sg13_lv_pmos w=20u l=5u ng=2
 XPA2 G2 N2 T2 VDD sg13_lv_pmos w=4u l=4u ng=1
 XPB2 H2 IIN T2 VDD sg13_lv_pmos w=4u l=4u ng=1
 XNA2 G2 H2 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 XNB2 H2 H2 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-XCC2 VDD G2 VDD VDD sg13_lv_pmos w=10u l=5u ng=1
-XPT3 T3 C VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XCC2 VDD G2 VDD VDD sg13_lv_pmos w=4u l=4u ng=1
+XPT3 T3 C VDD VDD sg13_lv_pmos w=20u l=5u ng=2
 XPA3 G3 N3 T3 VDD sg13_lv_pmos w=4u l=4u ng=1
 XPB3 H3 IIN T3 VDD sg13_lv_pmos w=4u l=4u ng=1
 XNA3 G3 H3 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
 XNB3 H3 H3 VSS VSS sg13_lv_nmos w=1u l=10u ng=1
-XCC3 VDD G3 VDD VDD sg13_lv_pmos w=10u l=5u ng=1
+XCC3 VDD G3 VDD VDD sg13_lv_pmos w=4u l=4u ng=1
 * --- reference: D carries RA + RB = 2 Iref (1 uA a 10u/5u finger, W/L 2: VSD,sat 0.13..0.15 V,
 *     so that D and MA1 fit above A at ff_hot); DC (gate VPC) cascodes it with D's gate on C,
 *     DC's drain, and every copy of D sits under a cascode of DC's density (4.6 um a uA), so each

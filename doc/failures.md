@@ -86,6 +86,18 @@ input (row powerup).
   bias makes outside the cell. Power-up then ends on the step's word (22) at ss_cold, node C at
   0.58 V (schematic transient; signoff sim powerup at ss_cold on the extracted cell: 22 and 22).
 
+### Settling from full scale (bench step, ss_hot, extracted cell)
+
+With the amplifiers at a 1 uA tail and 0.5 pF of compensation (loops at 1.3 to 4.5 MHz, 67 to
+92 deg) the step from full scale at ss_hot read 1008.6 ns against the row's 1000 ns (701 ns from
+zero; signoff sim step at commit c517e86).
+- Cause: from full scale cells 2 to 6 start clamped, and their regulated drains' amplifiers
+  start far from their end state (cell 2's G3 at 0.36 V against 0.60 V): at 1 uA into 0.6 pF
+  that took 300 to 600 ns, the residue chain carried the drains' error meanwhile, and cell 6's
+  bit G0 flipped at 907 ns and back at 1005 ns (word trace of the same step).
+- Fix: a 2 uA tail (two D fingers) and a 4u/4u gate (about 0.15 pF) as the capacitor: loops at
+  3.6 to 11.5 MHz with 53 to 87 deg (schematic). Step figures: @AMPSTEP@.
+
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
 1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost
