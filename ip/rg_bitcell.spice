@@ -110,7 +110,8 @@
 *   estimate (crossing + cascade): from zero 1465 / 2013, from full 1312 / 1575
 *   last bit's path (its upstream taus + crossing + comparator: K slews 120 / 97,
 *   KB falls through RL2 63 / 50): from zero 601 / 671, from full 460 / 507
-*   bench step (extracted, run AC): from zero @SZ@, from full @SF@ (ss_cold / ss_hot);
+*   bench step (extracted, signoff sim step at commit d75810d): from zero 495 / 698, from full
+*   400 / 530 (ss_cold / ss_hot);
 *   second revision: estimate 1533 / 2058 and 2041 / 1558, bench 630 / 854 and 438 / 547
 *   (whole table: doc/nodetable.md; reading: doc/bitcell.md, Speed)
 *

@@ -53,8 +53,14 @@ def deck_text(header, netlist):
         f".include {os.path.join(ROOT, 'benches', 'rg_bench.inc')}",
         f".include {STDCELL}",
         # ngspice's own order for a point that does not converge: dynamic gmin stepping, then
-        # source stepping (source stepping alone failed on points past full scale)
-        ".options method=gear reltol=1e-4",
+        # source stepping (source stepping alone failed on points past full scale).
+        # rshunt: 10 GOhm from every node to ground. With the third revision's regulated drains
+        # (twelve loops beside the reference mirror's thirteen) cold points of the whole converter
+        # failed gmin and source stepping and fell back on ngspice's transient operating point
+        # after a minute of stepping (doc/failures.md, Cold operating points); with the shunt
+        # they converge in about the second revision's time. It leaks at most 0.13 nA (at VDD) into a
+        # node; what it moves is measured there.
+        ".options method=gear reltol=1e-4 rshunt=1e10",
         "Vvdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "Ipd IIN 0 dc 0 pwl(0 0 1 0)",
         "Xpd IIN 0 rg_pd cpd=3p",

@@ -73,6 +73,34 @@ with its figure.
      over the corners and crossings, operating point with dynamic gmin stepping only, and the
      sweep 8 s.
 
+### Cold operating points of the whole converter (measurement)
+
+With the regulated drains, a cold operating point of the whole converter (the first point of
+every DC analysis and window) failed dynamic and true gmin stepping and source stepping at most
+inputs, and ngspice found it only by its transient operating point after a minute of stepping:
+at ss_cold and 10 uA, 1 to 3 minutes a point, and a mismatch sample's trim alone ran past 20
+minutes (the signoff ramp bench has 25). A DC sweep that continues from a found point needs no
+stepping (62 points at 1/32 LSB past full scale at ss, 1.2 V, 27 C).
+- Not a node that floats: one cell, and a chain of four cells with ideal references, converge by
+  dynamic gmin stepping at 1.5 to 12.5 uA at ss_cold and tt; the converter without its conveyor
+  still failed; without the amplifiers (the second revision's cascodes) it converged, and so it
+  did with the second revision's cell and this revision's selector bias. With an ideal linear
+  amplifier (gain 40) in place of each transistor amplifier it still failed: the loops
+  themselves, twelve of them beside the reference mirror's thirteen, defeat the homotopy.
+- Tried first, in the measurement: each cold point by ngspice's transient operating point with
+  the supplies ramped (`optran 1 0 0 100n 10u 5u`), the analysis continuing from it. The point
+  came in 20 s, but every analysis after it ran with the supplies at 0 V (VDD read 0 V in the
+  trim's phase line; ngspice-45 does not restore the ramped sources), so it was dropped. Set for
+  a whole DC sweep, the transient operating point also took every point of it (62 points in 10
+  minutes).
+- Fix, in the converter's deck (rastergray/adc.py): `.options rshunt=1e10`, 10 GOhm from every
+  node to ground. The cold point at ss_cold and 10 uA then took 21 s instead of 72 s (the whole
+  deck's run, loading included), and a mismatch sample's trim needed the transient operating
+  point at most once. The shunt leaks at most 0.13 nA into a node; on the cell bench (a deck of
+  its own, without it) the same shunt moved residue_err_pct by 0.013 to 0.014 % of Iref at
+  ss_cold, tt and ff_hot (0.5525 / 0.6082 / 0.6925 % without, 0.5666 / 0.5953 / 0.6794 % with),
+  and 1 GOhm by up to 0.14 %, which is why 1 GOhm was not kept.
+
 ### Start-up (bench powerup, ss_cold, extracted cell)
 
 The first cut of this revision read word 42 after power-up against 22 for a step of the same
@@ -96,7 +124,9 @@ zero; signoff sim step at commit c517e86).
   that took 300 to 600 ns, the residue chain carried the drains' error meanwhile, and cell 6's
   bit G0 flipped at 907 ns and back at 1005 ns (word trace of the same step).
 - Fix: a 2 uA tail (two D fingers) and a 4u/4u gate (about 0.15 pF) as the capacitor: loops at
-  3.6 to 11.5 MHz with 53 to 87 deg (schematic). Step figures: @AMPSTEP@.
+  3.6 to 11.5 MHz with 53 to 87 deg (schematic). Step, from zero / from full
+  (signoff sim step at commit d75810d, extracted): tt 529 / 458, ss_cold 495 / 400, ss_hot 698 /
+  530, ff_hot 811 / 568 ns.
 
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
