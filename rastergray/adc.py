@@ -54,13 +54,14 @@ def deck_text(header, netlist):
         f".include {STDCELL}",
         # ngspice's own order for a point that does not converge: dynamic gmin stepping, then
         # source stepping (source stepping alone failed on points past full scale).
-        # rshunt: 10 GOhm from every node to ground. With the third revision's regulated drains
+        # rshunt: 1 GOhm from every node to ground. With the third revision's regulated drains
         # (twelve loops beside the reference mirror's thirteen) cold points of the whole converter
         # failed gmin and source stepping and fell back on ngspice's transient operating point
-        # after a minute of stepping (doc/failures.md, Cold operating points); with the shunt
-        # they converge in about the second revision's time. It leaks at most 0.13 nA (at VDD) into a
-        # node; what it moves is measured there.
-        ".options method=gear reltol=1e-4 rshunt=1e10",
+        # after a minute of stepping, so that a mismatch sample's trim ran past 20 minutes; with
+        # the shunt source stepping reaches them (doc/failures.md, Cold operating points). It
+        # leaks up to 1.3 nA into a node; what it moves is measured there (on the cell bench up to
+        # 0.14 % of Iref; 10 GOhm moved 0.014 % but left the cold points at ss_cold failing).
+        ".options method=gear reltol=1e-4 rshunt=1e9",
         "Vvdd VDD 0 dc {vdd} pwl(0 {vdd} 1 {vdd})",
         "Ipd IIN 0 dc 0 pwl(0 0 1 0)",
         "Xpd IIN 0 rg_pd cpd=3p",

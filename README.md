@@ -29,10 +29,11 @@ in `signoff/pending` with its figure and reason.
      +-------------+
 ```
 
-Each cell (`rg_bitcell`) doubles its input with an NMOS 1:2:2 cascode mirror and takes the
-two-input maximum of 2r and Iref at node A. At A, a selector and a catch are biased from one
-replica (`rg_selbias`) so that each carries 10 nA at the crossing: one conducts as the other
-stops. The cell gives r_out = min(2r, 2 Iref - 2r), and the bit (2r >= Iref) from a comparator
+Each cell (`rg_bitcell`, third revision) doubles its input with an NMOS 1:2:2 mirror whose two
+copies have regulated drains (two small amplifiers hold them at the diode's voltage, so the
+ratios hold hot), and takes the two-input maximum of 2r and Iref at node A. At A, a selector and a
+catch are biased from one replica (`rg_selbias`) so that each carries 7 to 14 nA at the crossing:
+one conducts as the other stops. The cell gives r_out = min(2r, 2 Iref - 2r), and the bit (2r >= Iref) from a comparator
 on A against the replica's crossing level. This is the folding cell of section 2.3 of "A
 high-speed algorithmic ADC based on Maximum Circuit".
 
@@ -42,7 +43,8 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 | block | file | job |
 |---|---|---|
 | `rg_conveyor` | `ip/rg_conveyor.spice` | regulated-cascode input: holds IIN still, gives iph + Is to cell 1 |
-| `rg_bitcell` (x6) | `ip/rg_bitcell.spice` | doubling mirror, fold pair at node A, comparator on A |
+| `rg_bitcell` (x6) | `ip/rg_bitcell.spice` | doubling mirror with regulated drains, fold pair at node A, comparator on A |
+| `rg_bitcell_brk` | `ip/rg_bitcell_brk.spice` | generated (`make brk`, `rastergray/brk.py`): the cell with its two loops brought out, for bench `loops` |
 | `rg_term` | `ip/rg_term.spice` | a cell's input, as cell 6's load |
 | `rg_selbias` | `ip/rg_selbias.spice` | the fold pair's gates VSN, VSP and crossing level VAX from a replica; VSEL |
 | `rg_refmirror` | `ip/rg_refmirror.spice` | D0, D1 and twelve regulated sinks of Iref_eff (R1A..R6B) |

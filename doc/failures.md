@@ -93,13 +93,16 @@ stepping (62 points at 1/32 LSB past full scale at ss, 1.2 V, 27 C).
   trim's phase line; ngspice-45 does not restore the ramped sources), so it was dropped. Set for
   a whole DC sweep, the transient operating point also took every point of it (62 points in 10
   minutes).
-- Fix, in the converter's deck (rastergray/adc.py): `.options rshunt=1e10`, 10 GOhm from every
-  node to ground. The cold point at ss_cold and 10 uA then took 21 s instead of 72 s (the whole
-  deck's run, loading included), and a mismatch sample's trim needed the transient operating
-  point at most once. The shunt leaks at most 0.13 nA into a node; on the cell bench (a deck of
-  its own, without it) the same shunt moved residue_err_pct by 0.013 to 0.014 % of Iref at
-  ss_cold, tt and ff_hot (0.5525 / 0.6082 / 0.6925 % without, 0.5666 / 0.5953 / 0.6794 % with),
-  and 1 GOhm by up to 0.14 %, which is why 1 GOhm was not kept.
+- Fix, in the converter's deck (rastergray/adc.py): `.options rshunt=1e9`, 1 GOhm from every
+  node to ground. The cold point at ss_cold and 10 uA then converged by source stepping (21 s for
+  the whole deck's run instead of 72 s, loading included), and the trims of eight mismatch
+  samples at ss_cold needed no transient operating point. 10 GOhm left them failing (10 to 12
+  transient operating points in each sample's trim). The shunt leaks up to 1.3 nA into a node;
+  on the cell bench (a deck of its own, which signoff's cell row runs without it) it moved
+  residue_err_pct from 0.5525 / 0.6082 / 0.6925 % to 0.6934 / 0.5340 / 0.6400 % at ss_cold /
+  tt / ff_hot (10 GOhm: 0.5666 / 0.5953 / 0.6794 %). In the converter at tt the
+  two-way ramp's transitions with 1 GOhm and with 10 GOhm differ by at most 0.031 LSB, one stair
+  (DNL 0.070 and 0.069 LSB, INL 0.236 and 0.250 LSB; `python3 -m rastergray.sim --corner tt`).
 
 ### Start-up (bench powerup, ss_cold, extracted cell)
 

@@ -139,6 +139,16 @@ without the patch, in 199 s; the row's limit is 0.25.
 
 ## Yield estimate through the model: `make modelyield200`
 
+**Not rerun on the third revision of the bit cell.** The run below is the second revision's. On
+the third revision, `make modelyield200` now also reports the per-copy probability of a missing
+code from each code width's mean and sigma over the samples (rastergray/mc.py, R28); two runs in
+its session were stopped when the cell changed again. The longer one (commit 5c13edd, whose
+amplifiers had half the kept tail current and more compensation, which the model's DC benches
+see only through the amplifiers' offset) had finished 92 of its 200 samples: 84 with no missing
+code, 6 with one, 2 failed runs (a count read from its run folders, not a record). Listed in
+signoff/pending (bitcell-model-yield).
+
+
 The bench model runs on 200 fixed-seed mismatch samples at ss_cold (seeds 1 to 200, one process
 and one run folder a sample, rastergray/mc.py). In each sample the block benches run on that
 sample's transistors (every block of the macro carries the same draw), fill the model at the trim's

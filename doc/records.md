@@ -93,6 +93,15 @@ is `doc/ds_trim.png` (`make plots`).
 
 ## Mismatch run of 100 samples at ss_cold (R7): `make mismatch100`
 
+**Not rerun on the third revision of the bit cell.** The table and figures below are the second
+revision's (run of 2026-12-25). Two runs on the third revision were started in its session and
+stopped: the first when the cell's amplifiers were changed for settling, the second when cold
+operating points of the whole converter were found to fail every stepping (doc/failures.md, Cold
+operating points), which made a sample's trim alone take over 20 minutes. The third revision's
+transistor yield in this session is the row's own 20 samples (run AC; README). Listed in
+signoff/pending (mismatch100-third-revision).
+
+
 The ramp bench (production trim at ss, 1.2 V, 27 C, then the two-way 1/32-LSB static sweep at
 1.08 V, -20 C, each point DC continuation or a stair of a window of transient staircase) on 100
 fixed-seed mismatch samples (seeds 1 to 100 of the project's own headers; seeds 1 to 20 are the
