@@ -248,25 +248,27 @@ architecture and budgets".
      - ``make modelyield200``; row mismatch_yield (20 transistor samples); ``make mismatch100``
      - open: the third revision's table (header of ``ip/rg_bitcell.spice``) sums the device errors
        with M1 shared between M2/M1 and M3/M1: 1.3 % below the fold, 2.0 % above it, 2.7 % at
-       full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %); the model finds
-       @MODEL@ of 200 at ss_cold with a per-copy miss probability of @PMISS@; the row
-       @MYIELD@ (run AC); pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
+       full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %), three attempts
+       recorded; ``make modelyield200`` was not rerun on the kept cell (a stopped run on commit
+       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row @MYIELD@;
+       pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
        1.0 %: the doubling mirror's drains sit at different voltages hot.
      - high
      - bench ``cell`` at every corner and crossing; the ratio slip on the cell's row
      - met against the locked 1.0 %: regulated drains on M2 and M3, the D family cascoded with
-       matched drains, MX4 and MA1 at their exact widths; cell_residue @RESID@ on the extracted
-       cell (run AC), 0.50 to 0.67 % on the schematic at the four corners and four crossings
-       (bitcell_ratios); the ratio slip is caught on the cell's row (run AC). Open: the 0.3 %
-       design target; pending: bitcell-residue-target
+       matched drains, MX4 and MA1 at their exact widths; cell_residue 0.61 / 0.55 / 0.56 /
+       0.69 % at tt / ss_cold / ss_hot / ff_hot on the extracted cell, 0.47 to 0.69 % on the
+       schematic at the four corners and four crossings (bitcell_ratios); the ratio slip is caught
+       on the cell's row (signoff run on ``signoff/rg_bitcell.toml`` at commit 1cca464). Open: the
+       0.3 % design target; pending: bitcell-residue-target
    * - R25
      - MX4 (10.15 um a finger) and MISO (L = 20 um) lie outside the kit's stated range.
      - medium
      - the cell netlist and its drawn copy
      - met: MX4 is 32 fingers of 10 um, MISO 10u/10u; every MOS of ``ip/`` has L from 0.13 to
-       10 um and at most 10 um a finger (read from the netlists at commit @COMMIT@)
+       10 um and at most 10 um a finger (read from the netlists at commit 8229984)
    * - R26
      - k = 2 with the PMOS polarity cannot reach cell 1 (the conveyor passes its current with no
        gain), and the trim bench would still pass.
@@ -286,9 +288,10 @@ architecture and budgets".
      - 196 of 200 is a 2 % miss rate; an array of 128 copies needs 99.92 % of copies.
      - medium
      - ``make modelyield200`` with the per-copy miss probability
-     - held: ``make modelyield200`` reports the per-copy miss probability from each code width's
-       mean and sigma over the samples (@PMISS@, ``doc/modelyield.md``); 99.92 % stays the goal
-       beyond the row
+     - open: ``make modelyield200`` now reports the per-copy miss probability from each code
+       width's mean and sigma over the samples (``rastergray/mc.py``, ``tests/test_mc.py``), but
+       it was not run to its end on the kept cell; 99.92 % stays the goal beyond the row;
+       pending: bitcell-model-yield
    * - R29
      - The staircase was not costed, and its halving test was judged finer than one stair.
      - medium

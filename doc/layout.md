@@ -22,8 +22,8 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
   finger and a Metal1 strap over the bar. The gate's Metal2 strap starts at a pad left of the
   device.
 - **Ports.** Each port is labelled on its trunk (Metal4 pin and text), in the schematic's order.
-- **Size.** The cell is @SIZE@ (signoff's `rg_bitcell.area_um2`: @AREA@ um2, run AC below), against
-  the architecture's 10,000 um2 (signoff/pending, bitcell-area).
+- **Size.** The cell is 349.5 x 89.1 um (signoff's `rg_bitcell.area_um2`: 31,145 um2, at commit
+  1cca464), against the architecture's 10,000 um2 (signoff/pending, bitcell-area).
 
 ## Matching (the cell header's matched-ratio table)
 
@@ -42,7 +42,8 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 
 ## Rules
 
-- **KLayout.** The kit's deck, run by signoff, finds no violation (run Z). Density rules are not
+- **KLayout.** The kit's deck, run by signoff, finds no violation (signoff run on
+  signoff/rg_bitcell.toml at commit 1cca464). Density rules are not
   run on a cell, and antenna rules are not run.
 - **The project's own script.** `layout/rules.py` measures the two rules that the specification
   asks for, on the drawn cell (`make rules`). LU.b's worst distance from an N+ point outside a
@@ -60,15 +61,16 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 
 ## LVS and extraction
 
-- **LVS.** signoff's LVS (Magic and netgen) matches 45 devices and 11 ports, with the dummies
-  dropped (run Z).
-- **Extraction.** Magic extracts capacitance only: 1927 fF of wiring (`rg_bitcell.wiring_fF`, run
-  Z), with one device per finger, about 200 in all.
+- **LVS.** signoff's LVS (Magic and netgen) matches 63 devices and 11 ports, with the dummies
+  dropped (commit 1cca464).
+- **Extraction.** Magic extracts capacitance only: 2060 fF of wiring (`rg_bitcell.wiring_fF`,
+  commit 1cca464), with one device per finger, 186 in all.
 - **The converter's netlist.** `layout/merge.py` joins parallel fingers into one device with ng
   fingers, and chains of resistor segments into one resistor. Capacitors on inner nodes of a
   chain move to its ends, and so do the capacitors of each resistor segment's body, a net that
   Magic leaves floating. The converter's configuration simulates this netlist (`extracted` in
-  `signoff/rastergray.toml`). It keeps 1838 of Magic's 1927 fF; the 89 fF dropped lay between a
+  `signoff/rastergray.toml`). It keeps 1971 of Magic's 2060 fF (commit 1cca464; the second
+  revision 1838 of 1927); the 89 fF dropped lay between a
   segment's body and its own ends, or across parts of one resistor, which the merge joins
   (`tests/test_merge.py` checks the arithmetic on a small netlist).
   - Without the merge, a two-way ramp at tt did not finish in 12 minutes. The 408 three-terminal
@@ -76,5 +78,5 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 - **The cell's own row.** The cell's own configuration (`signoff/rg_bitcell.toml`) judges its row
   on Magic's netlist as it is.
 
-Run Z: the clean-clone CI run of 2026-12-25 at commit dd1ac14, which runs `signoff run` on
-`signoff/rg_bitcell.toml` and `signoff/rastergray.toml`.
+The third revision's figures name their commit (a `signoff run` on `signoff/rg_bitcell.toml`);
+the whole clean-clone CI run of the release is named in README.md.
