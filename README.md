@@ -8,8 +8,10 @@ word scales the reference so that full scale lands on 10 uA.
 
 This release has the bit cell drawn and extracted back into all six positions of the chain, the
 converter's Verilog-A model, the production trim as a tester runs it, and the datasheet
-(`doc/datasheet.md`). The other blocks are simulated from their schematics. Each unmet row stands
-in `signoff/pending` with its figure and reason.
+(`doc/datasheet.md`). Its bit cell is the third revision: regulated drains on the doubling
+mirror's copies, which hold its ratios hot, a matched-drain reference family, and three times the
+mirror's area (doc/bitcell.md). The other blocks are simulated from their schematics. Each unmet
+row stands in `signoff/pending` with its figure and reason.
 
 ## Block diagram
 
@@ -57,51 +59,47 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run AB**: the clean-clone CI run at the commit named in `doc/bench-times.md`. It runs `signoff
-  run` whole on each configuration. The bit cell is drawn and extracted in all six positions; the
-  other blocks are simulated from their schematics.
-- **sim B C**: `signoff sim signoff/rastergray.toml B --corner C -j 1`, extracted cell.
+- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run`; its time is in
+  `doc/bench-times.md` where it was generated). It runs `signoff run` whole on each configuration.
+  The bit cell is drawn and extracted in all six positions; the other blocks are simulated from
+  their schematics.
+- **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`, extracted cell, at the commit
+  named.
 - **records**: the make targets of `doc/records.md`, extracted cell.
 
 The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 85 C) and ff_hot
-(1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C (word 17 at every
-corner). "extracted" means the bit cell is the drawn one in every position of the bench; the other
-blocks are schematic. The static transfer is read by DC continuation in 1/32-LSB steps, with a
-window of transient staircase across each point that continuation cannot reach
-(`rastergray/sweep.py`); no reported point comes from gmin or source stepping. The full table,
-with the untrimmed figures, is in `doc/datasheet.md`.
+(1.32 V, 85 C). Every figure is after the production trim at 1.2 V, 27 C (word 17 at tt, ss_cold
+and ss_hot, 16 at ff_hot). "extracted" means the bit cell is the drawn one in every position of
+the bench; the other blocks are schematic. The static transfer is read by DC continuation in
+1/32-LSB steps, with a window of transient staircase across each point that continuation cannot
+reach (`rastergray/sweep.py`); no reported point comes from gmin or source stepping. The
+converter's decks carry a 1 GOhm shunt from every node to ground (`.options rshunt=1e9`), with
+which their cold operating points converge; it moves the tt ramp's transitions by at most 0.031
+LSB (doc/failures.md, Cold operating points). The full table is in `doc/datasheet.md`.
 
 | row | limit | figure | cell | run | status |
 |---|---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | 64 | extracted | run AB | met |
-| codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AB | met |
-| dnl | at most 0.8 LSB | 0.18 tt, 0.06 ss_cold, 0.11 ss_hot, 0.35 ff_hot | extracted | run AB | met |
-| mismatch_yield | 18 of 20 samples at ss_cold | 17 of 20 (samples 4, 7 and 8 miss a code), every sample complete; 85 of 100 on the transistors (make mismatch100) and 171 of 200 through the model (make modelyield200) | extracted; model | run AB; records | open (pending) |
-| settling | at most 1000 ns | 668 tt, 630 ss_cold, 854 ss_hot, 844 ff_hot (worse of the two steps) | extracted | run AB | met |
-| fs_error | within +-1 LSB at 12 points | -0.58 to +0.86 LSB | extracted | run AB | met |
-| power | at most 1.0 mW | 0.450 mW at tt | extracted | run AB | met |
-| trim_span | at least 12 % | 12.68 % worst (ss_cold) | extracted | run AB | met |
-| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AB | met |
-| loops_stability | at least 45 deg | 69.3 deg worst (ss_cold, the loop of D1) | extracted | run AB | met |
-| model_match | at most 0.25 LSB at tt | 0.0215 LSB (word 17 and word 16) | extracted, model | run AB | met |
-| model_inl (stretch) | at most 0.5 LSB | 0.23 tt, 0.18 ss_cold, 0.15 ss_hot, 0.43 ff_hot | model | run AB | met |
-| stepped_points (own) | 0 | 0 at every corner; windows of staircase 0 tt, 4 ss_cold, 4 ss_hot, 1 ff_hot | extracted | run AB | met |
-| stepped_points_samples (own) | 0 | 0 in every sample (0 to 11 windows a sample) | extracted | run AB | met |
-| powerup (own) | word after power-up equals word after a step | 22/22 tt, 22/22 ss_cold, 21/21 ss_hot, 22/22 ff_hot | extracted | run AB | met |
-| noise_estimate (own) | at most 0.1 LSB rms | 0.026 LSB rms (4.1 nA) at every corner | extracted | run AB | met |
+| codes_tt | 64 codes in order at tt | 64 | extracted | run AC | met |
+| codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AC | met |
+| dnl | at most 0.8 LSB | 0.07 tt, 0.10 ss_cold, 0.07 ss_hot, 0.16 ff_hot | extracted | run AC | met |
+| mismatch_yield | 18 of 20 samples at ss_cold | @MY@ | extracted | run AC | @MYSTATUS@ |
+| settling | at most 1000 ns | @SETTLING@ | extracted | run AC | @SETSTATUS@ |
+| fs_error | within +-1 LSB at 12 points | @FS@ | extracted | run AC | @FSSTATUS@ |
+| power | at most 1.0 mW | @POWER@ | extracted | run AC | @PWSTATUS@ |
+| trim_span | at least 12 % | @TRIM@ | extracted | run AC | @TRSTATUS@ |
+| conveyor_stability | at least 45 deg | @CONV@ | - | run AC | @CVSTATUS@ |
+| loops_stability | at least 45 deg | @LOOPS@ | schematic cell 1 (its loops), extracted otherwise | run AC | @LPSTATUS@ |
+| model_match | at most 0.25 LSB at tt | @MM@ | extracted, model | run AC | @MMSTATUS@ |
+| model_inl (stretch) | at most 0.5 LSB | @MINL@ | model | run AC | @MISTATUS@ |
+| stepped_points (own) | 0 | 0 at every corner; windows of staircase 5 tt, 6 ss_cold, 1 ss_hot, 4 ff_hot | extracted | run AC | met |
+| stepped_points_samples (own) | 0 | @SPS@ | extracted | run AC | @SPSSTATUS@ |
+| powerup (own) | word after power-up equals word after a step | @PU@ | extracted | run AC | @PUSTATUS@ |
+| noise_estimate (own) | at most 0.1 LSB rms | @NOISE@ | extracted | run AC | @NSTATUS@ |
 
-The staircase itself is checked by R1's halving test: with the hold halved, no transition of 126
-forced windows moved at tt or ss_hot (`make staircase-halving`, doc/records.md), and every
-transition it read equals the DC sweep's.
+The staircase's halving test (`make staircase-halving`, doc/records.md) is the second revision's
+record; it was not rerun on the third.
 
-The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AB): DRC clean in the
-kit's KLayout deck, LVS matched (45 devices, 11 ports), area 27,613 um2, wiring 1927 fF.
-cell_residue is 0.75 % at tt, 0.70 % at ss_cold, 0.96 % at ss_hot and 1.51 % at ff_hot,
-against 1.0 % (pending). The layout fault is caught by LVS. The doubling mirror's ratio slip
-is not caught on the cell's row, because the row already fails at ff_hot (pending); the same
-patch, aimed at codes_tt in the converter's configuration, is caught there (run AB). The circuit
-fault aimed at the model (cell 6's second reference input wired to the first one's sink) is
-caught by model_match.
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AC): @CELLCFG@
 
 ## Set-up
 

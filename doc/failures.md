@@ -131,6 +131,21 @@ zero; signoff sim step at commit c517e86).
   (signoff sim step at commit d75810d, extracted): tt 529 / 458, ss_cold 495 / 400, ss_hot 698 /
   530, ff_hot 811 / 568 ns.
 
+### A limit cycle at a fold, in two mismatch samples (run AC, not fixed)
+
+In the clean-clone CI run at commit 5ebc47e the ramp bench of mismatch samples 9 and 12 at ss_cold
+failed with no figure: inside a window of transient staircase, a stair held at the input where
+cell 6 (sample 9, 3.96 uA) or cell 5 (sample 12, 0.31 uA) sits at its fold did not settle in
+220 us of holds, because that cell's Gray output swung rail to rail within every 250 ns. The
+four corners of the same run, and the second revision's samples, settled in every window.
+- Suspected cause, not yet traced: node A at the fold carries only the fold pair's crossing
+  conductance (2 I0 / n UT, under 1 uS), since the regulated M2c no longer loads it, and the
+  comparator's pair couples its output swing back into A through CP1's gate capacitance; a cell
+  held exactly at its fold can then toggle.
+- Open (signoff/pending, stepped_points_samples and mismatch_yield): trace it in a cell bench
+  with a transient held at the fold, and damp A or the comparator's kickback without weakening
+  the fold (for example a cascode on the comparator's input pair).
+
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
 1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost
