@@ -250,7 +250,8 @@ architecture and budgets".
        with M1 shared between M2/M1 and M3/M1: 1.3 % below the fold, 2.0 % above it, 2.7 % at
        full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %), three attempts
        recorded; ``make modelyield200`` was not rerun on the kept cell (a stopped run on commit
-       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row @MYIELD@;
+       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row read at most 17
+       of 20 in run AC (sample 13 misses a code, samples 9 and 12 failed at a limit cycle);
        pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
@@ -308,7 +309,8 @@ architecture and budgets".
      - met: M2's and M3's drains held at IIN by two PMOS-pair amplifiers; M2/M1 and M3/M1 within
        0.18 % of 2 over the range at every corner but ff_hot (1.1 % at r = 0 only, where the
        amplifiers' gain falls, 0.05 % at r = 5 uA); the loops in bench ``loops`` (pm_c2, pm_c3 at
-       r = 0, Iref / 2 and Iref): @LOOPS@ (run AC); the slow-cold stack at 0 and 10 uA in the cell
+       r = 0, Iref / 2 and Iref): 53.5 to 87.5 deg over the four corners, the least at ss_cold and
+       r = Iref (run AC); the slow-cold stack at 0 and 10 uA in the cell
        header
 
 Case C1: the residue chain must settle precisely, not only cell 1

@@ -59,8 +59,10 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run`; its time is in
-  `doc/bench-times.md` where it was generated). It runs `signoff run` whole on each configuration.
+- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run`, started 2026-12-26 06:22); the
+  figures were read from its run folders while it ran, and its bench times were not tabulated
+  (`doc/bench-times.md` is run AB's, the second revision's). It runs `signoff run` whole on each
+  configuration.
   The bit cell is drawn and extracted in all six positions; the other blocks are simulated from
   their schematics.
 - **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`, extracted cell, at the commit
@@ -82,24 +84,30 @@ LSB (doc/failures.md, Cold operating points). The full table is in `doc/datashee
 | codes_tt | 64 codes in order at tt | 64 | extracted | run AC | met |
 | codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AC | met |
 | dnl | at most 0.8 LSB | 0.07 tt, 0.10 ss_cold, 0.07 ss_hot, 0.16 ff_hot | extracted | run AC | met |
-| mismatch_yield | 18 of 20 samples at ss_cold | @MY@ | extracted | run AC | @MYSTATUS@ |
-| settling | at most 1000 ns | @SETTLING@ | extracted | run AC | @SETSTATUS@ |
-| fs_error | within +-1 LSB at 12 points | @FS@ | extracted | run AC | @FSSTATUS@ |
-| power | at most 1.0 mW | @POWER@ | extracted | run AC | @PWSTATUS@ |
-| trim_span | at least 12 % | @TRIM@ | extracted | run AC | @TRSTATUS@ |
-| conveyor_stability | at least 45 deg | @CONV@ | - | run AC | @CVSTATUS@ |
-| loops_stability | at least 45 deg | @LOOPS@ | schematic cell 1 (its loops), extracted otherwise | run AC | @LPSTATUS@ |
-| model_match | at most 0.25 LSB at tt | @MM@ | extracted, model | run AC | @MMSTATUS@ |
-| model_inl (stretch) | at most 0.5 LSB | @MINL@ | model | run AC | @MISTATUS@ |
+| mismatch_yield | 18 of 20 samples at ss_cold | at most 17 of 20: of the 19 samples that had ended when this was written, 16 have no missing code, sample 13 misses one, and samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md); sample 18 was still in its windows | extracted | run AC | open (pending) |
+| settling | at most 1000 ns | 523 tt, 495 ss_cold, 689 ss_hot, 803 ff_hot (worse of the two steps) | extracted | run AC | met |
+| fs_error | within +-1 LSB at 12 points | -0.39 to +0.48 LSB | extracted | run AC | met |
+| power | at most 1.0 mW | 0.492 mW at tt | extracted | run AC | met |
+| trim_span | at least 12 % | 13.18 tt, 12.68 ss_cold, 12.94 ss_hot, 13.82 ff_hot | schematic (the DAC and mirror) | run AC | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AC | met |
+| loops_stability | at least 45 deg | 64.3 tt, 53.5 ss_cold, 64.0 ss_hot, 65.7 ff_hot (worst loop: the cell's regulated drains at r = Iref at ss_cold; the reference mirror's 69.2 to 93.1) | schematic cell 1 (its loops), schematic mirror | run AC | met |
+| model_match | at most 0.25 LSB at tt | 0.049 LSB (0.041 at word 17, 0.049 at word 16) | extracted, model | run AC | met |
+| model_inl (stretch) | at most 0.5 LSB | 0.24 tt, 0.25 ss_cold, 0.24 ss_hot, 0.32 ff_hot | model | run AC | met |
 | stepped_points (own) | 0 | 0 at every corner; windows of staircase 5 tt, 6 ss_cold, 1 ss_hot, 4 ff_hot | extracted | run AC | met |
-| stepped_points_samples (own) | 0 | @SPS@ | extracted | run AC | @SPSSTATUS@ |
-| powerup (own) | word after power-up equals word after a step | @PU@ | extracted | run AC | @PUSTATUS@ |
-| noise_estimate (own) | at most 0.1 LSB rms | @NOISE@ | extracted | run AC | @NSTATUS@ |
+| stepped_points_samples (own) | 0 | 0 in the 17 samples that gave a figure; samples 9 and 12 gave none (the limit cycle above) | extracted | run AC | open (pending) |
+| powerup (own) | word after power-up equals word after a step | 21/21 tt, 22/22 ss_cold, 21/21 ss_hot, 21/21 ff_hot | extracted | run AC | met |
+| noise_estimate (own) | at most 0.1 LSB rms | 0.026 tt, 0.026 ss_cold, 0.026 ss_hot, 0.027 ff_hot LSB rms | schematic | run AC | met |
 
 The staircase's halving test (`make staircase-halving`, doc/records.md) is the second revision's
 record; it was not rerun on the third.
 
-The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog, run AC): @CELLCFG@
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog; `signoff run` at commit
+1cca464, the cell of run AC): DRC clean in the kit's KLayout deck, LVS matched (63 devices, 11
+ports), area 31,145 um2, wiring 2060 fF. cell_residue is 0.61 % at tt, 0.55 % at ss_cold, 0.56 %
+at ss_hot and 0.69 % at ff_hot, against 1.0 % (met; the second revision read 1.51 % at ff_hot).
+The layout fault is caught by LVS and the doubling mirror's ratio slip on the cell's row; the same
+slip, aimed at codes_tt in the converter's configuration, and the model fault (cell 6's second
+reference input wired to the first one's sink, aimed at model_match) are faults of run AC.
 
 ## Set-up
 

@@ -57,12 +57,14 @@ reaches code 63, and a word at each end of the range.
 
 ## Runs
 
-- **run AB:** the clean-clone CI run named in `doc/bench-times.md` (`.ci/run`, which runs
-  `signoff run` on `signoff/rastergray.toml` and `signoff/rg_bitcell.toml`). The bit cell is drawn
-  and extracted (capacitance only) in all six positions of the chain. The other blocks are
-  simulated from their schematics, as the output says where it notes them. The static transfer
-  is read by DC continuation in 1/32-LSB steps, with a window of transient staircase across each
-  point that continuation cannot reach (`rastergray/sweep.py`).
+- **run AC:** the clean-clone CI run at commit 5ebc47e (`.ci/run`, which runs `signoff run` on
+  `signoff/rastergray.toml` and `signoff/rg_bitcell.toml`), with the third revision of the bit
+  cell. The bit cell is drawn and extracted (capacitance only) in all six positions of the chain.
+  The other blocks are simulated from their schematics, as the output says where it notes them.
+  The static transfer is read by DC continuation in 1/32-LSB steps, with a window of transient
+  staircase across each point that continuation cannot reach (`rastergray/sweep.py`). The
+  converter's decks carry a 1 GOhm shunt from every node to ground (doc/failures.md, Cold
+  operating points).
 - **sim B C:** `signoff sim signoff/rastergray.toml B --corner C -j 1` on the same tree, extracted
   cell.
 - **records:** the make targets of `doc/records.md` (`make steplow`, `make tramp`,
@@ -71,31 +73,32 @@ reaches code 63, and a word at each end of the range.
 ## Results after trim
 
 Rows of the specification and the project's own rows, each at every corner where it is judged.
-The trim word is the one that the production trim chose (17 at every corner of run AB). "ext." is
-the extracted bit cell; the other blocks are schematic. "model" is the Verilog-A model.
+The trim word is the one that the production trim chose (17 at tt, ss_cold and ss_hot, 16 at
+ff_hot in run AC). "ext." is the extracted bit cell; the other blocks are schematic. "model" is
+the Verilog-A model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | judged on | status |
 |---|---|---|---|---|---|---|---|
 | codes in order (codes_tt, codes) | 64 | 64 | 64 | 64 | 64 | ext. | met |
-| DNL | at most 0.8 LSB | 0.18 | 0.06 | 0.11 | 0.35 | ext. | met |
-| INL (endpoint; no row) | - | 0.26 | 0.17 | 0.17 | 0.42 | ext. | - |
+| DNL | at most 0.8 LSB | 0.07 | 0.10 | 0.07 | 0.16 | ext. | met |
+| INL (endpoint; no row) | - | 0.24 | 0.26 | 0.24 | 0.33 | ext. | - |
 | hysteresis (no row) | - | 0.00 | 0.00 | 0.00 | 0.00 | ext. | - |
-| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 17 of 20: samples 4, 7 and 8 each miss a code; every sample read to its end | - | - | ext. | pending |
-| mismatch yield, 100 samples at ss_cold (`make mismatch100`, doc/records.md) | (the row: 18 of 20) | - | 85 of 100 with no missing code | - | - | ext. | record |
-| mismatch yield, estimate through the model (200 samples at ss_cold, `make modelyield200`, doc/model.md) | (the row: 18 of 20) | - | 171 of 200 (85.5 %) with no missing code | - | - | model, from the extracted cell's block benches | estimate |
-| settling, from zero / from full scale | at most 1000 ns | 668 / 462 | 630 / 438 | 854 / 547 | 844 / 557 | ext. | met |
-| full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | -0.27, -0.36, +0.48, +0.42 | -0.42, -0.58, +0.33, +0.23 | (process ss: see ss_cold) | -0.05, -0.14, +0.86, +0.80 | ext. | met |
-| power at 10 uA input | at most 1.0 mW | 0.450 | - | - | - | ext. | met |
-| trim span, min(-low, high) | at least 12 % | 13.18 | 12.68 | 12.93 | 13.82 | ext. | met |
+| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | at most 17 of 20: of the 19 samples that had ended when this was written, 16 have no missing code, sample 13 misses one, and samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md); sample 18 was still in its windows | - | - | ext. | pending |
+| mismatch yield, 100 samples at ss_cold (`make mismatch100`) | (the row: 18 of 20) | - | not rerun on the third revision (the second revision's record: 85 of 100) | - | - | ext. | not run |
+| mismatch yield, estimate through the model (`make modelyield200`) | (the row: 18 of 20) | - | not rerun to its end on the kept cell (a stopped run on commit 5c13edd: 84 of its first 92) | - | - | model | not run |
+| settling, from zero / from full scale | at most 1000 ns | 523 / 459 | 495 / 399 | 689 / 531 | 803 / 567 | ext. | met |
+| full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | +0.05, +0.20, +0.33, +0.48 | -0.17, -0.02, +0.11, +0.27 | (process ss: see ss_cold) | -0.39, -0.23, +0.05, +0.23 | ext. | met |
+| power at 10 uA input | at most 1.0 mW | 0.492 | - | - | - | ext. | met |
+| trim span, min(-low, high) | at least 12 % | 13.18 | 12.68 | 12.94 | 13.82 | schematic | met |
 | conveyor loop phase margin (worst of 1 and 10 pF, 0 and 10 uA) | at least 45 deg | 62.4 | 62.2 | 68.6 | 64.8 | schematic (the conveyor) | met |
-| the reference mirror's loops, worst phase margin | at least 45 deg | 73.7 | 69.3 | 75.5 | 73.6 | ext. (cell as load) | met |
-| model against transistors (word 17 and word 16) | at most 0.25 LSB | 0.0215 | - | - | - | model, ext. | met |
-| model INL over a long two-way ramp (stretch) | at most 0.5 LSB | 0.23 | 0.18 | 0.15 | 0.43 | model | met |
-| stepped points (own) | 0 | 0 | 0 (4 windows) | 0 (4 windows) | 0 (1 window) | ext. | met |
-| stepped points in the 20 samples (own) | 0 | - | 0 in every sample (0 to 11 windows) | - | - | ext. | met |
-| power-up word equals step word (own) | equal | 22/22 | 22/22 | 21/21 | 22/22 | ext. | met |
-| noise, input-referred, 1 Hz..1 MHz (own, estimate) | at most 0.1 LSB rms | 0.0260 | 0.0263 | 0.0262 | 0.0266 | ext. | met |
-| bit cell residue error (the cell's own configuration) | at most 1.0 % | 0.75 | 0.70 | 0.96 | 1.51 | ext. (cell alone) | pending |
+| loops: the reference mirror's and cell 1's regulated drains, worst phase margin | at least 45 deg | 64.3 | 53.5 | 64.0 | 65.7 | schematic | met |
+| model against transistors (word 17 and word 16) | at most 0.25 LSB | 0.041, 0.049 | - | - | - | model, ext. | met |
+| model INL over a long two-way ramp (stretch) | at most 0.5 LSB | 0.24 | 0.25 | 0.24 | 0.32 | model | met |
+| stepped points (own) | 0 | 0 (5 windows) | 0 (6 windows) | 0 (1 window) | 0 (4 windows) | ext. | met |
+| stepped points in the 20 samples (own) | 0 | - | samples 9 and 12 gave no figure (a limit cycle inside a window); 0 in the others | - | - | ext. | pending |
+| power-up word equals step word (own) | equal | 21/21 | 22/22 | 21/21 | 21/21 | ext. | met |
+| noise, input-referred, 1 Hz..1 MHz (own, estimate) | at most 0.1 LSB rms | 0.0260 | 0.0261 | 0.0261 | 0.0273 | schematic | met |
+| bit cell residue error (the cell's own configuration, commit 1cca464) | at most 1.0 % | 0.61 | 0.55 | 0.56 | 0.69 | ext. (cell alone) | met |
 
 - **Full-scale error.** It is judged at the four extremes of supply and temperature for each
   process (tt, ss and ff), with the word trimmed at 1.2 V, 27 C for that process. The ss row lists
@@ -128,11 +131,11 @@ are not run.
 ## Plots
 
 - `doc/ds_linearity.png`: the transfer, DNL and INL against the code at each corner, both sweep
-  directions (run AB, bench ramp; `make plots`).
+  directions (run AC, bench ramp; `make plots`).
 - `doc/ds_steps.png`: the decoded word after the two steps to the centre of code 32, at each
-  corner (run AB, bench step).
+  corner (run AC, bench step).
 - `doc/ds_trim.png`: transition 63 against the trim word at tt, with the tester's window
-  (`make trimcurve`).
+  (`make trimcurve`; the second revision's run, not rerun on the third).
 - `doc/rg_bitcell_layout.png`: the bit cell's layout (`make layout-png`; `doc/layout.md`).
 
 ![linearity](ds_linearity.png)
@@ -149,20 +152,20 @@ An estimate from `.noise`, not a simulation of the conversion (devices are silen
 transient). The bench noise runs it on the whole macro at the nominal word, with the photocurrent
 at 5 uA (the MSB's fold, transition 32). It takes the voltage between cell 1's fold node A and
 the comparator's reference VAX, referred to the photocurrent and integrated over 1 Hz to 1 MHz.
-The result is 4.07 nA rms at tt (0.026 LSB rms), and 0.026 to 0.027 LSB rms at the other corners
-(run AB), against 0.1 LSB rms.
+The result is 0.026 LSB rms at tt, ss_cold and ss_hot and 0.027 LSB rms at ff_hot (run AC),
+against 0.1 LSB rms.
 
 ## Area
 
-The bit cell is 344 x 80 um, 27,613 um2 (signoff's `rg_bitcell.area_um2`, run AB), so the six
-cells take about 0.166 mm2. The other blocks are not drawn yet. The architecture's budget for a
-cell was 10,000 um2 (R7); the drawn cell is 2.8 times that. Its row-and-channel wiring plan gives the
-Metal3 track channels 26.5 um of the cell's 80 um height, and the Metal4 trunks about 17 um of its
-width (measured on the GDS; `doc/layout.md`). The area is listed in `signoff/pending`.
+The bit cell is 349.5 x 89.1 um, 31,145 um2 (signoff's `rg_bitcell.area_um2` at commit 1cca464,
+the cell of run AC), so the six cells take about 0.187 mm2. The other blocks are not drawn yet.
+The architecture's budget for a cell was 10,000 um2 (R7); the drawn cell is 3.1 times that. Its
+row-and-channel wiring plan gives the Metal3 track channels about a third of the cell's height
+(`doc/layout.md`). The area is listed in `signoff/pending`.
 
 ## Power
 
-The row power is judged on the bench power: 0.450 mW at tt, 1.2 V, 10 uA input, after trim (run AB), against 1.0 mW. The table below gives each block's supply
+The row power is judged on the bench power: 0.492 mW at tt, 1.2 V, 10 uA input, after trim (run AC), against 1.0 mW. The table below gives each block's supply
 current at full-scale input (10 uA), nominal word, from one operating point (bench power_table,
 `sim power_table C`, extracted cell). The macro's own power excludes the bench's IREF source and
 the output loads.
@@ -170,17 +173,21 @@ the output loads.
 | block | tt (uA) | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
 | rg_conveyor | 29.5 | 29.4 | 29.4 | 29.5 |
-| six rg_bitcell | 279.7 | 274.0 | 275.0 | 294.5 |
-| rg_selbias | 8.2 | 7.7 | 7.9 | 8.6 |
+| six rg_bitcell | 307.7 | 298.9 | 302.3 | 331.3 |
+| rg_selbias | 8.4 | 7.9 | 8.1 | 8.8 |
 | rg_refmirror | 27.2 | 26.9 | 26.9 | 27.4 |
 | rg_trimdac | 4.2 | 4.2 | 4.2 | 4.2 |
-| total | 348.7 | 342.3 | 343.4 | 364.3 |
-| macro power (uW) | 418 (1.2 V) | 370 (1.08 V) | 371 (1.08 V) | 481 (1.32 V) |
+| total | 376.9 | 367.3 | 370.8 | 401.3 |
+| macro power (uW) | 452 (1.2 V) | 397 (1.08 V) | 400 (1.08 V) | 530 (1.32 V) |
+
+(`signoff sim signoff/rastergray.toml power_table --corner C` at commit 5ebc47e, the circuit of
+run AC; the third revision's cells draw 4 to 6 uA more each than the second's, mostly the two
+amplifiers' 2 uA tails.)
 
 Against the internal scale k (R18): this design has k = 1. The cells' references, floors and
-residue currents, and the reference mirror's sinks, scale with k. At k = 2 the cells' share and
-the sinks would double, to about 0.75 mW at tt. That figure is scaled from this table, not
-simulated.
+residue currents, and the reference mirror's sinks, scale with k. At k = 2 nearly all of it would
+double, to about 0.85 mW at tt (the cell header's power table). That figure is scaled from this
+table, not simulated.
 
 ## Model
 
@@ -188,5 +195,7 @@ simulated.
 gains, reference, fold round-off and comparator offset), and IREF_eff against the word. The
 bench model measures each parameter from block benches at the corner, in the same run. At tt it
 compares the model with the transistors at the word that the procedure chose, and at word 16
-(`doc/model.md`): 0.0215 LSB at both words, against 0.25 LSB (run AB). The model's INL over its long two-way ramp is 0.23, 0.18, 0.15 and 0.43 LSB at tt, ss_cold, ss_hot and ff_hot.
+(`doc/model.md`): 0.041 LSB at word 17 and 0.049 LSB at word 16, against 0.25 LSB (run AC). The
+model's INL over its long two-way ramp is 0.24, 0.25, 0.24 and 0.32 LSB at tt, ss_cold, ss_hot
+and ff_hot.
 
