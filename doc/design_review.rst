@@ -250,8 +250,8 @@ architecture and budgets".
        with M1 shared between M2/M1 and M3/M1: 1.3 % below the fold, 2.0 % above it, 2.7 % at
        full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %), three attempts
        recorded; ``make modelyield200`` was not rerun on the kept cell (a stopped run on commit
-       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row read at most 17
-       of 20 in run AC (sample 13 misses a code, samples 9 and 12 failed at a limit cycle);
+       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row read 16 of 20 in
+       run AC (sample 13 misses a code; samples 9 and 12 stopped at a limit cycle, 18 unfinished);
        pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against

@@ -84,7 +84,7 @@ LSB (doc/failures.md, Cold operating points). The full table is in `doc/datashee
 | codes_tt | 64 codes in order at tt | 64 | extracted | run AC | met |
 | codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AC | met |
 | dnl | at most 0.8 LSB | 0.07 tt, 0.10 ss_cold, 0.07 ss_hot, 0.16 ff_hot | extracted | run AC | met |
-| mismatch_yield | 18 of 20 samples at ss_cold | at most 17 of 20: of the 19 samples that had ended when this was written, 16 have no missing code, sample 13 misses one, and samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md); sample 18 was still in its windows | extracted | run AC | open (pending) |
+| mismatch_yield | 18 of 20 samples at ss_cold | 16 of 20: samples 1 to 8, 10, 11, 14 to 17, 19 and 20 have no missing code, sample 13 misses one, samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md), and sample 18 gave no figure (its ramp bench was still in its windows of staircase when signoff ended it); the row reads not measured | extracted | run AC | open (pending) |
 | settling | at most 1000 ns | 523 tt, 495 ss_cold, 689 ss_hot, 803 ff_hot (worse of the two steps) | extracted | run AC | met |
 | fs_error | within +-1 LSB at 12 points | -0.39 to +0.48 LSB | extracted | run AC | met |
 | power | at most 1.0 mW | 0.492 mW at tt | extracted | run AC | met |
@@ -94,7 +94,7 @@ LSB (doc/failures.md, Cold operating points). The full table is in `doc/datashee
 | model_match | at most 0.25 LSB at tt | 0.049 LSB (0.041 at word 17, 0.049 at word 16) | extracted, model | run AC | met |
 | model_inl (stretch) | at most 0.5 LSB | 0.24 tt, 0.25 ss_cold, 0.24 ss_hot, 0.32 ff_hot | model | run AC | met |
 | stepped_points (own) | 0 | 0 at every corner; windows of staircase 5 tt, 6 ss_cold, 1 ss_hot, 4 ff_hot | extracted | run AC | met |
-| stepped_points_samples (own) | 0 | 0 in the 17 samples that gave a figure; samples 9 and 12 gave none (the limit cycle above) | extracted | run AC | open (pending) |
+| stepped_points_samples (own) | 0 | 0 in the 17 samples that gave a figure; samples 9, 12 and 18 gave none (above) | extracted | run AC | open (pending) |
 | powerup (own) | word after power-up equals word after a step | 21/21 tt, 22/22 ss_cold, 21/21 ss_hot, 21/21 ff_hot | extracted | run AC | met |
 | noise_estimate (own) | at most 0.1 LSB rms | 0.026 tt, 0.026 ss_cold, 0.026 ss_hot, 0.027 ff_hot LSB rms | schematic | run AC | met |
 

@@ -265,7 +265,8 @@ What the yield rows read on the kept cell:
 
 - **The transistors** (row mismatch_yield, 20 samples at ss_cold, run AC): samples 1 to 8, 10,
   11, 14, 16 and 19 with no missing code, sample 13 with one, and samples 9 and 12 failed (a limit
-  cycle of cell 6 or 5 held at its fold inside a window; doc/failures.md); the rest in README.
+  cycle of cell 6 or 5 held at its fold inside a window; doc/failures.md), and sample 18 gave no
+  figure (still in its windows when signoff ended its bench).
 - **The model** (`make modelyield200`, 200 samples at ss_cold): not rerun on the kept cell in its
   session (doc/model.md); a stopped run on commit 5c13edd (the amplifiers at half the kept tail
   current) had 84 of its first 92 samples with no missing code (91 %; the second revision's

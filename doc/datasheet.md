@@ -83,7 +83,7 @@ the Verilog-A model.
 | DNL | at most 0.8 LSB | 0.07 | 0.10 | 0.07 | 0.16 | ext. | met |
 | INL (endpoint; no row) | - | 0.24 | 0.26 | 0.24 | 0.33 | ext. | - |
 | hysteresis (no row) | - | 0.00 | 0.00 | 0.00 | 0.00 | ext. | - |
-| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | at most 17 of 20: of the 19 samples that had ended when this was written, 16 have no missing code, sample 13 misses one, and samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md); sample 18 was still in its windows | - | - | ext. | pending |
+| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 16 of 20: samples 1 to 8, 10, 11, 14 to 17, 19 and 20 have no missing code, sample 13 misses one, samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md), and sample 18 gave no figure (its ramp bench was still in its windows of staircase when signoff ended it); the row reads not measured | - | - | ext. | pending |
 | mismatch yield, 100 samples at ss_cold (`make mismatch100`) | (the row: 18 of 20) | - | not rerun on the third revision (the second revision's record: 85 of 100) | - | - | ext. | not run |
 | mismatch yield, estimate through the model (`make modelyield200`) | (the row: 18 of 20) | - | not rerun to its end on the kept cell (a stopped run on commit 5c13edd: 84 of its first 92) | - | - | model | not run |
 | settling, from zero / from full scale | at most 1000 ns | 523 / 459 | 495 / 399 | 689 / 531 | 803 / 567 | ext. | met |
