@@ -59,10 +59,13 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run`, started 2026-12-26 06:22); the
-  figures were read from its run folders while it ran, and its bench times were not tabulated
-  (`doc/bench-times.md` is run AB's, the second revision's). It runs `signoff run` whole on each
-  configuration.
+- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run` with an empty HOME, 2026-12-26,
+  4091 s on 8 cores, 419 thread-minutes; its bench times were not tabulated, `doc/bench-times.md`
+  is run AB's). It runs `signoff run` whole on each configuration. Verdicts: rg_bitcell SIGNOFF
+  PASS; rastergray SIGNOFF FAIL, only because stepped_points_samples, which the failed samples
+  below leave unmeasured, was not yet in `signoff/pending` at that commit (it is from commit
+  615fa76 on; every other row was met or pending, both faults caught). No clean-clone run was made
+  after that change.
   The bit cell is drawn and extracted in all six positions; the other blocks are simulated from
   their schematics.
 - **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`, extracted cell, at the commit
