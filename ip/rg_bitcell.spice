@@ -30,11 +30,11 @@
 *
 * Scale and polarity (chosen before the blocks were changed): internal scale k = 1 and the NMOS
 *   doubling mirror, so the conveyor, the reference mirror and the trim DAC stay as they are.
-*   Power against k at tt (bench power_table, this cell: 438 uW at k = 1, of which the six cells
-*   296 uA, conveyor 29, reference mirror 27, selector bias 8, DAC 4 uA; everything but the
+*   Power against k at tt (bench power_table, this cell: 452 uW at k = 1, of which the six cells
+*   308 uA, conveyor 29, reference mirror 27, selector bias 8, DAC 4 uA; everything but the
 *   selector bias and the DAC scales about with k):
 *     k                     1      2      3
-*     macro power (uW)    438    845   1260      (k = 1 measured, 2 and 3 estimated; budget 900)
+*     macro power (uW)    452    870   1300      (k = 1 measured, 2 and 3 estimated; budget 900)
 *     ratio sigmas        x1     x0.71  x0.58    (at the same tau: twice the current buys twice
 *                                                 the area; tau sigma^2 = N (2/3) Cox (gm/ID) AVT^2 / I)
 *   k = 2 fits the power budget but leaves the past-fold sum near 2.3 %, still 2.5 times the

@@ -27,10 +27,10 @@ The chain keeps the NMOS doubling mirror and the internal scale k = 1 (Iref 10 u
 so the conveyor, the reference mirror and the trim DAC are unchanged. The choice was made from
 the cell header's tables before any block changed:
 
-- **Power.** The macro draws 438 uW at tt (bench power_table at commit c4bdf55: the six cells
-  296 uA, the conveyor 29, the reference mirror 27, the selector bias 8, the DAC 4 uA). Nearly all
-  of it scales with k, so k = 2 would take about 845 uW (estimated), inside the 900 uW budget, and
-  k = 3 about 1.26 mW.
+- **Power.** The macro draws 452 uW at tt (bench power_table at commit 5ebc47e: the six cells
+  308 uA, the conveyor 29, the reference mirror 27, the selector bias 8, the DAC 4 uA). Nearly all
+  of it scales with k, so k = 2 would take about 870 uW (estimated), inside the 900 uW budget, and
+  k = 3 about 1.3 mW.
 - **Matching at k = 2.** Twice the current at the same tau buys twice the area, 0.71 of every
   ratio's sigma: the weighted root-sums of the header's table would go from 1.3 / 2.0 / 2.7 % to
   about 0.9 / 1.4 / 1.9 %, still over 0.9 % past the fold. It also needs the conveyor's output

@@ -186,7 +186,7 @@ amplifiers' 2 uA tails.)
 
 Against the internal scale k (R18): this design has k = 1. The cells' references, floors and
 residue currents, and the reference mirror's sinks, scale with k. At k = 2 nearly all of it would
-double, to about 0.85 mW at tt (the cell header's power table). That figure is scaled from this
+double, to about 0.87 mW at tt (the cell header's power table). That figure is scaled from this
 table, not simulated.
 
 ## Model
