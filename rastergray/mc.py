@@ -19,14 +19,15 @@ its sample (rastergray.linearity.transitions), so the widths are not quite Gauss
 """
 import argparse
 import json
-import math
 import os
 import re
+import statistics
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 from .deck import ALL_CORNERS, EXTRACTED, write_run
+from .linearity import LSB, NCODES
 
 FIG = re.compile(r"^(\w+) = (-?[0-9.]+)$", re.M)
 
@@ -41,24 +42,22 @@ FIGURES = {
 TRANSITIONS = "model_transitions.json"     # written by the model bench into its run folder
 
 
-def miss_probability(runs, ncodes=64):
+def miss_probability(runs):
     """runs: one dict k -> transition (A) a sample (the up sweep). Returns (sum of P_k, rows) with
-    one row (k, mean width, sigma, P_k) a code k = 1 .. ncodes - 2, widths in LSB; a sample lacking
+    one row (k, mean width, sigma, P_k) a code k = 1 .. NCODES - 2, widths in LSB; a sample lacking
     a transition fails (it cannot be read as a width)."""
-    lsb = 10e-6 / ncodes
-    widths = {k: [] for k in range(1, ncodes - 1)}
+    widths = {k: [] for k in range(1, NCODES - 1)}
     for t in runs:
         for k in widths:
             if k not in t or k + 1 not in t:
                 raise ValueError(f"a sample lacks transition {k if k not in t else k + 1}")
-            widths[k].append((t[k + 1] - t[k]) / lsb)
+            widths[k].append((t[k + 1] - t[k]) / LSB)
     if len(runs) < 2:
         raise ValueError("fewer than two samples: no sigma")
     rows = []
     for k, w in widths.items():
-        mean = sum(w) / len(w)
-        sigma = math.sqrt(sum((x - mean) ** 2 for x in w) / (len(w) - 1))
-        p = 0.5 * math.erfc(mean / (sigma * math.sqrt(2))) if sigma > 0 else float(mean <= 0)
+        mean, sigma = statistics.fmean(w), statistics.stdev(w)
+        p = statistics.NormalDist(mean, sigma).cdf(0.0) if sigma > 0 else float(mean <= 0)
         rows.append((k, mean, sigma, p))
     return sum(r[3] for r in rows), rows
 
@@ -117,7 +116,7 @@ def main(argv=None):
             if rc == 0 and os.path.exists(path):
                 with open(path) as g:
                     t = {int(k): v for k, v in json.load(g)["up"].items()}
-                if all(k in t for k in range(1, 64)):
+                if all(k in t for k in range(1, NCODES)):
                     runs.append(t)
                 else:
                     partial += 1
