@@ -85,6 +85,8 @@
 *   VDD - PV (diode) - VPC 0.31 - PVc 11 - PVn, PVm (a series pair at gate VSEL, one 20 um long
 *       device; the upper one in triode) - VSS
 *   amplifiers: VDD - PT2 153 / 70 - T2 - PA2 131 / 24, PB2 258 / 345 - G2, H2 - NA2, NB2 381 / 572
+*   hysteresis (added after this table was measured; not in it): VDD - CH1 - CHD - CH2 (switch,
+*       on while G is low) - KL, about 100 nA a cell while G is low (under 1 uW for the macro)
 *   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 20 / 24 (Q at
 *   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35 mV, strong inversion at 1 uA) and
 *   PVc (11 mV): signoff/pending, bitcell-stack-cold.
@@ -227,6 +229,14 @@ XRK K KL VSS rhigh w=0.5e-6 l=676e-6
 * without gmin stepping (a 1 uA sink there made about half the crossings need it)
 XMS2 KB K VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XRL2 KB VSS VSS rhigh w=0.5e-6 l=136e-6
+* hysteresis: CH1, a copy of D at 1/200 (1u/5u, a tenth of a D finger: about 100 nA), enters KL
+* through the switch CH2 while G is low (before the fold); KL rises, CL1 gives K less, and A must
+* pass the balance by about CH1's current over the pair's gm (millivolts at A; under the cell
+* bench's 5 nA grid at the cell's input, against the 16 nA budget) to flip back. Without it a cell held at its fold found a state with KB in the inverter's linear
+* range, from which the comparator's own kickback (CP1, and KB into KL) set off a relaxation
+* cycle (doc/failures.md, Limit cycle at a fold)
+XCH1 CHD C VDD VDD sg13_lv_pmos w=1u l=5u ng=1
+XCH2 KL G CHD VDD sg13_lv_pmos w=1u l=1u ng=1
 * output inverter: drives a kit cell input and 50 fF (G high when KB is low, past the fold)
 XI3N G KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XI3P G KB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

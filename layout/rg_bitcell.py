@@ -38,7 +38,7 @@ ROWS = [
     ("nmos", ["DUM1", "XM3a", "XM2a", "XM3b", "XM2b", "XM1a", "XM1b", "XM2d", "XM3d", "XM2e", "XM3e",
               "DUM2", "XM2c", "XM3c", "XNA2", "XNB2", "XNB3", "XNA3", "XSA", "XSB", "XSB2", "XNF", "XNFc",
               "XFX", "XFXc", "XPVm", "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
-    ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XMS2", "XI3P",
+    ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XCH2", "XCH1", "XMS2", "XI3P",
               "XPT2", "XPA2", "XPB2", "XPB3", "XPA3", "XPT3", "XCC2", "XCC3"]),
     ("pmos", ["XMA1", "XMA1c", "XX", "XMX4", "XQ", "XQc", "XMO", "XMOc"]),
 ]
@@ -50,6 +50,12 @@ RING_IN = 1.0      # from the row's outermost feature to its tie ring
 RING_W = 0.36      # tie ring: Activ and Metal1 width (one contact row)
 WELL_OVER = 0.5    # N-well beyond the N+ ring
 TRACK_PITCH, TRACK_W = 0.6, 0.24
+# The comparator's swinging nets (K and KL its first stage, KB its second, G the rail-to-rail
+# output). Their tracks lie at the far edge of each channel and their trunks outermost, each group
+# behind a supply track or trunk, away from node A, N2 and the bias lines: with G's trunk beside
+# A's and its track near N2's (2.9 and 7.8 fF), the charge of each flip of G, passed through M2c
+# into node A, held a cell at its fold in a limit cycle (doc/failures.md, Limit cycle at a fold).
+SWING = ["K", "KL", "KB", "G"]
 TRUNK_PITCH, TRUNK_W = 0.8, 0.3
 V = 0.19           # Via1..Via3 size
 SI = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
@@ -238,6 +244,10 @@ def build(out):
         for (row, xs, _, net) in sorted(top.straps, key=lambda s: s[1]):
             if row == r and net not in used:
                 used.append(net)
+        swing = [n for n in SWING if n in used]
+        if swing:
+            shield = "VSS" if "VSS" in used else "VDD"
+            used = [n for n in used if n not in swing and n != shield] + [shield] + swing
         for k, net in enumerate(used):
             tracks[(r, net)] = ch_top - 0.4 - k * TRACK_PITCH
     # Straps down to their tracks, Via2 at the end.
@@ -250,6 +260,8 @@ def build(out):
     for (r, net), yt in tracks.items():
         rows_of.setdefault(net, []).append(yt)
     trunked = [n for n in ports if n in rows_of] + sorted(n for n in rows_of if n not in ports and len(rows_of[n]) > 1)
+    outer = [n for n in SWING if n in trunked]
+    trunked = [n for n in trunked if n not in outer and n != "VSS"] + ["VSS"] + outer
     missing = [p for p in ports if p not in rows_of]
     if missing:
         sys.exit(f"rg_bitcell layout: ports with no device terminal: {missing}")

@@ -131,20 +131,44 @@ zero; signoff sim step at commit c517e86).
   (signoff sim step at commit d75810d, extracted): tt 529 / 458, ss_cold 495 / 400, ss_hot 698 /
   530, ff_hot 811 / 568 ns.
 
-### A limit cycle at a fold, in two mismatch samples (run AC, not fixed)
+### Limit cycle at a fold (mismatch samples 9 and 12 of run AC)
 
 In the clean-clone CI run at commit 5ebc47e the ramp bench of mismatch samples 9 and 12 at ss_cold
-failed with no figure: inside a window of transient staircase, a stair held at the input where
-cell 6 (sample 9, 3.96 uA) or cell 5 (sample 12, 0.31 uA) sits at its fold did not settle in
-220 us of holds, because that cell's Gray output swung rail to rail within every 250 ns. The
-four corners of the same run, and the second revision's samples, settled in every window.
-- Suspected cause, not yet traced: node A at the fold carries only the fold pair's crossing
-  conductance (2 I0 / n UT, under 1 uS), since the regulated M2c no longer loads it, and the
-  comparator's pair couples its output swing back into A through CP1's gate capacitance; a cell
-  held exactly at its fold can then toggle.
-- Open (signoff/pending, stepped_points_samples and mismatch_yield): trace it in a cell bench
-  with a transient held at the fold, and damp A or the comparator's kickback without weakening
-  the fold (for example a cascode on the comparator's input pair).
+failed with no figure: inside a window of transient staircase, a stair held where cell 6 (sample
+9, 3.964844 uA) or cell 5 (sample 12, 0.3125 uA) sits at its fold did not settle in 220 us of
+holds. The four corners of the same run, and the second revision's samples, settled in every
+window.
+
+Traced on the whole converter of each sample (extracted cell, trim word 18, ss_cold; the stair
+reproduced by a step from one grid point below and a hold of 9 to 25 us; scripts outside the
+repository):
+- **What moves.** Node A swung 11 mV (sample 12) to 33 mV (sample 9) at 3.3 MHz, the comparator's
+  K 27 mV and KB 56 mV around the output inverter's threshold, and G rail to rail; in sample 12
+  the swing grew from 3.5 to 38 mV over 22 us of hold. Held 0.5 nA to either side, each sample
+  settled. At the fold A is held only by the fold pair's crossing conductance (about 2 MOhm at
+  ss_cold), so a few fC into A is millivolts.
+- **Loop.** The extracted cell coupled G to N2 by 7.8 fF and to A by 2.9 fF (G's Metal4 trunk ran
+  beside A's, its Metal3 track near N2's). The charge of each flip of G into N2 passes through the
+  cascode M2c into A (about 8 fC, 28 mV): a delayed negative feedback around the comparator.
+  Removing G-N2 from the netlist alone ended the cycle in sample 9; removing G-A alone did not.
+  Holding VSN ideal, or adding 2 pF on VSN, also ended it (VSN couples to A through SA's gate),
+  VAX or VSP ideal did not.
+- **First fix, the drawing (kept).** layout/rg_bitcell.py now puts the comparator's swinging nets
+  (K, KL, KB, G) at the far edge of each channel behind a supply track, and their trunks
+  outermost behind the VSS trunk: G to A and G to N2 fell to 0 fF in the extraction, K to VAX
+  from 32 to 0.8 fF, K to VPC from 10.6 fF to 0. Held at the same stairs, both samples still did
+  not settle: A moved 1.2 mV and G rail to rail every 1.3 us, a relaxation of the comparator
+  itself. Its pair sat with KB in the inverter's linear range; KB's swing into KL (67 fF, inside
+  the comparator) and CP1's own gate capacitance into A kicked it across, and K's RC (RK) brought
+  it back. 2 or 4 pF on VSN no longer helped.
+- **Second fix, the comparator (kept).** A hysteresis: CH1, a 1/200 copy of D (about 100 nA at
+  2 Iref), enters KL through the switch CH2 while G is low, so the pair must pass its balance by
+  that current to flip back; a state with KB in the linear range no longer exists. The cell
+  bench shows no hysteresis at its 0.05 % grid (under 5 nA at the cell's input, against the 16 nA
+  budget) and the same residue error (0.61 / 0.55 / 0.56 / 0.69 % extracted at tt / ss_cold /
+  ss_hot / ff_hot). Two more devices in each cell change the order of the kit's mismatch draws,
+  so the row's 20 samples are new circuits from this change on: samples 9 and 12 can no longer be
+  replayed; whether every sample's windows settle is read from the next clean-clone run.
 
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
