@@ -231,8 +231,9 @@ XMS2 KB K VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XRL2 KB VSS VSS rhigh w=0.5e-6 l=136e-6
 * hysteresis: CH1, a copy of D at 1/200 (1u/5u, a tenth of a D finger: about 100 nA), enters KL
 * through the switch CH2 while G is low (before the fold); KL rises, CL1 gives K less, and A must
-* pass the balance by about CH1's current over the pair's gm (millivolts at A; under the cell
-* bench's 5 nA grid at the cell's input, against the 16 nA budget) to flip back. Without it a cell held at its fold found a state with KB in the inverter's linear
+* pass the balance by about CH1's current over the pair's gm to flip back: 3.7 / 2.8 / 4.2 / 5.7 nA
+* at the cell's input at tt / ss_cold / ss_hot / ff_hot (benches/blocks/bitcell_hysteresis.sp,
+* schematic), against the 16 nA budget. Without it a cell held at its fold found a state with KB in the inverter's linear
 * range, from which the comparator's own kickback (CP1, and KB into KL) set off a relaxation
 * cycle (doc/failures.md, Limit cycle at a fold)
 XCH1 CHD C VDD VDD sg13_lv_pmos w=1u l=5u ng=1

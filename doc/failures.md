@@ -163,9 +163,10 @@ repository):
   it back. 2 or 4 pF on VSN no longer helped.
 - **Second fix, the comparator (kept).** A hysteresis: CH1, a 1/200 copy of D (about 100 nA at
   2 Iref), enters KL through the switch CH2 while G is low, so the pair must pass its balance by
-  that current to flip back; a state with KB in the linear range no longer exists. The cell
-  bench shows no hysteresis at its 0.05 % grid (under 5 nA at the cell's input, against the 16 nA
-  budget) and the same residue error (0.61 / 0.55 / 0.56 / 0.69 % extracted at tt / ss_cold /
+  that current to flip back; a state with KB in the linear range no longer exists. In 0.2 nA
+  steps (benches/blocks/bitcell_hysteresis.sp, schematic) the hysteresis reads 3.7 / 2.8 / 4.2 /
+  5.7 nA at the cell's input at tt / ss_cold / ss_hot / ff_hot, against the 16 nA budget (the cell
+  bench's 10 nA steps read 0), and the cell keeps the same residue error (0.61 / 0.55 / 0.56 / 0.69 % extracted at tt / ss_cold /
   ss_hot / ff_hot). Two more devices in each cell change the order of the kit's mismatch draws,
   so the row's 20 samples are new circuits from this change on: samples 9 and 12 can no longer be
   replayed; whether every sample's windows settle is read from the next clean-clone run.
