@@ -84,12 +84,16 @@
 *   VDD - MX4 340 / 329 - Q;  VDD - MF 142 - MFc 291 - NFG - NFc 118 - NF1 - NF 29 - VSS
 *   VDD - PV (diode) - VPC 0.31 - PVc 11 - PVn, PVm (a series pair at gate VSEL, one 20 um long
 *       device; the upper one in triode) - VSS
-*   amplifiers: VDD - PT2 153 / 70 - T2 - PA2 131 / 24, PB2 258 / 345 - G2, H2 - NA2, NB2 381 / 572
-*   hysteresis (added after this table was measured; not in it): VDD - CH1 - CHD - CH2 (switch,
-*       on while G is low) - KL, about 100 nA a cell while G is low (under 1 uW for the macro)
+*   amplifiers (2 uA tail; benches/blocks/bitcell_stack.sp): VDD - PT2 111 / 28 - T2 - PA2 146 / 39,
+*       PB2 208 / 296 - G2, H2 - NA2 341 / 533, NB2 280 / 279 - VSS (PT3, PA3, PB3 alike)
+*   comparator (same bench): VDD - CL1 696 / -127 (K at its rail), CL2 371 / 391 - K, KL - CP1,
+*       CP2 - TL - CT 93 / 62 - VSS; hysteresis: VDD - CH1 354 (117 nA while G is low; under
+*       1 uW for the macro) - CHD - CH2 (a switch) - KL
 *   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 20 / 24 (Q at
-*   1 uA), and the floor family's L = 10 um NMOS (NF 29, FX 35 mV, strong inversion at 1 uA) and
-*   PVc (11 mV): signoff/pending, bitcell-stack-cold.
+*   1 uA), the floor family's L = 10 um NMOS (NF 29, FX 35 mV, strong inversion at 1 uA), PVc
+*   (11 mV), and at r = 10 uA the amplifiers' tails PT2, PT3 (28 mV) and PA2 (39 mV), where the
+*   amplifier drives M2c's gate high to hold N2 with M2c in triode: signoff/pending,
+*   bitcell-stack-cold.
 *
 * Nodes (rastergray.nodetable: schematic operating points at word 17, ss 1.08 V, -20 C / 85 C;
 * C = the devices' capacitance on the node + the drawn cell's wiring; tau = C / g at the
