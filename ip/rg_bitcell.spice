@@ -86,9 +86,8 @@
 *       device; the upper one in triode) - VSS
 *   amplifiers (2 uA tail; benches/blocks/bitcell_stack.sp): VDD - PT2 111 / 28 - T2 - PA2 146 / 39,
 *       PB2 208 / 296 - G2, H2 - NA2 341 / 533, NB2 280 / 279 - VSS (PT3, PA3, PB3 alike)
-*   comparator (same bench): VDD - CL1 696 / -127 (K at its rail), CL2 371 / 391 - K, KL - CP1,
-*       CP2 - TL - CT 93 / 62 - VSS; hysteresis: VDD - CH1 354 (117 nA while G is low; under
-*       1 uW for the macro) - CHD - CH2 (a switch) - KL
+*   comparator (same bench): VDD - CL1 688 / -127 (K at its rail), CL2 375 / 391 - K, KL - CP1,
+*       CP2 - TL - CT 97 / 62 - VSS
 *   Under 50 mV: M2c past the fold (regulated), MA1c below it (no output), Qc 20 / 24 (Q at
 *   1 uA), the floor family's L = 10 um NMOS (NF 29, FX 35 mV, strong inversion at 1 uA), PVc
 *   (11 mV), and at r = 10 uA the amplifiers' tails PT2, PT3 (28 mV) and PA2 (39 mV), where the
@@ -233,15 +232,6 @@ XRK K KL VSS rhigh w=0.5e-6 l=676e-6
 * without gmin stepping (a 1 uA sink there made about half the crossings need it)
 XMS2 KB K VDD VDD sg13_lv_pmos w=8u l=1u ng=1
 XRL2 KB VSS VSS rhigh w=0.5e-6 l=136e-6
-* hysteresis: CH1, a copy of D at 1/200 (1u/5u, a tenth of a D finger: about 100 nA), enters KL
-* through the switch CH2 while G is low (before the fold); KL rises, CL1 gives K less, and A must
-* pass the balance by about CH1's current over the pair's gm to flip back: 3.7 / 2.8 / 4.2 / 5.7 nA
-* at the cell's input at tt / ss_cold / ss_hot / ff_hot (benches/blocks/bitcell_hysteresis.sp,
-* schematic), against the 16 nA budget. Without it a cell held at its fold found a state with KB in the inverter's linear
-* range, from which the comparator's own kickback (CP1, and KB into KL) set off a relaxation
-* cycle (doc/failures.md, Limit cycle at a fold)
-XCH1 CHD C VDD VDD sg13_lv_pmos w=1u l=5u ng=1
-XCH2 KL G CHD VDD sg13_lv_pmos w=1u l=1u ng=1
 * output inverter: drives a kit cell input and 50 fF (G high when KB is low, past the fold)
 XI3N G KB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XI3P G KB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1

@@ -6,7 +6,9 @@ makes a whole-converter sweep about five times slower. Fingers of one model and 
 bulk and the pair of source/drain nets are the same are one device with ng fingers: w and ng add,
 and each source/drain net keeps the sum of the junction areas and perimeters drawn on it (a finger
 drawn the other way round adds its source to the merged drain); pre_layout=0 stays, so the kit's
-wrapper takes those areas as drawn. Capacitors, resistors and every
+wrapper takes those areas as drawn. The merged devices stand together, where the first finger
+stood, in an order of their own nets and sizes (canonical), not Magic's: the kit's mismatch draws
+go by instance order, so a change of wiring alone keeps each fixed-seed sample the same circuit. Capacitors, resistors and every
 other line are kept as they are, so the wiring capacitance is the extraction's, whole.
 
 The comparator's resistors are drawn as straight rhigh segments in series (68 a cell), and each
@@ -146,8 +148,9 @@ def merge(lines):
         key = (model, round(par["l"] * 1e9), g, b, frozenset((d, s)))
         if key not in groups:
             groups[key] = dict(name=name, d=d, s=s, w=0.0, ng=0, area={}, perim={}, l=par["l"])
+            if not order:
+                out.append(None)         # the merged devices' place: the first finger's
             order.append(key)
-            out.append(key)              # the merged device takes its first finger's place
         grp = groups[key]
         grp["w"] += par["w"]
         grp["ng"] += int(par.get("ng", 1))
@@ -156,17 +159,26 @@ def merge(lines):
             grp["perim"][node] = grp["perim"].get(node, 0.0) + p
     text = []
     for item in out:
-        if isinstance(item, tuple):
-            grp, (model, _, g, b, _) = groups[item], item
+        if item is not None:
+            text.append(item)
+            continue
+        for key in sorted(order, key=canonical):
+            grp, (model, _, g, b, _) = groups[key], key
             d, s = grp["d"], grp["s"]
             ad, as_ = grp["area"][d], grp["area"][s] if s != d else 0.0
             pd, ps = grp["perim"][d], grp["perim"][s] if s != d else 0.0
             text.append(f"{grp['name']} {d} {g} {s} {b} {model} ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u "
                         f"as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u w={grp['w'] * 1e6:.6g}u "
                         f"l={grp['l'] * 1e6:.6g}u ng={grp['ng']} pre_layout=0")
-        else:
-            text.append(item)
     return text, len(order)
+
+
+def canonical(key):
+    """The merged devices' order: by model, length, gate, bulk and source/drain nets, so that a
+    mismatch sample (the kit draws in instance order) stays the same circuit when only the wiring
+    or the placement of the drawing moves."""
+    model, l, g, b, sd = key
+    return (model, l, g, b, sorted(sd))
 
 
 def main(src, dst):

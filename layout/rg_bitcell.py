@@ -38,7 +38,7 @@ ROWS = [
     ("nmos", ["DUM1", "XM3a", "XM2a", "XM3b", "XM2b", "XM1a", "XM1b", "XM2d", "XM3d", "XM2e", "XM3e",
               "DUM2", "XM2c", "XM3c", "XNA2", "XNB2", "XNB3", "XNA3", "XSA", "XSB", "XSB2", "XNF", "XNFc",
               "XFX", "XFXc", "XPVm", "XPVn", "XPVc", "XCT", "XCP1", "XCP2", "XI3N", "XRK", "XRL2"]),
-    ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XCH2", "XCH1", "XMS2", "XI3P",
+    ("pmos", ["XD", "XDc", "XMF", "XMFc", "XMISO", "XPV", "XCA", "XCL1", "XCL2", "XMS2", "XI3P",
               "XPT2", "XPA2", "XPB2", "XPB3", "XPA3", "XPT3", "XCC2", "XCC3"]),
     ("pmos", ["XMA1", "XMA1c", "XX", "XMX4", "XQ", "XQc", "XMO", "XMOc"]),
 ]
@@ -55,7 +55,12 @@ TRACK_PITCH, TRACK_W = 0.6, 0.24
 # behind a supply track or trunk, away from node A, N2 and the bias lines: with G's trunk beside
 # A's and its track near N2's (2.9 and 7.8 fF), the charge of each flip of G, passed through M2c
 # into node A, held a cell at its fold in a limit cycle (doc/failures.md, Limit cycle at a fold).
-SWING = ["K", "KL", "KB", "G"]
+# Within the group, a shield of the row's supply separates KL (the mirror load's diode) from KB
+# (the second stage's output, rail to rail), in the channel and among the trunks: beside KL
+# (67 fF) KB's swing, mirrored into K, made a positive loop that held a cell at its fold in a
+# relaxation cycle of the comparator itself; two empty slots left 15 fF, and 30 fF still cycled.
+SHIELD = "|"
+SWING = ["K", "KL", SHIELD, "KB", "G"]
 TRUNK_PITCH, TRUNK_W = 0.8, 0.3
 V = 0.19           # Via1..Via3 size
 SI = {"u": 1e-6, "n": 1e-9, "m": 1e-3, "p": 1e-12}
@@ -219,7 +224,8 @@ def build(out):
     channel_rows = []                    # per row: (channel top y, row)
     for r, (kind, names) in enumerate(ROWS):
         nets = {n for name in names for n in devs[name]["nets"][:3]} | {"VSS" if kind == "nmos" else "VDD"}
-        ch_top = y + 0.8 + len(nets) * TRACK_PITCH
+        gaps = SWING.count(SHIELD) if nets & set(SWING) else 0
+        ch_top = y + 0.8 + (len(nets) + gaps) * TRACK_PITCH
         yb = ch_top + 1.0 + RING_W + RING_IN + 0.61       # row base: actives' bottom
         x, ytop = 0.0, 0.0
         for name in names:
@@ -237,19 +243,25 @@ def build(out):
                      rx1 + RING_W + WELL_OVER, ry1 + RING_W + WELL_OVER)
         channel_rows.append((ch_top, r))
         y = ry1 + RING_W + WELL_OVER + 1.0
-    # Tracks: one a net in each channel, in order of first use from the left.
+    # Tracks: one a net in each channel, in order of first use from the left; the comparator's
+    # swinging nets last, behind the row's supply, with a shield track of that supply among them.
     tracks = {}                          # (row, net) -> y
+    shields = []                         # (row, supply, y)
     for ch_top, r in channel_rows:
         used = []
         for (row, xs, _, net) in sorted(top.straps, key=lambda s: s[1]):
             if row == r and net not in used:
                 used.append(net)
-        swing = [n for n in SWING if n in used]
-        if swing:
-            shield = "VSS" if "VSS" in used else "VDD"
-            used = [n for n in used if n not in swing and n != shield] + [shield] + swing
+        swing = [n for n in SWING if n == SHIELD or n in used]
+        supply = "VSS" if "VSS" in used else "VDD"
+        if any(n != SHIELD for n in swing):
+            used = [n for n in used if n not in swing and n != supply] + [supply] + swing
         for k, net in enumerate(used):
-            tracks[(r, net)] = ch_top - 0.4 - k * TRACK_PITCH
+            y_k = ch_top - 0.4 - k * TRACK_PITCH
+            if net == SHIELD:
+                shields.append((r, supply, y_k))
+            else:
+                tracks[(r, net)] = y_k
     # Straps down to their tracks, Via2 at the end.
     for (row, xs, ytop, net) in top.straps:
         yt = tracks[(row, net)]
@@ -259,8 +271,11 @@ def build(out):
     rows_of = {}
     for (r, net), yt in tracks.items():
         rows_of.setdefault(net, []).append(yt)
+    for r, supply, y_k in shields:
+        rows_of.setdefault(supply, []).append(y_k)
     trunked = [n for n in ports if n in rows_of] + sorted(n for n in rows_of if n not in ports and len(rows_of[n]) > 1)
-    outer = [n for n in SWING if n in trunked]
+    # The swinging nets' trunks outermost, behind VSS's, with VDD's between KL's and KB's.
+    outer = [("VDD" if n == SHIELD else n) for n in SWING if n == SHIELD or n in trunked]
     trunked = [n for n in trunked if n not in outer and n != "VSS"] + ["VSS"] + outer
     missing = [p for p in ports if p not in rows_of]
     if missing:
@@ -272,6 +287,10 @@ def build(out):
         top.rect(M3, x0, yt - TRACK_W / 2, max(xs) + 0.15, yt + TRACK_W / 2)
         if net in xt:
             top.via(VIA3, xt[net], yt)
+    for r, supply, y_k in shields:           # from the supply's trunk to the end of the group's tracks
+        xs = [s[1] for s in top.straps if s[0] == r and s[3] in SWING]
+        top.rect(M3, xt[supply] - 0.15, y_k - TRACK_W / 2, max(xs) + 0.15, y_k + TRACK_W / 2)
+        top.via(VIA3, xt[supply], y_k)
     for net, x in xt.items():
         y0, y1 = min(rows_of[net]) - 0.15, max(rows_of[net]) + 0.15
         y1 = max(y1, y0 + 0.6)                    # Metal4's least area

@@ -74,3 +74,16 @@ def test_command_line_writes_and_refuses(tmp_path):
     p = subprocess.run([sys.executable, os.path.join(ROOT, "layout", "merge.py"), str(empty), str(dst)],
                        capture_output=True, text=True)
     assert p.returncode != 0
+
+
+def test_merged_devices_keep_their_order_when_the_drawing_moves():
+    # The same devices extracted in another order (a moved wire renumbers Magic's devices): the
+    # merged devices come out in one order of their own, so a mismatch draw meets the same device.
+    moved = NETLIST.replace("X0 a g", "X7 a g").replace("X2 b g", "X0 b g")
+    moved_lines = moved.splitlines(True)
+    i = next(k for k, ln in enumerate(moved_lines) if ln.startswith("X0 b g"))
+    moved_lines.insert(2, moved_lines.pop(i))      # first after the .subckt line
+    a = [ln.split()[1:] for ln in merged()[0] if "sg13_lv_nmos" in ln]
+    lines, _ = merge.merge_series(moved_lines, {"VDD", "VSS", "A", "B"})
+    b = [ln.split()[1:] for ln in merge.merge(lines)[0] if "sg13_lv_nmos" in ln]
+    assert [x[:3] for x in a] == [x[:3] for x in b] == [["a", "g", "VSS"], ["b", "g", "VSS"]]

@@ -2,8 +2,8 @@ bitcell_hysteresis: development deck of rg_bitcell, the comparator's flip both w
 * The circuit of the cell bench (benches/cell.sp): one rg_bitcell with rg_selbias, ideal 10 uA
 * reference sinks, IBS 1 uA, the output into rg_term through a 0 V meter; r + Is (Is = 1.5 uA)
 * into IIN. The input runs 6.2 -> 6.8 uA (r = 4.7 .. 5.3 uA, across the fold at r = 5 uA) and
-* back in 0.2 nA steps, each point from the last, so that the comparator's hysteresis (CH1, CH2
-* in the cell) reads to 0.2 nA; the cell bench's own 10 nA steps read it as 0.
+* back in 0.2 nA steps, each point from the last, so that the comparator's flip and any hysteresis
+* read to 0.2 nA (the cell bench's own steps are 10 nA).
 *   python3 -m rastergray.blockrun benches/blocks/bitcell_hysteresis.sp --corner ss_cold \
 *     --cells rg_bitcell,rg_selbias,rg_term --out build/<own folder>
 * Prints: flip_up_na (r where G rises on the way up, less Iref/2, nA) and hysteresis_na (that

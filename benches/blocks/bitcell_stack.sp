@@ -3,7 +3,7 @@ bitcell_stack: development deck of rg_bitcell, the stack margins of its amplifie
 * reference sinks, IBS 1 uA, the output into rg_term through a 0 V meter; r + Is (Is = 1.5 uA)
 * into IIN. Two operating points, r = 0 and r = 10 uA, each cold; at each, VDS - VDSsat (mV) of
 * the regulating amplifiers (PT, PA, PB, NA, NB of both), the comparator (CT, CP1, CP2, CL1, CL2,
-* MS2), the hysteresis pair (CH1, CH2) and the cascodes M2c, M3c, with the PMOS currents (nA);
+* MS2) and the cascodes M2c, M3c, with the PMOS currents (nA);
 * lines 'margin_mv DEVICE mV [ids_na nA]', for the cell header's stack table.
 *   python3 -m rastergray.blockrun benches/blocks/bitcell_stack.sp --corner ss_cold \
 *     --cells rg_bitcell,rg_selbias,rg_term --out build/<own folder>
@@ -26,7 +26,7 @@ foreach d xna2 xnb2 xna3 xnb3 xct xcp1 xcp2 xm2c xm3c
     let mm = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
     echo "margin_mv $d $&mm"
 end
-foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xch1 xch2 xcl1 xcl2 xms2
+foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xcl1 xcl2 xms2
     let mm = 1000*(abs(@n.xc.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xc.{$d}.nsg13_lv_pmos[vdss]))
     let ii = 1e9*abs(@n.xc.{$d}.nsg13_lv_pmos[ids])
     echo "margin_mv $d $&mm  ids_na $&ii"
@@ -38,7 +38,7 @@ foreach d xna2 xnb2 xna3 xnb3 xct xcp1 xcp2 xm2c xm3c
     let mm = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
     echo "margin_mv $d $&mm"
 end
-foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xch1 xch2 xcl1 xcl2 xms2
+foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xcl1 xcl2 xms2
     let mm = 1000*(abs(@n.xc.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xc.{$d}.nsg13_lv_pmos[vdss]))
     let ii = 1e9*abs(@n.xc.{$d}.nsg13_lv_pmos[ids])
     echo "margin_mv $d $&mm  ids_na $&ii"

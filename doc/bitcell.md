@@ -111,17 +111,15 @@ interpolated on the 10 nA sweep; schematic, commit d75810d):
 
 R19 sets 15 nA at every corner: met. The second revision read 12 to 28 nA.
 
-The comparator weighs A against VAX with an NMOS pair. Its flip is the fold's own crossing. It
-has a small hysteresis of its own: CH1, a 1/200 copy of D, enters the mirror load's diode KL
-through the switch CH2 while G is low, so that the pair must pass its balance by that current to
-flip back. Without it a cell held at its fold found a state with the second stage's output KB in
-the inverter's linear range, from which the comparator's own kickback set off a relaxation cycle
-(two mismatch samples of run AC; doc/failures.md, Limit cycle at a fold). In 0.2 nA steps
-(`benches/blocks/bitcell_hysteresis.sp`, schematic cell) the hysteresis is 3.7 / 2.8 / 4.2 /
-5.7 nA at the cell's input at tt / ss_cold / ss_hot / ff_hot, against the 16 nA budget (0.1 LSB at
-cell 1); the up-going flip lies 6.3 / 8.3 / 6.7 / 0.6 nA past the fold. The cell bench's 10 nA
-steps read `hysteresis_pct` as 0. In the drawing, the comparator's swinging nets lie at the
-channels' far edges behind a supply (doc/layout.md).
+The comparator weighs A against VAX with an NMOS pair. Its flip is the fold's own crossing, and
+it has no hysteresis: in 0.2 nA steps (`benches/blocks/bitcell_hysteresis.sp`, schematic cell)
+the up-going flip lies 2.5 / 5.4 / 2.3 / -6.2 nA from the fold at tt / ss_cold / ss_hot / ff_hot
+and the way down flips at the same point (0.0 nA). Held exactly at its flip in two mismatch
+samples of run AC, a cell went into a limit cycle through the drawn cell's coupling from the
+comparator's outputs back into N2, A and the mirror load's diode KL; the drawing now keeps those
+nets apart (doc/layout.md; doc/failures.md, Limit cycle at a fold). A hysteresis in the
+comparator was tried and removed: it made every flip a step of the DC solution that the static
+sweeps must cross by windows.
 
 ## Floors
 

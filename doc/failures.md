@@ -158,18 +158,31 @@ repository):
   outermost behind the VSS trunk: G to A and G to N2 fell to 0 fF in the extraction, K to VAX
   from 32 to 0.8 fF, K to VPC from 10.6 fF to 0. Held at the same stairs, both samples still did
   not settle: A moved 1.2 mV and G rail to rail every 1.3 us, a relaxation of the comparator
-  itself. Its pair sat with KB in the inverter's linear range; KB's swing into KL (67 fF, inside
-  the comparator) and CP1's own gate capacitance into A kicked it across, and K's RC (RK) brought
-  it back. 2 or 4 pF on VSN no longer helped.
-- **Second fix, the comparator (kept).** A hysteresis: CH1, a 1/200 copy of D (about 100 nA at
-  2 Iref), enters KL through the switch CH2 while G is low, so the pair must pass its balance by
-  that current to flip back; a state with KB in the linear range no longer exists. In 0.2 nA
-  steps (benches/blocks/bitcell_hysteresis.sp, schematic) the hysteresis reads 3.7 / 2.8 / 4.2 /
-  5.7 nA at the cell's input at tt / ss_cold / ss_hot / ff_hot, against the 16 nA budget (the cell
-  bench's 10 nA steps read 0), and the cell keeps the same residue error (0.61 / 0.55 / 0.56 / 0.69 % extracted at tt / ss_cold /
-  ss_hot / ff_hot). Two more devices in each cell change the order of the kit's mismatch draws,
-  so the row's 20 samples are new circuits from this change on: samples 9 and 12 can no longer be
-  replayed; whether every sample's windows settle is read from the next clean-clone run.
+  itself. Grouped, KB lay beside KL (67 fF, was 44): KB's swing into the mirror load's diode,
+  mirrored into K, is a positive loop around the second stage. 2 or 4 pF on VSN no longer
+  helped; removing KB-KL from the netlist alone ended it in sample 12, removing K-KL or G-KB did
+  not.
+- **Second attempt, a hysteresis (not kept).** CH1, a 1/200 copy of D (about 100 nA), into KL
+  through a switch CH2 while G is low: 2.8 to 5.7 nA of hysteresis at the cell's input over the
+  corners (benches/blocks/bitcell_hysteresis.sp), and the held stairs settled. But every flip of
+  a comparator then became a fold of the DC solution that continuation cannot follow, so each of
+  the converter's transitions needed a window of staircase (the run allows 40), and its cold
+  operating points near full scale needed source stepping (38.7 s against 25.8 s at tt); in the
+  clean-clone CI run started on it (commit c6dcdee, stopped) the tt ramp was still in its sweep
+  after 25 minutes, with repeated gmin and source stepping at its points. Two more devices in
+  each cell also change the order of the kit's mismatch draws, so the row's samples would have
+  been new circuits. Removed; the cell has no hysteresis (0.0 nA in 0.2 nA steps at the four
+  corners, the same bench).
+- **Third fix, KB shielded from KL (kept).** Two empty slots between KL and KB in the group's
+  tracks left 15 fF between them; held at the same stairs, with the draws of run AC, both samples
+  settled at 15 fF but sample 12 cycled again at 30 fF (the netlist's KB-KL set by hand), a margin
+  of two only. A shield track of the row's supply now lies between KL and KB, and VDD's trunk
+  between theirs: 2.9 fF in the extraction, a tenth of what cycled.
+- **The samples moved with the drawing.** The kit draws mismatch in instance order, and Magic
+  numbers the devices by the drawing, so each of these layout changes made the row's fixed-seed
+  samples new circuits (the stairs of samples 9 and 12 no longer sat at a flip after the second
+  change). layout/merge.py now writes the merged devices in an order of their own nets and sizes,
+  so that a change of wiring alone keeps each sample the same circuit (tests/test_merge.py).
 
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 

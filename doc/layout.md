@@ -12,23 +12,25 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 | row (bottom to top) | devices, left to right | well and ring |
 |---|---|---|
 | NMOS | dummy, M3a M2a M3b M2b M1a M1b M2d M3d M2e M3e, dummy; M2c, M3c; NA2, NB2, NB3, NA3; SA; SB, SB2; NF, NFc, FX, FXc, PVm, PVn, PVc, CT; CP1, CP2; I3N; RK (52 segments of 13 um), RL2 (16 of 8.5 um) | P+ substrate-tie ring (VSS) |
-| PMOS 1 | D, DC; MF, MFc; MISO; PV; CA; CL1, CL2; CH2, CH1; MS2; I3P; PT2, PA2, PB2, PB3, PA3, PT3; CC2, CC3 | one N-well, N+ well-tie ring (VDD) |
+| PMOS 1 | D, DC; MF, MFc; MISO; PV; CA; CL1, CL2; MS2; I3P; PT2, PA2, PB2, PB3, PA3, PT3; CC2, CC3 | one N-well, N+ well-tie ring (VDD) |
 | PMOS 2 | MA1, MA1c; X, MX4; Q, Qc, MO, MOc | one N-well, N+ well-tie ring (VDD) |
 
 - **Wiring.** Every source/drain strip, every gate bar and each resistor end goes down on a Metal2
   strap to its net's Metal3 track, in a channel under its row. A channel serves one row, so no two
   straps cross. Metal4 trunks at the left edge join a net's tracks in different channels.
 - **The comparator's swinging nets.** K, KL, KB and G take the far edge of each channel, behind a
-  supply track (VSS under the NMOS row, VDD under a PMOS row), and their trunks lie outermost,
-  behind the VSS trunk. With G's trunk beside node A's and its track near N2's (2.9 and 7.8 fF),
-  a cell held at its fold went into a limit cycle (doc/failures.md, Limit cycle at a fold); in
-  the extraction of this drawing G couples to neither, and K to VAX by 0.8 fF (was 32 fF).
+  supply track (VSS under the NMOS row, VDD under a PMOS row), in the order K, KL, a shield track
+  of the same supply, KB, G; their trunks lie outermost, behind the VSS trunk, in the order K, KL,
+  VDD, KB, G. With G's trunk beside node A's and its track near N2's (2.9 and 7.8 fF), and then
+  KB beside KL (67 fF), a cell held at its fold went into a limit cycle (doc/failures.md, Limit
+  cycle at a fold); in the extraction of this drawing G couples to neither A nor N2, K to VAX by
+  0.8 fF (was 32 fF) and KB to KL by 2.9 fF.
 - **Gates.** Each device's fingers are joined by a poly bar over the top, with a contact on each
   finger and a Metal1 strap over the bar. The gate's Metal2 strap starts at a pad left of the
   device.
 - **Ports.** Each port is labelled on its trunk (Metal4 pin and text), in the schematic's order.
-- **Size.** The cell is 349.5 x 89.7 um (signoff's `rg_bitcell.area_um2`: 31,355 um2, signoff run
-  on signoff/rg_bitcell.toml with the comparator's hysteresis, 2026-12-26), against the
+- **Size.** The cell is 349.5 x 90.3 um (signoff's `rg_bitcell.area_um2`: 31,564 um2, signoff run
+  on signoff/rg_bitcell.toml with the comparator's nets shielded, 2026-12-26), against the
   architecture's 10,000 um2 (signoff/pending, bitcell-area).
 
 ## Matching (the cell header's matched-ratio table)
@@ -67,12 +69,14 @@ and draws every wire. The picture below is made by `make layout-png` (`layout/pn
 
 ## LVS and extraction
 
-- **LVS.** signoff's LVS (Magic and netgen) matches 61 devices and 11 ports, with the dummies
-  dropped (the same run; the count is netgen's after it joins parallel devices).
-- **Extraction.** Magic extracts capacitance only: 2117 fF of wiring (`rg_bitcell.wiring_fF`,
-  the same run), with one device per finger, 188 in all.
+- **LVS.** signoff's LVS (Magic and netgen) matches 59 devices and 11 ports, with the dummies
+  dropped (the same run; the count is netgen's).
+- **Extraction.** Magic extracts capacitance only: 2157 fF of wiring (`rg_bitcell.wiring_fF`,
+  the same run), with one device per finger, 186 in all.
 - **The converter's netlist.** `layout/merge.py` joins parallel fingers into one device with ng
-  fingers, and chains of resistor segments into one resistor. Capacitors on inner nodes of a
+  fingers, and chains of resistor segments into one resistor. The merged devices stand in an
+  order of their own nets and sizes, not Magic's: the kit draws mismatch in instance order, and a
+  moved wire renumbers Magic's devices, which made every fixed-seed sample a new circuit. Capacitors on inner nodes of a
   chain move to its ends, and so do the capacitors of each resistor segment's body, a net that
   Magic leaves floating. The converter's configuration simulates this netlist (`extracted` in
   `signoff/rastergray.toml`). It keeps 1971 of Magic's 2060 fF (commit 1cca464; the second
