@@ -251,7 +251,8 @@ architecture and budgets".
        full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %), three attempts
        recorded; ``make modelyield200`` was not rerun on the kept cell (a stopped run on commit
        5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row read 16 of 20 in
-       run AC (sample 13 misses a code; samples 9 and 12 stopped at a limit cycle, 18 unfinished);
+       run AD (15 of 20 with no missing code; samples 3, 7 and 20 stopped at a cycle of a cell held
+       at its fold, 18 at a window's cold operating point, 6 unfinished);
        pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against

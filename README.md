@@ -59,13 +59,14 @@ The reasons and measurements are in `doc/bitcell.md` and `doc/refmirror.md`.
 
 Each figure names the run that made it:
 
-- **run AC**: the clean-clone CI run at commit 5ebc47e (`.ci/run` with an empty HOME, 2026-12-26,
-  4091 s on 8 cores, 419 thread-minutes; its bench times were not tabulated, `doc/bench-times.md`
-  is run AB's). It runs `signoff run` whole on each configuration. Verdicts: rg_bitcell SIGNOFF
-  PASS; rastergray SIGNOFF FAIL, only because stepped_points_samples, which the failed samples
-  below leave unmeasured, was not yet in `signoff/pending` at that commit (it is from commit
-  615fa76 on; every other row was met or pending, both faults caught). No clean-clone run was made
-  after that change.
+- **run AD**: the clean-clone CI run at commit 91530ba (`.ci/run` with an empty HOME, 2026-12-26,
+  4265 s on 8 cores; its bench times were not tabulated, `doc/bench-times.md` is run AB's). It runs
+  `signoff run` whole on each configuration. Verdicts: rastergray SIGNOFF OPEN (13 of its 15 rows
+  met, mismatch_yield and stepped_points_samples open and pending; both faults caught),
+  rg_bitcell SIGNOFF PASS; CI passed. The commits after it change docs, notes and
+  `signoff/pending`'s texts only. Run AC (commit 5ebc47e) was the one before it; the drawing of the comparator's nets and
+  the merged netlist's device order changed between them, so their mismatch samples are different
+  circuits.
   The bit cell is drawn and extracted in all six positions; the other blocks are simulated from
   their schematics.
 - **sim B C**: `signoff sim signoff/rastergray.toml B --corner C`, extracted cell, at the commit
@@ -84,33 +85,34 @@ LSB (doc/failures.md, Cold operating points). The full table is in `doc/datashee
 
 | row | limit | figure | cell | run | status |
 |---|---|---|---|---|---|
-| codes_tt | 64 codes in order at tt | 64 | extracted | run AC | met |
-| codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AC | met |
-| dnl | at most 0.8 LSB | 0.07 tt, 0.10 ss_cold, 0.07 ss_hot, 0.16 ff_hot | extracted | run AC | met |
-| mismatch_yield | 18 of 20 samples at ss_cold | 16 of 20: samples 1 to 8, 10, 11, 14 to 17, 19 and 20 have no missing code, sample 13 misses one, samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md), and sample 18 gave no figure (its ramp bench was still in its windows of staircase when signoff ended it); the row reads not measured | extracted | run AC | open (pending) |
-| settling | at most 1000 ns | 523 tt, 495 ss_cold, 689 ss_hot, 803 ff_hot (worse of the two steps) | extracted | run AC | met |
-| fs_error | within +-1 LSB at 12 points | -0.39 to +0.48 LSB | extracted | run AC | met |
-| power | at most 1.0 mW | 0.492 mW at tt | extracted | run AC | met |
-| trim_span | at least 12 % | 13.18 tt, 12.68 ss_cold, 12.94 ss_hot, 13.82 ff_hot | schematic (the DAC and mirror) | run AC | met |
-| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AC | met |
-| loops_stability | at least 45 deg | 64.3 tt, 53.5 ss_cold, 64.0 ss_hot, 65.7 ff_hot (worst loop: the cell's regulated drains at r = Iref at ss_cold; the reference mirror's 69.2 to 93.1) | schematic cell 1 (its loops), schematic mirror | run AC | met |
-| model_match | at most 0.25 LSB at tt | 0.049 LSB (0.041 at word 17, 0.049 at word 16) | extracted, model | run AC | met |
-| model_inl (stretch) | at most 0.5 LSB | 0.24 tt, 0.25 ss_cold, 0.24 ss_hot, 0.32 ff_hot | model | run AC | met |
-| stepped_points (own) | 0 | 0 at every corner; windows of staircase 5 tt, 6 ss_cold, 1 ss_hot, 4 ff_hot | extracted | run AC | met |
-| stepped_points_samples (own) | 0 | 0 in the 17 samples that gave a figure; samples 9, 12 and 18 gave none (above) | extracted | run AC | open (pending) |
-| powerup (own) | word after power-up equals word after a step | 21/21 tt, 22/22 ss_cold, 21/21 ss_hot, 21/21 ff_hot | extracted | run AC | met |
-| noise_estimate (own) | at most 0.1 LSB rms | 0.026 tt, 0.026 ss_cold, 0.026 ss_hot, 0.027 ff_hot LSB rms | schematic | run AC | met |
+| codes_tt | 64 codes in order at tt | 64 | extracted | run AD | met |
+| codes | 64 at every corner | 64 at tt, ss_cold, ss_hot and ff_hot | extracted | run AD | met |
+| dnl | at most 0.8 LSB | 0.07 tt, 0.10 ss_cold, 0.07 ss_hot, 0.16 ff_hot | extracted | run AD | met |
+| mismatch_yield | 18 of 20 samples at ss_cold | 15 of 20: samples 1, 2, 4, 5, 8 to 17 and 19 have no missing code; samples 3, 7 and 20 failed (a stair at a cell's fold did not settle: cell 1, 6 or 4 in a slow cycle, doc/failures.md, Limit cycle at a fold), sample 18 failed (a window's cold operating point: timestep too small) and sample 6 gave no figure (its bench was ended in a cold operating point's stepping); the row reads not measured | extracted | run AD | open (pending) |
+| settling | at most 1000 ns | 531 tt, 513 ss_cold, 686 ss_hot, 796 ff_hot (worse of the two steps) | extracted | run AD | met |
+| fs_error | within +-1 LSB at 12 points | -0.39 to +0.48 LSB | extracted | run AD | met |
+| power | at most 1.0 mW | 0.492 mW at tt | extracted | run AD | met |
+| trim_span | at least 12 % | 13.18 tt, 12.68 ss_cold, 12.94 ss_hot, 13.82 ff_hot | schematic (the DAC and mirror) | run AD | met |
+| conveyor_stability | at least 45 deg | 62.2 deg worst (ss_cold, 1 pF, 0 uA) | - | run AD | met |
+| loops_stability | at least 45 deg | 64.3 tt, 53.5 ss_cold, 64.0 ss_hot, 65.7 ff_hot (worst loop: the cell's regulated drains at r = Iref at ss_cold; the reference mirror's 69.2 to 93.1) | schematic cell 1 (its loops), schematic mirror | run AD | met |
+| model_match | at most 0.25 LSB at tt | 0.049 LSB | extracted, model | run AD | met |
+| model_inl (stretch) | at most 0.5 LSB | 0.24 tt, 0.25 ss_cold, 0.24 ss_hot, 0.32 ff_hot | model | run AD | met |
+| stepped_points (own) | 0 | 0 at every corner; windows of staircase 6 tt, 7 ss_cold, 2 ss_hot, 5 ff_hot | extracted | run AD | met |
+| stepped_points_samples (own) | 0 | 0 in the 15 samples that gave a figure; samples 3, 6, 7, 18 and 20 gave none (above) | extracted | run AD | open (pending) |
+| powerup (own) | word after power-up equals word after a step | 21/21 tt, 22/22 ss_cold, 21/21 ss_hot, 21/21 ff_hot | extracted | run AD | met |
+| noise_estimate (own) | at most 0.1 LSB rms | 0.026 tt, 0.026 ss_cold, 0.026 ss_hot, 0.027 ff_hot LSB rms | schematic | run AD | met |
 
 The staircase's halving test (`make staircase-halving`, doc/records.md) is the second revision's
 record; it was not rerun on the third.
 
-The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog; `signoff run` at commit
-1cca464, the cell of run AC): DRC clean in the kit's KLayout deck, LVS matched (63 devices, 11
-ports), area 31,145 um2, wiring 2060 fF. cell_residue is 0.61 % at tt, 0.55 % at ss_cold, 0.56 %
-at ss_hot and 0.69 % at ff_hot, against 1.0 % (met; the second revision read 1.51 % at ff_hot).
-The layout fault is caught by LVS and the doubling mirror's ratio slip on the cell's row; the same
-slip, aimed at codes_tt in the converter's configuration, and the model fault (cell 6's second
-reference input wired to the first one's sink, aimed at model_match) are faults of run AC.
+The bit cell's own configuration (`signoff/rg_bitcell.toml`, kind analog; `signoff run` in run
+AD, and the same at the commit before it): DRC clean in the kit's KLayout deck, LVS matched (59
+devices, 11 ports), area 31,564 um2, wiring 2157 fF. cell_residue is 0.61 % at tt, 0.55 % at
+ss_cold, 0.56 % at ss_hot and 0.69 % at ff_hot, against 1.0 % (met; the second revision read
+1.51 % at ff_hot). The layout fault is caught by LVS and the doubling mirror's ratio slip on the
+cell's row; the same slip, aimed at codes_tt in the converter's configuration, and the model
+fault (cell 6's second reference input wired to the first one's sink, aimed at model_match) are
+faults of run AD.
 
 ## Set-up
 

@@ -1,7 +1,8 @@
 # Bench times of one whole run
 
-These are the second revision's times (run AB). The third revision's clean-clone run (run AC,
-README.md) was not tabulated; its ss_cold samples ran about 15 to over 30 minutes each under load.
+These are the second revision's times (run AB). The third revision's clean-clone runs (run AC,
+and run AD in 4265 s, README.md) were not tabulated; their ss_cold samples ran about 15 to over 30
+minutes each, 8 at once.
 
 These times come from run AB: the clean-clone CI run of 2026-12-26 at commit 2be923b (`.ci/run`
 with an empty HOME, 8 cores, up to 8 runs at once). It ran `signoff run` whole on

@@ -270,10 +270,12 @@ Matching): twice the area, four times (too slow from full scale), three times (k
 
 What the yield rows read on the kept cell:
 
-- **The transistors** (row mismatch_yield, 20 samples at ss_cold, run AC): samples 1 to 8, 10,
-  11, 14, 16 and 19 with no missing code, sample 13 with one, and samples 9 and 12 failed (a limit
-  cycle of cell 6 or 5 held at its fold inside a window; doc/failures.md), and sample 18 gave no
-  figure (still in its windows when signoff ended its bench).
+- **The transistors** (row mismatch_yield, 20 samples at ss_cold, run AD): 15 with no missing
+  code (samples 1, 2, 4, 5, 8 to 17 and 19); samples 3, 7 and 20 failed at a stair held at a
+  cell's fold (a slow cycle; doc/failures.md, Limit cycle at a fold), 18 at a window's cold
+  operating point, and 6 gave no figure (ended in a cold operating point's stepping). Run AC's
+  samples (16 with no missing code, 13 with one, 9, 12 and 18 without a figure) were other
+  circuits: the device order of the merged netlist changed between the two runs.
 - **The model** (`make modelyield200`, 200 samples at ss_cold): not rerun on the kept cell in its
   session (doc/model.md); a stopped run on commit 5c13edd (the amplifiers at half the kept tail
   current) had 84 of its first 92 samples with no missing code (91 %; the second revision's

@@ -57,7 +57,7 @@ reaches code 63, and a word at each end of the range.
 
 ## Runs
 
-- **run AC:** the clean-clone CI run at commit 5ebc47e (`.ci/run`, which runs `signoff run` on
+- **run AD:** the clean-clone CI run at commit 91530ba (`.ci/run`, which runs `signoff run` on
   `signoff/rastergray.toml` and `signoff/rg_bitcell.toml`), with the third revision of the bit
   cell. The bit cell is drawn and extracted (capacitance only) in all six positions of the chain.
   The other blocks are simulated from their schematics, as the output says where it notes them.
@@ -74,7 +74,7 @@ reaches code 63, and a word at each end of the range.
 
 Rows of the specification and the project's own rows, each at every corner where it is judged.
 The trim word is the one that the production trim chose (17 at tt, ss_cold and ss_hot, 16 at
-ff_hot in run AC). "ext." is the extracted bit cell; the other blocks are schematic. "model" is
+ff_hot in run AD). "ext." is the extracted bit cell; the other blocks are schematic. "model" is
 the Verilog-A model.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | judged on | status |
@@ -83,10 +83,10 @@ the Verilog-A model.
 | DNL | at most 0.8 LSB | 0.07 | 0.10 | 0.07 | 0.16 | ext. | met |
 | INL (endpoint; no row) | - | 0.24 | 0.26 | 0.24 | 0.33 | ext. | - |
 | hysteresis (no row) | - | 0.00 | 0.00 | 0.00 | 0.00 | ext. | - |
-| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 16 of 20: samples 1 to 8, 10, 11, 14 to 17, 19 and 20 have no missing code, sample 13 misses one, samples 9 and 12 failed (a limit cycle of cell 6 or 5 held at its fold inside a window, doc/failures.md), and sample 18 gave no figure (its ramp bench was still in its windows of staircase when signoff ended it); the row reads not measured | - | - | ext. | pending |
+| mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 15 of 20: samples 1, 2, 4, 5, 8 to 17 and 19 have no missing code; 3, 7 and 20 failed at a stair held at a cell's fold (a slow cycle), 18 at a window's cold operating point, 6 gave no figure (ended in a cold operating point's stepping); not measured | - | - | ext. | pending |
 | mismatch yield, 100 samples at ss_cold (`make mismatch100`) | (the row: 18 of 20) | - | not rerun on the third revision (the second revision's record: 85 of 100) | - | - | ext. | not run |
 | mismatch yield, estimate through the model (`make modelyield200`) | (the row: 18 of 20) | - | not rerun to its end on the kept cell (a stopped run on commit 5c13edd: 84 of its first 92) | - | - | model | not run |
-| settling, from zero / from full scale | at most 1000 ns | 523 / 459 | 495 / 399 | 689 / 531 | 803 / 567 | ext. | met |
+| settling, from zero / from full scale | at most 1000 ns | 531 / 438 | 513 / 413 | 686 / 517 | 796 / 558 | ext. | met |
 | full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | +0.05, +0.20, +0.33, +0.48 | -0.17, -0.02, +0.11, +0.27 | (process ss: see ss_cold) | -0.39, -0.23, +0.05, +0.23 | ext. | met |
 | power at 10 uA input | at most 1.0 mW | 0.492 | - | - | - | ext. | met |
 | trim span, min(-low, high) | at least 12 % | 13.18 | 12.68 | 12.94 | 13.82 | schematic | met |
@@ -94,8 +94,8 @@ the Verilog-A model.
 | loops: the reference mirror's and cell 1's regulated drains, worst phase margin | at least 45 deg | 64.3 | 53.5 | 64.0 | 65.7 | schematic | met |
 | model against transistors (word 17 and word 16) | at most 0.25 LSB | 0.041, 0.049 | - | - | - | model, ext. | met |
 | model INL over a long two-way ramp (stretch) | at most 0.5 LSB | 0.24 | 0.25 | 0.24 | 0.32 | model | met |
-| stepped points (own) | 0 | 0 (5 windows) | 0 (6 windows) | 0 (1 window) | 0 (4 windows) | ext. | met |
-| stepped points in the 20 samples (own) | 0 | - | samples 9 and 12 gave no figure (a limit cycle inside a window); 0 in the others | - | - | ext. | pending |
+| stepped points (own) | 0 | 0 (6 windows) | 0 (7 windows) | 0 (2 windows) | 0 (5 windows) | ext. | met |
+| stepped points in the 20 samples (own) | 0 | - | samples 3, 6, 7, 18 and 20 gave no figure (above); 0 in the others | - | - | ext. | pending |
 | power-up word equals step word (own) | equal | 21/21 | 22/22 | 21/21 | 21/21 | ext. | met |
 | noise, input-referred, 1 Hz..1 MHz (own, estimate) | at most 0.1 LSB rms | 0.0260 | 0.0261 | 0.0261 | 0.0273 | schematic | met |
 | bit cell residue error (the cell's own configuration, commit 1cca464) | at most 1.0 % | 0.61 | 0.55 | 0.56 | 0.69 | ext. (cell alone) | met |
@@ -131,9 +131,9 @@ are not run.
 ## Plots
 
 - `doc/ds_linearity.png`: the transfer, DNL and INL against the code at each corner, both sweep
-  directions (run AC, bench ramp; `make plots`).
+  directions (run AD, bench ramp; `make plots`).
 - `doc/ds_steps.png`: the decoded word after the two steps to the centre of code 32, at each
-  corner (run AC, bench step).
+  corner (run AD, bench step).
 - `doc/ds_trim.png`: transition 63 against the trim word at tt, with the tester's window
   (`make trimcurve`; the second revision's run, not rerun on the third).
 - `doc/rg_bitcell_layout.png`: the bit cell's layout (`make layout-png`; `doc/layout.md`).
@@ -152,20 +152,20 @@ An estimate from `.noise`, not a simulation of the conversion (devices are silen
 transient). The bench noise runs it on the whole macro at the nominal word, with the photocurrent
 at 5 uA (the MSB's fold, transition 32). It takes the voltage between cell 1's fold node A and
 the comparator's reference VAX, referred to the photocurrent and integrated over 1 Hz to 1 MHz.
-The result is 0.026 LSB rms at tt, ss_cold and ss_hot and 0.027 LSB rms at ff_hot (run AC),
+The result is 0.026 LSB rms at tt, ss_cold and ss_hot and 0.027 LSB rms at ff_hot (run AD),
 against 0.1 LSB rms.
 
 ## Area
 
-The bit cell is 349.5 x 89.1 um, 31,145 um2 (signoff's `rg_bitcell.area_um2` at commit 1cca464,
-the cell of run AC), so the six cells take about 0.187 mm2. The other blocks are not drawn yet.
+The bit cell is 349.5 x 90.3 um, 31,564 um2 (signoff's `rg_bitcell.area_um2` in run AD), so the
+six cells take about 0.189 mm2. The other blocks are not drawn yet.
 The architecture's budget for a cell was 10,000 um2 (R7); the drawn cell is 3.1 times that. Its
 row-and-channel wiring plan gives the Metal3 track channels about a third of the cell's height
 (`doc/layout.md`). The area is listed in `signoff/pending`.
 
 ## Power
 
-The row power is judged on the bench power: 0.492 mW at tt, 1.2 V, 10 uA input, after trim (run AC), against 1.0 mW. The table below gives each block's supply
+The row power is judged on the bench power: 0.492 mW at tt, 1.2 V, 10 uA input, after trim (run AD), against 1.0 mW. The table below gives each block's supply
 current at full-scale input (10 uA), nominal word, from one operating point (bench power_table,
 `sim power_table C`, extracted cell). The macro's own power excludes the bench's IREF source and
 the output loads.
@@ -180,8 +180,8 @@ the output loads.
 | total | 376.9 | 367.3 | 370.8 | 401.3 |
 | macro power (uW) | 452 (1.2 V) | 397 (1.08 V) | 400 (1.08 V) | 530 (1.32 V) |
 
-(`signoff sim signoff/rastergray.toml power_table --corner C` at commit 5ebc47e, the circuit of
-run AC; the third revision's cells draw 4 to 6 uA more each than the second's, mostly the two
+(`signoff sim signoff/rastergray.toml power_table --corner C` at commit 5ebc47e, the devices of
+run AD, whose cell differs only in its wiring; the third revision's cells draw 4 to 6 uA more each than the second's, mostly the two
 amplifiers' 2 uA tails.)
 
 Against the internal scale k (R18): this design has k = 1. The cells' references, floors and
@@ -195,7 +195,7 @@ table, not simulated.
 gains, reference, fold round-off and comparator offset), and IREF_eff against the word. The
 bench model measures each parameter from block benches at the corner, in the same run. At tt it
 compares the model with the transistors at the word that the procedure chose, and at word 16
-(`doc/model.md`): 0.041 LSB at word 17 and 0.049 LSB at word 16, against 0.25 LSB (run AC). The
+(`doc/model.md`): 0.041 LSB at word 17 and 0.049 LSB at word 16, against 0.25 LSB (run AD). The
 model's INL over its long two-way ramp is 0.24, 0.25, 0.24 and 0.32 LSB at tt, ss_cold, ss_hot
 and ff_hot.
 

@@ -184,6 +184,24 @@ repository):
   change). layout/merge.py now writes the merged devices in an order of their own nets and sizes,
   so that a change of wiring alone keeps each sample the same circuit (tests/test_merge.py).
 
+- **Still open: slow cycles at a fold (run AD, the clean-clone CI run at commit 91530ba).** With
+  the shield, three of the row's 20 samples failed at a stair held at a cell's fold: sample 3
+  (cell 1, 4.916992 uA, G5 still moving 71 mV in 250 ns after 225 us), sample 7 (cell 6, 4.946289
+  uA, its KB moving 20 mV) and sample 20 (cell 4, 0.5859375 uA, the output of G2's load toggling);
+  sample 18 failed at a window's cold operating point (ngspice: timestep too small) and sample 6
+  was ended by signoff inside a cold operating point's stepping. In sample 3's ramp bench: a stair at 4.916992 uA, where cell 1
+  sits at its fold, did not settle (G5 still moved 71 mV in 250 ns after 225 us). Held there from
+  a step (word 18, extracted cell of that commit), G5 swings rail to rail every 5 us with KB in
+  the inverter's linear range, K 10 mV and A 1 mV: A ramps at a constant rate, down while G5 is
+  low and up while it is high, turning where G5 reaches a rail, so a current into A follows G5's
+  level (not its edges) through a path not yet found; the cascode's N2 and its amplifier's G2
+  move in step (tens of uV). Three recorded attempts at the limit cycle (the drawing of G, a
+  hysteresis, the KB-KL shield): the row's samples that fail stand in signoff/pending
+  (stepped_points_samples, mismatch_yield) with this analysis. Next: find the DC path from G to A
+  (the comparator's tail and the floor bias NFG, which CT shares with FX, are the first
+  suspects), or a decision stage with hysteresis whose flips the static sweep can cross without a
+  window each.
+
 ### Matching (the cell's weighted root-sum, budget 0.9 % below and past the fold)
 
 1. **Twice the second revision's mirror area at the same tau** (units 8.5u/4.25u): IIN lost

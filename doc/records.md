@@ -98,7 +98,7 @@ revision's (run of 2026-12-25). Two runs on the third revision were started in i
 stopped: the first when the cell's amplifiers were changed for settling, the second when cold
 operating points of the whole converter were found to fail every stepping (doc/failures.md, Cold
 operating points), which made a sample's trim alone take over 20 minutes. The third revision's
-transistor yield in this session is the row's own 20 samples (run AC; README). Listed in
+transistor yield in this session is the row's own 20 samples (run AD; README). Listed in
 signoff/pending (mismatch100-third-revision).
 
 
