@@ -8,8 +8,9 @@ and each source/drain net keeps the sum of the junction areas and perimeters dra
 drawn the other way round adds its source to the merged drain); pre_layout=0 stays, so the kit's
 wrapper takes those areas as drawn. The merged devices stand together, where the first finger
 stood, in an order of their own nets and sizes (canonical), not Magic's: the kit's mismatch draws
-go by instance order, so a change of wiring alone keeps each fixed-seed sample the same circuit. Capacitors, resistors and every
-other line are kept as they are, so the wiring capacitance is the extraction's, whole.
+go by instance order, so a change of wiring alone keeps each fixed-seed sample the same circuit.
+Capacitors, resistors and every other line are kept as they are, so the wiring capacitance is the
+extraction's, whole.
 
 The comparator's resistors are drawn as straight rhigh segments in series (68 a cell), and each
 segment is a three-terminal model with internal nodes. A chain of segments whose inner nodes touch

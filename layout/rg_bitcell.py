@@ -8,7 +8,8 @@ ip/rg_bitcell.spice. This script places them and draws every wire:
             inside an N+ well-tie ring (VDD);
   straps    every source/drain strip, every gate bar and each resistor end goes down on a Metal2
             strap to its net's track in the channel under its row (a channel serves one row);
-  tracks    Metal3, one a net in each channel;
+  tracks    Metal3, one a net in each channel; the comparator's swinging nets at the channel's
+            far edge, behind the row's supply, with a shield track of it among them (SWING);
   trunks    Metal4, at the cell's left edge, join a net's tracks in different channels; every
             port is labelled on its trunk.
 
