@@ -98,8 +98,11 @@ revision's (run of 2026-12-25). Two runs on the third revision were started in i
 stopped: the first when the cell's amplifiers were changed for settling, the second when cold
 operating points of the whole converter were found to fail every stepping (doc/failures.md, Cold
 operating points), which made a sample's trim alone take over 20 minutes. The third revision's
-transistor yield in this session is the row's own 20 samples (run AD; README). Listed in
-signoff/pending (mismatch100-third-revision).
+transistor yield in this session is the row's own 20 samples (run AD; README). In the session of
+2026-12-26 it was not started: the row's samples took 15 to over 30 minutes each in run AD (8 at
+once), so 100 samples would take about four to six hours on this machine's 8 cores, longer than
+the session had left after tracing the limit cycle at a fold, and three of the row's 20 samples
+still end at such a cycle. Listed in signoff/pending (mismatch100-third-revision).
 
 
 The ramp bench (production trim at ss, 1.2 V, 27 C, then the two-way 1/32-LSB static sweep at
