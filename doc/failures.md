@@ -197,9 +197,10 @@ repository):
   level (not its edges) through a path not yet found; the cascode's N2 and its amplifier's G2
   move in step (tens of uV). Excluded so far, each by a hold of 25 us at that stair with the
   extracted netlist changed: every coupling capacitor of A moved to ground (still cycles), and
-  10 pF on NFG, 10 pF on VPC, 5 pF on N2 or 2 pF on TL in every cell (still cycle). Three recorded attempts
-  at the limit cycle (the drawing of G, a hysteresis, the KB-KL shield): the row's samples that
-  fail stand in signoff/pending (stepped_points_samples, mismatch_yield) with this analysis.
+  10 pF on NFG, 10 pF on VPC, 5 pF on N2 or 2 pF on TL in every cell (still cycle). Three
+  recorded attempts at the limit cycle (the drawing of G, a hysteresis, the KB-KL shield): the
+  row's samples that fail stand in signoff/pending (stepped_points_samples, mismatch_yield) with
+  this analysis.
   Next: find the path from G's level to A (the chain's other cells and the shared bias lines are
   not yet tested at this stair), or a decision stage with hysteresis whose flips the static sweep can cross
   without a window each.
