@@ -249,10 +249,10 @@ architecture and budgets".
      - open: the third revision's table (header of ``ip/rg_bitcell.spice``) sums the device errors
        with M1 shared between M2/M1 and M3/M1: 1.3 % below the fold, 2.0 % above it, 2.7 % at
        full scale (the second revision by the same sums: 2.0, 3.1, 4.4 %), three attempts
-       recorded; ``make modelyield200`` was not rerun on the kept cell (a stopped run on commit
-       5c13edd read 84 of its first 92 samples with no missing code, 91 %); the row read 16 of 20 in
-       run AD (15 of 20 with no missing code; samples 3, 7 and 20 stopped at a cycle of a cell held
-       at its fold, 18 at a window's cold operating point, 6 unfinished);
+       recorded; ``make modelyield200`` on the kept cell reads 188 of 200 with no missing code
+       (94 %, 2026-12-26, commit 91530ba; doc/model.md); the row read 15 of 20 with no missing
+       code in run AD (samples 3, 7 and 20 stopped at a cycle of a cell held at its fold, 18 at a
+       window's cold operating point, 6 unfinished);
        pending: mismatch_yield, bitcell-matching-budget, bitcell-model-yield
    * - R24
      - The cell's residue error is 1.51 % at ff_hot (1.23 to 1.53 % at the crossings) against
@@ -290,9 +290,10 @@ architecture and budgets".
      - 196 of 200 is a 2 % miss rate; an array of 128 copies needs 99.92 % of copies.
      - medium
      - ``make modelyield200`` with the per-copy miss probability
-     - open: ``make modelyield200`` now reports the per-copy miss probability from each code
-       width's mean and sigma over the samples (``rastergray/mc.py``, ``tests/test_mc.py``), but
-       it was not run to its end on the kept cell; 99.92 % stays the goal beyond the row;
+     - open: ``make modelyield200`` reports the per-copy miss probability from each code width's
+       mean and sigma over the samples (``rastergray/mc.py``, ``tests/test_mc.py``): 0.060 on the
+       kept cell (2026-12-26, commit 91530ba), almost all at codes 31 and 32, so a copy yields
+       94 % against the 99.92 % an array of 128 needs;
        pending: bitcell-model-yield
    * - R29
      - The staircase was not costed, and its halving test was judged finer than one stair.

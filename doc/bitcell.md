@@ -276,10 +276,9 @@ What the yield rows read on the kept cell:
   operating point, and 6 gave no figure (ended in a cold operating point's stepping). Run AC's
   samples (16 with no missing code, 13 with one, 9, 12 and 18 without a figure) were other
   circuits: the device order of the merged netlist changed between the two runs.
-- **The model** (`make modelyield200`, 200 samples at ss_cold): not rerun on the kept cell in its
-  session (doc/model.md); a stopped run on commit 5c13edd (the amplifiers at half the kept tail
-  current) had 84 of its first 92 samples with no missing code (91 %; the second revision's
-  record 85.5 %).
+- **The model** (`make modelyield200`, 200 samples at ss_cold, 2026-12-26, commit 91530ba):
+  188 of 200 with no missing code (94 %; the second revision 85.5 %), 10 with one, 2 failed runs;
+  per-copy probability of a missing code 0.060, almost all at codes 31 and 32 (doc/model.md).
 - **The transistors on 100 samples** (`make mismatch100`): not rerun on the third revision in its
   session (doc/records.md); doc/mismatch100.md is the second revision's.
 

@@ -85,7 +85,7 @@ the Verilog-A model.
 | hysteresis (no row) | - | 0.00 | 0.00 | 0.00 | 0.00 | ext. | - |
 | mismatch yield (20 samples at ss_cold) | at least 18 of 20 | - | 15 of 20: samples 1, 2, 4, 5, 8 to 17 and 19 have no missing code; 3, 7 and 20 failed at a stair held at a cell's fold (a slow cycle), 18 at a window's cold operating point, 6 gave no figure (ended in a cold operating point's stepping); not measured | - | - | ext. | pending |
 | mismatch yield, 100 samples at ss_cold (`make mismatch100`) | (the row: 18 of 20) | - | not rerun on the third revision (the second revision's record: 85 of 100) | - | - | ext. | not run |
-| mismatch yield, estimate through the model (`make modelyield200`) | (the row: 18 of 20) | - | not rerun to its end on the kept cell (a stopped run on commit 5c13edd: 84 of its first 92) | - | - | model | not run |
+| mismatch yield, estimate through the model (`make modelyield200`) | (the row: 18 of 20) | - | 188 of 200 (94 %); per-copy probability of a missing code 0.060 (2026-12-26, commit 91530ba) | - | - | model | pending (196 of 200) |
 | settling, from zero / from full scale | at most 1000 ns | 531 / 438 | 513 / 413 | 686 / 517 | 796 / 558 | ext. | met |
 | full-scale error, at (-20 C, 1.08 V) (-20 C, 1.32 V) (85 C, 1.08 V) (85 C, 1.32 V) | within +-1 LSB | +0.05, +0.20, +0.33, +0.48 | -0.17, -0.02, +0.11, +0.27 | (process ss: see ss_cold) | -0.39, -0.23, +0.05, +0.23 | ext. | met |
 | power at 10 uA input | at most 1.0 mW | 0.492 | - | - | - | ext. | met |

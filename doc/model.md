@@ -139,15 +139,27 @@ without the patch, in 199 s; the row's limit is 0.25.
 
 ## Yield estimate through the model: `make modelyield200`
 
-**Not rerun on the third revision of the bit cell.** The run below is the second revision's. On
-the third revision, `make modelyield200` now also reports the per-copy probability of a missing
-code from each code width's mean and sigma over the samples (rastergray/mc.py, R28); two runs in
-its session were stopped when the cell changed again. The longer one (commit 5c13edd, whose
-amplifiers had half the kept tail current and more compensation, which the model's DC benches
-see only through the amplifiers' offset) had finished 92 of its 200 samples: 84 with no missing
-code, 6 with one, 2 failed runs (a count read from its run folders, not a record). Listed in
-signoff/pending (bitcell-model-yield).
+**Third revision** (the circuit of run AD). Run: `JOBS=6 make modelyield200`, 2026-12-26, commit
+91530ba, extracted bit cell, about 70 minutes (6 at once, the first 10 minutes beside run AD's
+last benches); the table is doc/modelyield.md.
 
+| figure | result |
+|---|---|
+| samples with no missing code | **188 of 200 (94 %)**, against at least 196 (R23) |
+| samples with a missing code | 10 |
+| runs that failed | 2 (seeds 21 and 48: the model's ramp did not cross a transition one way, so no DNL; counted as failed, not as passes) |
+| per-copy probability of a missing code (R28) | **0.060**, over the 198 completed runs; almost all of it at codes 31 and 32 (mean width 0.92 and 0.94 LSB, sigma 0.49 LSB each: P 0.031 and 0.028), then 0.0001 each at codes 15, 16, 47 and 48 |
+| model DNL, worse direction | median 0.38 LSB; 28 of 198 above 0.8 LSB |
+| model INL (endpoint) | median 0.61 LSB |
+| trim word chosen | 13 to 20 (66 samples at 17) |
+
+Reading: the third revision's matched ratios (1.3 / 2.0 / 2.7 % below the fold, above it and at
+full scale, against 0.9 %) leave the MSB's pair of codes, 31 and 32, with a width sigma of 0.49
+LSB; a copy misses a code about 6 times in 100, so a 128-channel chip still does not yield, and
+the row's 18 of 20 holds about 88 times in 100 at this rate (binomial). The second revision read
+171 of 200 (85.5 %). Listed in signoff/pending (bitcell-model-yield, bitcell-matching-budget).
+
+**Second revision** (for comparison):
 
 The bench model runs on 200 fixed-seed mismatch samples at ss_cold (seeds 1 to 200, one process
 and one run folder a sample, rastergray/mc.py). In each sample the block benches run on that
