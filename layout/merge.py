@@ -6,11 +6,11 @@ makes a whole-converter sweep about five times slower. Fingers of one model and 
 bulk and the pair of source/drain nets are the same are one device with ng fingers: w and ng add,
 and each source/drain net keeps the sum of the junction areas and perimeters drawn on it (a finger
 drawn the other way round adds its source to the merged drain); pre_layout=0 stays, so the kit's
-wrapper takes those areas as drawn. The merged devices stand together, where the first finger
-stood, in an order of their own nets and sizes (canonical), not Magic's: the kit's mismatch draws
-go by instance order, so a change of wiring alone keeps each fixed-seed sample the same circuit.
-Capacitors, resistors and every other line are kept as they are, so the wiring capacitance is the
-extraction's, whole.
+wrapper takes those areas as drawn. The merged devices, and after them the resistors, stand
+together where the first device stood, in an order of their own nets and sizes (canonical), not
+Magic's: the kit's mismatch draws go by instance order, so a change of wiring alone keeps each
+fixed-seed sample the same circuit. Capacitors and every other line are kept as they are, so the
+wiring capacitance is the extraction's, whole.
 
 The comparator's resistors are drawn as straight rhigh segments in series (68 a cell), and each
 segment is a three-terminal model with internal nodes. A chain of segments whose inner nodes touch
@@ -138,9 +138,15 @@ def fold_floating(lines, touches, ports, res, place):
 
 
 def merge(lines):
-    out, groups, order = [], {}, []
+    out, groups, order, resistors = [], {}, [], []
     for line in lines:
         m = MOS.match(line.strip())
+        r = None if m else RES.match(line.strip())
+        if (m or r) and not (order or resistors):
+            out.append(None)             # the devices' place: the first device's
+        if r:
+            resistors.append(r)
+            continue
         if not m:
             out.append(line.rstrip("\n"))
             continue
@@ -149,8 +155,6 @@ def merge(lines):
         key = (model, round(par["l"] * 1e9), g, b, frozenset((d, s)))
         if key not in groups:
             groups[key] = dict(name=name, d=d, s=s, w=0.0, ng=0, area={}, perim={}, l=par["l"])
-            if not order:
-                out.append(None)         # the merged devices' place: the first finger's
             order.append(key)
         grp = groups[key]
         grp["w"] += par["w"]
@@ -171,13 +175,16 @@ def merge(lines):
             text.append(f"{grp['name']} {d} {g} {s} {b} {model} ad={ad * 1e12:.6g}p pd={pd * 1e6:.6g}u "
                         f"as={as_ * 1e12:.6g}p ps={ps * 1e6:.6g}u w={grp['w'] * 1e6:.6g}u "
                         f"l={grp['l'] * 1e6:.6g}u ng={grp['ng']} pre_layout=0")
+        by_nets = sorted(resistors, key=lambda r: (r.group(5), sorted(r.group(2, 3)), r.group(6)))
+        text += [r.group(0) for r in by_nets]
     return text, len(order)
 
 
 def canonical(key):
-    """The merged devices' order: by model, length, gate, bulk and source/drain nets, so that a
-    mismatch sample (the kit draws in instance order) stays the same circuit when only the wiring
-    or the placement of the drawing moves."""
+    """The merged MOS devices' order: by model, length, gate, bulk and source/drain nets (the
+    resistors follow them, by model, nets and size), so that a mismatch sample (the kit draws in
+    instance order) stays the same circuit when only the wiring or the placement of the drawing
+    moves."""
     model, l, g, b, sd = key
     return (model, l, g, b, sorted(sd))
 

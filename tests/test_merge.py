@@ -81,9 +81,15 @@ def test_merged_devices_keep_their_order_when_the_drawing_moves():
     # merged devices come out in one order of their own, so a mismatch draw meets the same device.
     moved = NETLIST.replace("X0 a g", "X7 a g").replace("X2 b g", "X0 b g")
     moved_lines = moved.splitlines(True)
-    i = next(k for k, ln in enumerate(moved_lines) if ln.startswith("X0 b g"))
-    moved_lines.insert(2, moved_lines.pop(i))      # first after the .subckt line
-    a = [ln.split()[1:] for ln in merged()[0] if "sg13_lv_nmos" in ln]
+    for first in ("X0 b g", "X5 n2 B"):            # each in turn first after the .subckt line,
+        i = next(k for k, ln in enumerate(moved_lines) if ln.startswith(first))
+        moved_lines.insert(2, moved_lines.pop(i))  # so a resistor segment comes before every MOS
+    devices = ("sg13_lv_nmos", "rhigh")
+
+    def terminals(text):    # a device's terminals, its two ends in either order
+        t = [ln.split() for ln in text if any(d in ln for d in devices)]
+        return [(frozenset((x[1], x[3] if "nmos" in x[5] else x[2])), x[2] if "nmos" in x[5] else x[3])
+                for x in t]
     lines, _ = merge.merge_series(moved_lines, {"VDD", "VSS", "A", "B"})
-    b = [ln.split()[1:] for ln in merge.merge(lines)[0] if "sg13_lv_nmos" in ln]
-    assert [x[:3] for x in a] == [x[:3] for x in b] == [["a", "g", "VSS"], ["b", "g", "VSS"]]
+    assert terminals(merged()[0]) == terminals(merge.merge(lines)[0]) == [
+        ({"a", "VSS"}, "g"), ({"b", "VSS"}, "g"), ({"A", "B"}, "VSS")]

@@ -20,28 +20,19 @@ VM OUT T 0
 XT VDD 0 T rg_term
 .options method=gear reltol=1e-4
 .control
+foreach iin 1.5u 11.5u
+alter IIN dc=$iin
 op
-echo "r = 0"
+echo "r + Is = $iin"
 foreach d xna2 xnb2 xna3 xnb3 xct xcp1 xcp2 xm2c xm3c
-    let mm = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
-    echo "margin_mv $d $&mm"
+let mm = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
+echo "margin_mv $d $&mm"
 end
 foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xcl1 xcl2 xms2
-    let mm = 1000*(abs(@n.xc.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xc.{$d}.nsg13_lv_pmos[vdss]))
-    let ii = 1e9*abs(@n.xc.{$d}.nsg13_lv_pmos[ids])
-    echo "margin_mv $d $&mm  ids_na $&ii"
+let mm = 1000*(abs(@n.xc.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xc.{$d}.nsg13_lv_pmos[vdss]))
+let ii = 1e9*abs(@n.xc.{$d}.nsg13_lv_pmos[ids])
+echo "margin_mv $d $&mm  ids_na $&ii"
 end
-alter IIN dc=11.5u
-op
-echo "r = 10u"
-foreach d xna2 xnb2 xna3 xnb3 xct xcp1 xcp2 xm2c xm3c
-    let mm = 1000*(@n.xc.{$d}.nsg13_lv_nmos[vds] - @n.xc.{$d}.nsg13_lv_nmos[vdss])
-    echo "margin_mv $d $&mm"
-end
-foreach d xpt2 xpa2 xpb2 xpt3 xpa3 xpb3 xcl1 xcl2 xms2
-    let mm = 1000*(abs(@n.xc.{$d}.nsg13_lv_pmos[vds]) - abs(@n.xc.{$d}.nsg13_lv_pmos[vdss]))
-    let ii = 1e9*abs(@n.xc.{$d}.nsg13_lv_pmos[ids])
-    echo "margin_mv $d $&mm  ids_na $&ii"
 end
 .endc
 .end
