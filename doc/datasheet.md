@@ -39,11 +39,12 @@ The word is chosen once per part, at 1.2 V and 27 C, and then held over supply a
    I_HI = 63.35 LSB (9.789 and 9.898 uA, 1 LSB = 10 uA / 64). It approaches each from below and
    reads the output word at each.
 2. Transition 63 rises with the word: by 0.64 to 0.67 LSB a word near the target at tt
-   (`make trimcurve`; 0.58 LSB from the DAC's unit alone). A bisection over the 32 words finds
-   the last word that still reads 63 at I_HI. That takes at most six words, so at most twelve
-   forced currents and twelve reads. Each forced current is read at the end of a static sweep
-   that approaches it from 0.25 LSB below I_LO (`Converter.read_codes`). At run AB it visited 5
-   words (10 forced currents) at every corner.
+   (`make trimcurve` on the second revision of the bit cell, not rerun on the third; 0.58 LSB
+   from the DAC's unit alone). A bisection over the 32 words finds the last word that still
+   reads 63 at I_HI. That takes at most six words, so at most twelve forced currents and twelve
+   reads. Each forced current is read at the end of a static sweep that approaches it from
+   0.25 LSB below I_LO (`Converter.read_codes`). At run AB it visited 5 words (10 forced
+   currents) at every corner.
 3. That word is the answer if it reads below 63 at I_LO: transition 63 then lies within 0.35 LSB
    of 63 LSB.
 4. The trim fails, and the part is rejected, in these cases:
@@ -116,17 +117,12 @@ the Verilog-A model.
 
 ## Untrimmed figures (word 16, nominal)
 
-At tt, 1.2 V, 27 C, with the trim word left at 16 (the transistors' two-way ramp that the bench
-model runs at word 16, run AB; `make plots` prints it):
-
-| figure | up sweep | down sweep |
-|---|---|---|
-| full-scale error, T63 - 63 LSB | -0.61 LSB | -0.61 LSB |
-| DNL | 0.19 LSB | 0.19 LSB |
-
-The trim moves T63 by 0.64 to 0.67 LSB a word near the target (`make trimcurve`), so word 17
-brings it to +0.06 LSB (T63 63.06 LSB at 1.2 V, 27 C). The untrimmed figures at the other corners
-are not run.
+No untrimmed figure of the shipped (third) revision of the bit cell is on record. The figures
+come from the transistors' two-way ramp that the bench model runs at word 16 at tt, 1.2 V, 27 C
+(`make plots` prints its DNL and T63 - 63 LSB from a run folder). Run AD ran that ramp on this
+cell, but its run folder is not kept; of it only the model's match at word 16 is recorded
+(0.049 LSB, section Model). The second revision's untrimmed figures (run AB) do not hold for this
+cell. The untrimmed figures at the other corners are not run.
 
 ## Plots
 

@@ -83,6 +83,10 @@ Run: `make steplow`, 2026-12-25, on the extracted bit cell.
 
 ## Transition 63 against the trim word: `make trimcurve`
 
+**The second revision's run.** It ran on 2026-12-25 (recorded at commit dd1ac14) on the second
+revision of the bit cell and was not rerun on the third, the shipped one: its figures do not hold
+for the shipped cell.
+
 T63 at each of the 32 words at tt, 1.2 V, 27 C, on the extracted cell, read by static sweeps. It
 runs from 51.95 LSB at word 0 to 72.22 LSB at word 31, and reads 62.42 LSB at word 16 and 63.06
 LSB at word 17. The step is 0.64 to 0.67 LSB near the target (62.42 - 61.75 at word 15,
