@@ -66,6 +66,11 @@ reaches code 63, and a word at each end of the range.
   staircase across each point that continuation cannot reach (`rastergray/sweep.py`). The
   converter's decks carry a 1 GOhm shunt from every node to ground (doc/failures.md, Cold
   operating points).
+- **run AE:** the clean-clone CI run at commit 1568140 (2026-12-27, `.ci/run`, 4409 s), on the
+  same circuit as run AD: the commits between them change documents, docstrings, a block bench
+  and the merge's device order. The worst-case figure of each met row equals run AD's. Only the untrimmed
+  figures are taken from it; in it the ramp of 6 of the 20 samples gave no figure (samples 1, 3,
+  6, 7, 18 and 20; sample 1 by time-out).
 - **sim B C:** `signoff sim signoff/rastergray.toml B --corner C -j 1` on the same tree, extracted
   cell.
 - **records:** the make targets of `doc/records.md` (`make steplow`, `make tramp`,
@@ -117,12 +122,18 @@ the Verilog-A model.
 
 ## Untrimmed figures (word 16, nominal)
 
-No untrimmed figure of the shipped (third) revision of the bit cell is on record. The figures
-come from the transistors' two-way ramp that the bench model runs at word 16 at tt, 1.2 V, 27 C
-(`make plots` prints its DNL and T63 - 63 LSB from a run folder). Run AD ran that ramp on this
-cell, but its run folder is not kept; of it only the model's match at word 16 is recorded
-(0.049 LSB, section Model). The second revision's untrimmed figures (run AB) do not hold for this
-cell. The untrimmed figures at the other corners are not run.
+At tt, 1.2 V, 27 C, with the trim word left at 16 (the transistors' two-way ramp that the bench
+model runs at word 16, run AE; `make plots` prints it from the run folder):
+
+| figure | up sweep | down sweep |
+|---|---|---|
+| full-scale error, T63 - 63 LSB | -0.39 LSB | -0.39 LSB |
+| DNL | 0.06 LSB | 0.06 LSB |
+
+The same bench's ramp at word 17, the word that the production trim chose, reads T63 at
+63.23 LSB both ways (+0.23 LSB; run AE), so the word moves T63 by 0.625 LSB here. The second
+revision's untrimmed figures (run AB) do not hold for this cell. The untrimmed figures at the
+other corners are not run.
 
 ## Plots
 

@@ -85,7 +85,8 @@ Run: `make steplow`, 2026-12-25, on the extracted bit cell.
 
 **The second revision's run.** It ran on 2026-12-25 (recorded at commit dd1ac14) on the second
 revision of the bit cell and was not rerun on the third, the shipped one: its figures do not hold
-for the shipped cell.
+for the shipped cell. The shipped cell's T63 at words 16 and 17, from the bench model's ramps in
+run AE, are in the rastergray datasheet, section Untrimmed figures.
 
 T63 at each of the 32 words at tt, 1.2 V, 27 C, on the extracted cell, read by static sweeps. It
 runs from 51.95 LSB at word 0 to 72.22 LSB at word 31, and reads 62.42 LSB at word 16 and 63.06
