@@ -66,9 +66,10 @@ reaches code 63, and a word at each end of the range.
   staircase across each point that continuation cannot reach (`rastergray/sweep.py`). The
   converter's decks carry a 1 GOhm shunt from every node to ground (doc/failures.md, Cold
   operating points).
-- **run AE:** the clean-clone CI run at commit 1568140 (2026-12-27, `.ci/run`, 4409 s), on the
-  same circuit as run AD: the commits between them change documents, docstrings, a block bench
-  and the merge's device order. The worst-case figure of each met row equals run AD's. Only the untrimmed
+- **run AE:** the clean-clone CI run at commit 1568140 (2026-12-27, `.ci/run`, 4409 s), with the
+  set-up of run AD: the commits between them change documents, the pending list, docstrings, a
+  block bench, a test, a fault patch's line numbers and the merge's device order, and no device
+  or net of the cells. The worst-case figure of each met row equals run AD's. Only the untrimmed
   figures are taken from it; in it the ramp of 6 of the 20 samples gave no figure (samples 1, 3,
   6, 7, 18 and 20; sample 1 by time-out).
 - **sim B C:** `signoff sim signoff/rastergray.toml B --corner C -j 1` on the same tree, extracted
@@ -123,7 +124,8 @@ the Verilog-A model.
 ## Untrimmed figures (word 16, nominal)
 
 At tt, 1.2 V, 27 C, with the trim word left at 16 (the transistors' two-way ramp that the bench
-model runs at word 16, run AE; `make plots` prints it from the run folder):
+model runs at word 16, run AE, extracted bit cell and schematic other blocks; `make plots` prints
+it from the run folder):
 
 | figure | up sweep | down sweep |
 |---|---|---|
